@@ -1,0 +1,47 @@
+"""sndr bench post-processing: SNDR, THD, SFDR, power and swings from sndr.dat.
+
+128 samples of edges 36..163 (32 settling cycles after the integrators' release at edge 4);
+power: mean over those 128 periods of the power drawn from vdd, plus the reference-current
+source's (its own bench supply)."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+import samples  # noqa: E402
+
+FIRST_EDGE, N, SIG, BAND = 36, 128, 7, 12
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t, vout, v1, v2, idd, iref = samples.load("sndr.dat")
+    y = samples.held(t, vout, FIRST_EDGE, N)
+    reads = samples.read_times(FIRST_EDGE, N)
+    w = (t >= reads[0] + samples.READ_BEFORE - samples.TPER) & (t <= reads[-1] + samples.READ_BEFORE)
+    tw = t[w]
+
+    def mean(x):
+        xw = x[w]
+        return np.sum(0.5 * (xw[1:] + xw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
+
+    p_vdd, p_ref = -vdd * mean(idd), -vdd * mean(iref)
+    np.savetxt(samples.run_dir() / "sndr_samples.txt", y, header="held differential output (V), one a period")
+    samples.report({
+        "sndr_db": measure.sndr_db(y, SIG, BAND),
+        "thd_db": measure.thd_db(y, SIG),
+        "sfdr_db": measure.sfdr_db(y, SIG),
+        "power_mw": (p_vdd + p_ref) * 1e3,
+        "power_vdd_mw": p_vdd * 1e3,
+        "power_iref_uw": p_ref * 1e6,
+        "vout_pp_v": y.max() - y.min(),
+        "v1_swing_vpp": v1[w].max() - v1[w].min(),
+        "v2_swing_vpp": v2[w].max() - v2[w].min(),
+    })
+
+
+if __name__ == "__main__":
+    main()

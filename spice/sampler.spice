@@ -1,0 +1,83 @@
+* sampler: emejit's two interleaved banks of bottom-plate sampling capacitors.
+*
+* Per bank X (a samples on even clock edges, b on odd ones) and per side s (p, n):
+*   Co (4 pF) and Cf (4 pF) share one bottom-plate node bXs. One switch (smpX)
+*   ties bXs to vcm; its opening is the sampling instant, and since bXs sits at
+*   vcm the charge it injects does not depend on the signal. A single switch for
+*   both capacitors makes their sampled kT/C one draw (architecture, section 1).
+*   Co's top plate (port coXs) tracks v2s through its trk switch, is read onto
+*   voutX through the out gate, and is dumped into int1 by int1's d1 gates.
+*   Cf's top plate (port cfXs) tracks v2s through its own trk switch and is dumped
+*   into int2 by int2's d2 gates. Held output: vout = Co/(Co+CL) * held v2.
+*
+* Phases (design notes, section "Phases"): smpX opens at the sample, trkX about 0.3 ns
+* later (top plates let go after the bottom plate: bottom-plate sampling), then
+* smpX closes again together with outX and d2X; the trk switches of Co and Cf of
+* one bank and side are twins and see the same v2, so they inject about the
+* same charge into equal capacitors, which, with bXs floating, leaves each
+* capacitor's charge unchanged to first order.
+*
+* Switch sizes and their Ron against signal at each corner: the switch sizes note,
+* from bench/switches.sp. All gates use l = 0.3u (lowest worst-case Ron per um
+* at ss); a wide switch is one tgate in fingers of at most 10 um (nf).
+*
+* Ports as in the design notes, section "Cells and ports".
+.subckt sampler v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
++ smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd vss
+
+* ---------------------------------------------------------------- capacitors
+* Co = 4 pF per side per bank: the int1-dump kT/C, referred to the input by
+* (Co+CL)/(k2*Co), sets it (architecture, section 4). cap_cmim at 1.5 fF/um^2
+* plus 40 aF/um of edge: 51.58 um square = 4.00 pF. PLUS is the MIM top plate
+* (the signal side); MINUS, the Metal5 bottom plate with the larger parasitic
+* to substrate, goes on the shared node that smp holds at vcm.
+xcoap coap bap cap_cmim w=51.58u l=51.58u m=1
+xcoan coan ban cap_cmim w=51.58u l=51.58u m=1
+xcobp cobp bbp cap_cmim w=51.58u l=51.58u m=1
+xcobn cobn bbn cap_cmim w=51.58u l=51.58u m=1
+* Cf = a2*C2 = 2 x 2 pF = 4 pF per side per bank (int2 dump); same geometry as
+* Co so that the two capacitors and their trk switches are twins (matched injection).
+xcfap cfap bap cap_cmim w=51.58u l=51.58u m=1
+xcfan cfan ban cap_cmim w=51.58u l=51.58u m=1
+xcfbp cfbp bbp cap_cmim w=51.58u l=51.58u m=1
+xcfbn cfbn bbn cap_cmim w=51.58u l=51.58u m=1
+
+* ------------------------------------------------------- bottom-plate switches
+* smp: always at vcm = 0.6 V, carries the current of both capacitors (8 pF)
+* while tracking and Co's while dumping into int1, so its Ron adds 8 pF x Ron to
+* the tracking time constant and 4 pF x Ron to the d1 one. At 0.6 V a wide NMOS
+* conducts 8x more per um than the PMOS at tt, 2x at ss; the PMOS half keeps
+* the gate working at ss. 60u/60u in six 10u fingers (no finger wider than
+* 10 um: the kit's PMOS model loses conductance per um beyond that): about
+* 60 ohm at tt (0.5 ns on 8 pF).
+xsmpap bap vcm smpa smpab vdd vss tgate wn=60u wp=60u l=0.3u nf=6
+xsmpan ban vcm smpa smpab vdd vss tgate wn=60u wp=60u l=0.3u nf=6
+xsmpbp bbp vcm smpb smpbb vdd vss tgate wn=60u wp=60u l=0.3u nf=6
+xsmpbn bbn vcm smpb smpbb vdd vss tgate wn=60u wp=60u l=0.3u nf=6
+
+* -------------------------------------------------------- top-plate track gates
+* trk: v2 = 0.6 +- 0.3 V onto 4 pF within ~38 ns. Per capacitor 16.5u/50u in
+* five fingers of 3.3u/10u: wp = 3 x wn gives the lowest worst-case Ron per um
+* (near 0.75 V, where the NMOS fades before the PMOS is fully on); 220 ohm
+* worst case at tt, so the tracking time constant 4 pF x Rtrk + 8 pF x Rsmp is
+* at most 1.4 ns, and the constant smp part dilutes its variation with signal.
+xtcoap v2p coap trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfap v2p cfap trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcoan v2n coan trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfan v2n cfan trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcobp v2p cobp trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfbp v2p cfbp trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcobn v2n cobn trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfbn v2n cfbn trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+
+* ----------------------------------------------------------------- output gates
+* out: Co onto the 0.5 pF next-stage load; the time constant is only
+* (Rout + Rsmp) x Co*CL/(Co+CL) = 0.44 pF x ~2.2 kohm = 1 ns of a 38 ns window,
+* so the gate is small (1.5u/4.5u): its channel charge, drawn from Co and CL
+* when it closes, is an error on the held value.
+xoap coap voutp outa outab vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+xoan coan voutn outa outab vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+xobp cobp voutp outb outbb vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+xobn cobn voutn outb outbb vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+
+.ends sampler

@@ -1,0 +1,83 @@
+"""Tests of the measurement code against cases with known answers (specification, section 5)."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def jittered_sine(n, fs, fin, amp, sigma_j, seed):
+    """An impulse sampler at the jittered instants n/fs + dt_n of a sine."""
+    rng = np.random.default_rng(seed)
+    t = np.arange(n) / fs
+    dt = rng.normal(0.0, sigma_j, n)
+    return amp * np.sin(2 * np.pi * fin * t), amp * np.sin(2 * np.pi * fin * (t + dt))
+
+
+# The specification's model tone: bin 389 of 4096 at 20 MS/s, -6 dBFS (0.25 V), 100 ps.
+SJNR_TOLERANCE_DB = 0.3   # stated tolerance: about 3 standard errors of a 4096-sample power estimate
+
+
+@pytest.mark.parametrize("sigma_j,seed", [(100e-12, 1), (30e-12, 2), (300e-12, 3)])
+def test_impulse_sampler_sjnr_matches_equation(sigma_j, seed):
+    fs, n, k = 20e6, 4096, 389
+    fin = k * fs / n
+    clean, jit = jittered_sine(n, fs, fin, 0.25, sigma_j, seed)
+    got = measure.sjnr_db(clean, jit, k)
+    want = measure.impulse_sjnr_db(fin, sigma_j)
+    assert abs(got - want) < SJNR_TOLERANCE_DB, (got, want)
+
+
+def test_sjnr_is_unchanged_by_output_scale():
+    fs, n, k = 20e6, 4096, 389
+    clean, jit = jittered_sine(n, fs, k * fs / n, 0.25, 100e-12, 4)
+    assert measure.sjnr_db(clean, jit, k, 410) == pytest.approx(measure.sjnr_db(0.3 * clean, 0.3 * jit, k, 410))
+
+
+def test_sndr_of_tone_with_known_noise():
+    n, k, band = 128, 7, 12
+    rng = np.random.default_rng(5)
+    y = 0.25 * np.sin(2 * np.pi * k * np.arange(n) / n)
+    noise = rng.normal(0.0, 1e-3, n)
+    # expected: signal power over the noise in bins 1..12 less bin 7
+    p = measure.bin_powers(noise)
+    want = 10 * np.log10((0.25 ** 2 / 2) / (p[1:band + 1].sum() - p[k]))
+    assert measure.sndr_db(y + noise, k, band) == pytest.approx(want, abs=0.05)
+
+
+def test_thd_and_sfdr_find_a_folded_third_harmonic():
+    n, k = 128, 7
+    t = np.arange(n) / n
+    y = np.sin(2 * np.pi * k * t) + 1e-2 * np.sin(2 * np.pi * 3 * k * t)
+    assert measure.thd_db(y, k) == pytest.approx(-40.0, abs=0.01)
+    assert measure.sfdr_db(y, k) == pytest.approx(40.0, abs=0.01)
+    # bin 21 is out of the 2 MHz band (bin 12): the in-band SNDR cannot see it, as review R3 says
+    assert measure.sndr_db(y + 1e-9 * np.random.default_rng(6).normal(size=n), k, 12) > 100
+
+
+def test_integrate_psd_of_flat_density():
+    f = np.logspace(3, 8, 200)
+    assert measure.integrate_psd(f, np.full_like(f, 4e-18), 1e5, 2e6) == pytest.approx(4e-18 * 1.9e6, rel=1e-9)
+
+
+def test_noise_integration_of_a_resistor_gives_4ktr(tmp_path):
+    """ngspice .noise of a 10 kOhm resistor at 27 C, integrated over 0.1 to 2 MHz, equals 4kTR*df."""
+    deck = tmp_path / "r.sp"
+    deck.write_text(
+        "resistor noise\n"
+        "V1 in 0 dc 0 ac 1\nR1 in out 10k\nC1 out 0 1e-18\n.temp 27\n"
+        ".control\nnoise v(out) V1 dec 50 1e4 1e8\nsetplot noise1\n"
+        f"wrdata {tmp_path / 'onoise.txt'} onoise_spectrum\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True, cwd=tmp_path,
+                   env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    data = np.loadtxt(tmp_path / "onoise.txt")
+    got = measure.rms_in_band(data[:, 0], data[:, 1], 1e5, 2e6) ** 2
+    want = 4 * K_BOLTZMANN * 300.15 * 10e3 * 1.9e6
+    assert got == pytest.approx(want, rel=1e-3)
