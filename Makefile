@@ -12,7 +12,7 @@ CELLS   := ota cmfb tgate phasegen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST    := build/rtl/emejit_ctrl.spice
 
-.PHONY: netlist sim mc test layout drc lvs pex model sjnr datasheet clean
+.PHONY: netlist sim mc test plots layout drc lvs pex model sjnr datasheet clean
 
 netlist: $(XSCHEM_NETLISTS) $(CTRL_NETLIST)
 
@@ -54,6 +54,10 @@ test: netlist
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open rows and unbuilt parts ----"
 	@cat signoff/pending
+
+# The PNG plots of docs/, from the run folders that signoff sim or signoff run left in build/signoff.
+plots:
+	python3 docs/plots.py build/signoff
 
 # Not built yet: each exits non-zero naming its row in signoff/pending.
 layout drc lvs pex:

@@ -27,12 +27,15 @@ module emejit_ctrl (
         end
     end
 
-    // Bank toggle: held at 0 through reset, so the first period after release
-    // (bank = 1) is bank A's sample.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Bank toggle: cleared by the integrator reset itself, so the first period after
+    // release (bank = 1) is bank A's sample. irst_n rises a clock-to-Q after an edge,
+    // so the flop leaves reset a whole period before the edge that first toggles it.
+    // (A toggle enabled by irst_n maps to an XOR cell whose internal node stalled
+    // ngspice's time step in two mismatch samples of the offset bench.)
+    always_ff @(posedge clk or negedge irst_n) begin
+        if (!irst_n) begin
             bank <= 1'b0;
-        end else if (irst_n) begin
+        end else begin
             bank <= ~bank;
         end
     end

@@ -1,0 +1,65 @@
+"""Generator of the PNG plots in docs/ (make plots), from the run folders of signoff sim.
+
+  switch-ron.png     Ron against signal of each switch use at tt and ss (bench switches, ron.txt)
+  sndr-spectrum.png  spectrum of the 128 held samples of the sndr bench at tt (sndr_samples.txt)
+
+Usage: python3 docs/plots.py RUNS_ROOT   (the folder holding emejit.sim.switches/ and so on)
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+
+USES = ("trk", "smp", "out", "d1", "d2", "reset", "cmfb")   # columns of ron.txt after the signal
+
+
+def switch_ron(root, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, style in (("tt", "-"), ("ss", "--")):
+        path = next(Path(root).glob(f"**/spec/switches/{corner}/ron.txt"), None)
+        if path is None:
+            sys.exit(f"plots: no switches run at {corner} under {root}")
+        data = np.loadtxt(path)
+        for i, use in enumerate(USES):
+            if use in ("reset", "smp"):
+                continue            # reset is the out gate's size; smp sits at vcm only
+            ax.semilogy(data[:, 0], data[:, i + 1], style, color=f"C{i}", label=f"{use} {corner}")
+    ax.set_xlabel("signal (V)")
+    ax.set_ylabel("Ron (ohm)")
+    ax.set_title("emejit switches: Ron against signal (solid tt, dashed ss)")
+    ax.legend(fontsize=7, ncol=2)
+    ax.grid(True, which="both", alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def sndr_spectrum(root, out):
+    path = next(Path(root).glob("**/spec/sndr/tt/sndr_samples.txt"), None)
+    if path is None:
+        sys.exit(f"plots: no sndr run at tt under {root}")
+    y = np.loadtxt(path)
+    p = measure.bin_powers(y)
+    f = np.arange(len(p)) * 20e6 / len(y) / 1e6
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.plot(f[1:], 10 * np.log10(p[1:] / p.max()), ".-")
+    ax.axvline(2.0, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("dBc")
+    ax.set_title(f"emejit held output, 1.094 MHz at -6 dBFS, tt: in-band SNDR {measure.sndr_db(y, 7, 12):.1f} dB")
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
+    docs = Path(__file__).resolve().parent
+    switch_ron(root, docs / "switch-ron.png")
+    sndr_spectrum(root, docs / "sndr-spectrum.png")

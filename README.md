@@ -29,7 +29,31 @@ post scripts, `model/` the measurement code (and the loop model used to refer sa
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first cut, on the schematic (the first integrator is not drawn yet), each printed
+by the run named beside it: `signoff sim signoff/emejit.toml BENCH --corner C` on 2026-12-20, the
+bench's own deck and post script. A row marked open is in `signoff/pending` with its reason.
+
+| row (limit) | tt | ss | ff | bench | status |
+|---|---|---|---|---|---|
+| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 84.4 dB | 66.3 dB | 78.8 dB | sndr | met on the schematic; extraction is step 2 |
+| sndr stretch (62 dB at tt) | 84.4 dB | | | sndr | met on the schematic |
+| power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
+| full-band THD / SFDR (printed, design review R3) | -54.7 / 55.3 dB | -41.8 / 42.6 dB | -54.4 / 55.0 dB | sndr | no row; two-tone bench open |
+| v1 / v2 swing, differential pp at -6 dBFS | 0.68 / 0.58 V | 0.57 / 0.56 V | 0.80 / 0.73 V | sndr | |
+| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 125 uVrms | 161 uVrms | 108 uVrms | noise | open |
+| noise terms: continuous / int1 dump / int2 dump / output gate / Co-Cf / reset / common (printed, not summed) | 44 / 80 / 50 / 66 / 20 / 5 / 2.5 | 45 / 105 / 80 / 74 / 25 / 6 / 3 | 44 / 69 / 34 / 60 / 16 / 4 / 2 | noise | int1 dump over its budget |
+| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 71.1 deg | 86.0 deg | 66.2 deg | pm1 | met on the schematic |
+| pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.5 deg | 92.5 deg | 64.1 deg | pm2 | met |
+| common-mode loop margin, int1 / int2 (printed) | 61.9 / 69.5 deg | 64.8 / 72.7 deg | 59.6 / 70.6 deg | pm1, pm2 | no row |
+| offset: |mean| + 3 sigma of 30 mismatch samples (within 15 mV, tt) | OFFSET_FIGURE | | | offset, `make mc` | OFFSET_STATUS |
+| jitter_advantage (>= 12 dB, model) | not built | | | model | open (step 3) |
+| model_sndr_error (<= 2 dB, model) | not built | | | model | open (step 3) |
+| Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.57 ns | 9.85 ns | phasegen | met |
+| int1 dump time constant (<= 1.6 ns, project's own) | 1.02 ns | 3.04 ns | 0.65 ns | switches | open at ss |
+| phase generator and logic power | 188 uW | 150 uW | 236 uW | phasegen | met (400 uW budget) |
+
+Runs of the sndr bench take about 20 minutes at tt (`run_seconds`), 33 to 35 minutes at ss and ff
+with other runs beside them.
 
 ## Set-up
 

@@ -61,3 +61,47 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 ## The phasegen bench took 330 s
 - Cause: a 20 ps output step.
 - Fix: 100 ps gives the same figures within 5 ps in 150 s.
+
+## A wide single PMOS carried less current than a narrow one
+- Seen: in the OTA draft, one sg13_lv_pmos wider than about 15 to 20 um gave falling current
+  (40 um carried less than 10 um); the stage-1 node sat at 0.37 V and the input pair went into
+  triode. A check at tt: w = 40u in one finger gives 0.98 mA where four 10u fingers give 1.99 mA.
+- Cause: the kit's PSP model of a single very wide finger.
+- Fix: devices in fingers of at most 10 um: the project's nfet and pfet symbols take ng and give
+  the kit's junction areas for it, so one fingered device simulates as its parallel units (and
+  at a quarter of the cost of separate instances, which the first cut used).
+
+## CMFB on the stage-1 loads gave positive feedback
+- Cause: the path from the stage-1 loads to the output has two inverting stages.
+- Fix: the CMFB drives the stage-2 sinks; stage 1 sets its own common mode through resistors to
+  the load gates.
+
+## The OTA's loaded DC gain was 49 dB
+- Cause: the 10 kohm R2 load and 1.08 V leave no room for cascodes.
+- Fix: a cross-coupled PMOS pair cancelling about 80 % of the stage-1 output conductance: 62 to
+  64 dB at every corner.
+
+## The frozen .op of pm1 drifted 22 mV from the settled transient
+- Cause: a 1 Gohm hold on vcmfb let off-switch leakage (about 0.15 nA) pull it by 1.5 mV.
+- Fix: an inductor (a DC short, open in the band) holds vcmfb at the settled value; with it,
+  the .op failed on floating Co/Cf plates (ngspice then silently ran a transient op, in which the
+  inductor is no short), fixed by `.option rshunt=1e9` in the frozen-switch benches.
+
+## A larger OTA tail cut the common-mode margin from 60 to 39 degrees
+- Cause: the tail's capacitance.
+- Fix: reverted to 24 units; the tail keeps 30 mV above Vdsat at ss, short of the 50 mV rule
+  (open in signoff/pending).
+
+## The whole sampler's operating point failed
+- Seen: the sndr bench's .op failed gmin and source stepping (NaN in the logic's nodes).
+- Cause: with the CMFB's control node only on capacitors, the integrators' output common mode has
+  no DC solution near its running value, and the off switches leave plates floating.
+- Fix: the whole-sampler benches start from zero with the supply ramped over 20 ns (uic), as a
+  power-up, under reset; the frozen-switch benches use the inductor hold above.
+
+## The whole-sampler transient took over 3 hours
+- Seen: 100 ns of the sndr bench took 150 s.
+- Cause: `tran 20p` capped ngspice's step at 20 ps (5,000 points per 100 ns), and about 850
+  PSP devices (the OTA's 179 units, the switches' parallel instances).
+- Fix: `tran 1n` (the step follows the edges), fingered devices (about 420 left, most in the phase
+  generator), reltol 1e-3: the 8.2 us sndr run takes about 20 minutes.

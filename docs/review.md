@@ -20,8 +20,17 @@ results table of the README has the rest.
 | R9 drawn int1 could not be broken | Co lives only in the sampler; int1 and int2 bring o and v out as separate ports, joined in spice/emejit.spice | pm1 and pm2 break the loop at that join (Middlebrook double injection); int1.wiring_fF comes with the drawn int1 | schematic part done; layout is step 2 |
 | R10 offset margin | OTA1 input pair 35 um^2 each (NMOS, L = 1u) | `offset` bench over 30 mismatch samples (`make mc`) | see README table |
 | R11 OTA2 power short | OTA2 budgeted 2.6 mW with k2 = 1 | `sndr` bench power_mw for the whole sampler | done (power row met at tt) |
-| R12 CI time | offset bench kept short; each bench's run time printed by signoff | `.ci/run` prints the whole run's time | see the closing note of the issue |
+| R12 CI time | each bench prints run_seconds; `.ci/run` prints the whole run's time | the offset bench runs 124 cycles a sample (32 + 64 at zero, 8 + 16 at 50 mV, after 4 of reset), over R12's 100 by the gain stretch that the specification adds | open: `ci-time` in signoff/pending |
 
 ## Second review of the plan (cases 1 to 4)
 
-RESULTS_SECOND_REVIEW
+Four cases found by reading the plan and the specification. Each was checked against the plan
+and, where a block exists, by the shortest run that shows it. All four held for the plan.
+
+| case | what held for the plan | what was done | shown by | outcome |
+|---|---|---|---|---|
+| 1 the jitter row is predicted to miss, and is tested only after layout | the plan's own analysis gives 2 to 3 dB with every edge jittered, 7 to 8 dB with only the sampling edges, so retiming or splitting the int1 dump alone cannot reach 12 dB; only a stronger NTF is left, which moves coefficients, capacitor ratios, swings and noise | not built yet: the real-number model is step 3. The rule it must follow (every clock edge jittered, 12 dB at every corner, attempts recorded before the loop's coefficients are frozen) stands in the model's pending row | nothing simulated yet | not built yet (listed as `model` and `emejit:spec:jitter_advantage` in signoff/pending) |
+| 2 the noise budget leaves out OTA noise sampled by the dumps | each dump leaves the OTA's virtual-ground noise, wideband and folded, on Co and Cf | the noise bench runs .noise in the d1 and hold phases and integrates the noise across Co and Cf from 0.1 MHz up; each is referred to the input through the loop's transfer for its injection point | noise bench: term_d1_uvrms is the largest term (README table); row noise_int1_dump (budget 60 uVrms) | measured; over its budget at tt, so the noise row stays open |
+| 3 output-gate thermal noise on the 0.5 pF load is uncounted | kT/CL * Co/(Co+CL) per side, unshaped; through the plan's held gain of 0.36 it alone is about 160 uVrms in band | k2 = 1 (held gain 0.89) chosen before the transistors were sized (design notes, section "Loop values"); the noise bench integrates the noise on the load in the hold phase | noise bench: term_out_uvrms (README table); row noise_output_gate (budget 70 uVrms) | fixed |
+| 4 a shared bottom-plate switch does not make Co's and Cf's noise one draw | after the bottom plate opens, the top gates still move charge between Co and Cf: kT*Co*Cf/(Co+Cf) per side, seen by the output and a1 as Co's error and by a2 as Cf's | the noise bench counts that term through the loop's transfer (first-order shaped), and prints the truly common kT/(Co+Cf) apart | noise bench: term_co_cf_uvrms, term_common_uvrms (README table); row noise_co_cf (budget 25 uVrms) | fixed |
+
