@@ -13,6 +13,7 @@ output is an impulse response; its in-band power referred to the input divides b
 transfer S(f) from vin to the held output.
 """
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -82,8 +83,10 @@ class Loop:
         ts = k * self.T + self.Ds
         return np.mean(out[settle:] / np.exp(1j * np.outer(ts, w)), axis=0)
 
-    def impulse_responses(self, periods=400):
-        """Response of the held output to a unit error at each point in period 0."""
+    @cached_property
+    def impulse_responses(self):
+        """Response of the held output over 400 periods to a unit error at each point in period 0."""
+        periods = 400
         zero = lambda t1, t2: np.zeros(1)  # noqa: E731
         resp = {}
         for p in POINTS:
@@ -98,8 +101,7 @@ class Loop:
         Power = (2/fs) * integral over f1..f2 of |sum gain*H(f)|^2 / |S(f)|^2 df."""
         f = np.linspace(f1, f2, points)
         s = self.signal_transfer(f)
-        resp = self._impulses if hasattr(self, "_impulses") else self.impulse_responses()
-        self._impulses = resp
+        resp = self.impulse_responses
         k = np.arange(len(next(iter(resp.values()))))
         z = np.exp(-2j * np.pi * np.outer(f, k) * self.T)
         h = sum(g * (z @ resp[p]) for p, g in gains.items())

@@ -81,3 +81,29 @@ def test_noise_integration_of_a_resistor_gives_4ktr(tmp_path):
     got = measure.rms_in_band(data[:, 0], data[:, 1], 1e5, 2e6) ** 2
     want = 4 * K_BOLTZMANN * 300.15 * 10e3 * 1.9e6
     assert got == pytest.approx(want, rel=1e-3)
+
+
+# The loop model that refers sampled noise to the input (model/loop.py): two cases with known answers.
+import loop  # noqa: E402
+
+
+def test_output_error_is_referred_by_the_held_gain():
+    """An error on the held output alone is not shaped: its in-band input-referred power is its
+    share of the Nyquist band (1.9 of 10 MHz) over the squared signal gain, within 5 %."""
+    lp = loop.Loop(steps=50)
+    f = np.linspace(0.1e6, 2e6, 60)
+    s2 = np.abs(lp.signal_transfer(f)) ** 2
+    dens = 2 * lp.T / s2
+    want = np.sum(0.5 * (dens[1:] + dens[:-1]) * np.diff(f))
+    assert lp.inband_input_referred({"e_out": 1.0}) == pytest.approx(want, rel=0.05)
+    assert want == pytest.approx(0.19 / (lp.Co / (lp.Co + lp.CL)) ** 2, rel=0.15)
+
+
+def test_int1_charge_error_equals_an_input_error():
+    """A charge q in the int1 dump stands for an input of q*R1/T over one period (the loop makes
+    the dumped charge follow the input charge in band): unshaped, within 10 %."""
+    lp = loop.Loop(steps=50)
+    q = 1e-15
+    got = lp.inband_input_referred({"q1": q})
+    want = (q * lp.R1 / lp.T) ** 2 * 0.19
+    assert got == pytest.approx(want, rel=0.10)

@@ -22,11 +22,6 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
                    └─> phasegen (Ds from iref charging a cap_cmim; smp, trk, out, d2, d1, CMFB clocks)
     iref ──> bias (OTA, CMFB and phase-generator currents)
 
-Files: `xschem/` leaf cells (ota, cmfb, tgate, phasegen, bias), `spice/` the levels above them
-(int1, int2, sampler, emejit), `rtl/` the logic, `bench/` the ngspice benches and their numpy
-post scripts, `model/` the measurement code (and the loop model used to refer sampled noise),
-`signoff/` the sign-off configuration, `docs/` review, failures and design notes.
-
 ## Results
 
 Figures of the first cut, on the schematic (the first integrator is not drawn yet), each printed
@@ -45,7 +40,7 @@ bench's own deck and post script. A row marked open is in `signoff/pending` with
 | pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 71.1 deg | 86.0 deg | 66.2 deg | pm1 | met on the schematic |
 | pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.5 deg | 92.5 deg | 64.1 deg | pm2 | met |
 | common-mode loop margin, int1 / int2 (printed) | 61.9 / 69.5 deg | 64.8 / 72.7 deg | 59.6 / 70.6 deg | pm1, pm2 | no row |
-| offset: |mean| + 3 sigma of 30 mismatch samples (within 15 mV, tt) | OFFSET_FIGURE | | | offset, `make mc` | OFFSET_STATUS |
+| offset: abs(mean) + 3 sigma of 30 mismatch samples (within 15 mV, tt) | OFFSET_FIGURE | | | offset, `make mc` | OFFSET_STATUS |
 | jitter_advantage (>= 12 dB, model) | not built | | | model | open (step 3) |
 | model_sndr_error (<= 2 dB, model) | not built | | | model | open (step 3) |
 | Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.57 ns | 9.85 ns | phasegen | met |
@@ -70,3 +65,11 @@ which `make test` prints after the run.
 Other commands of the specification: `make netlist`, `make mc` (the offset bench over 30 mismatch
 samples). `make layout drc lvs pex model sjnr datasheet` are not built yet: each stops with a line
 naming its row in `signoff/pending`.
+
+## Files
+
+`xschem/` leaf cells (ota, cmfb, tgate, phasegen, bias), `spice/` the levels above them
+(int1, int2, sampler, emejit), `rtl/` the logic, `bench/` the ngspice benches and their numpy
+post scripts, `model/` the measurement code (and the loop model used to refer sampled noise),
+`signoff/` the sign-off configuration, `docs/` the design notes, the review table, the design
+failures met, the switch sizes and the plots (`make plots` draws them from the runs' folders).

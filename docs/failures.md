@@ -105,3 +105,13 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   PSP devices (the OTA's 179 units, the switches' parallel instances).
 - Fix: `tran 1n` (the step follows the edges), fingered devices (about 420 left, most in the phase
   generator), reltol 1e-3: the 8.2 us sndr run takes about 20 minutes.
+
+## Two offset mismatch samples stopped with "timestep too small" in the logic
+- Seen: `make mc`, samples 4 and 8: "Timestep too small ... trouble with node
+  xdut.xctrl.xu1.net1" at 2.66 us and 1.51 us; a sample that does not finish fails the offset row.
+- Cause: the bank toggle, enabled by irst_n, mapped to an sg13g2_xor2_1 whose internal node
+  stalled ngspice's step in those mismatch draws.
+- Fix: the bank flop is cleared by irst_n itself and toggles through an inverter (same
+  behaviour: bank A samples first, one period after the release); both seeds then ran through
+  3 us without a stall (ngspice on the samples' own decks), and the phasegen bench gives the same
+  windows.
