@@ -25,8 +25,12 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
 ## Results
 
 Figures of the first cut, on the schematic (the first integrator is not drawn yet), each printed
-by the run named beside it: `signoff sim signoff/emejit.toml BENCH --corner C` on 2026-12-20, the
-bench's own deck and post script. A row marked open is in `signoff/pending` with its reason.
+by the run named beside it: `signoff sim signoff/emejit.toml BENCH --corner C` on 2026-12-20 (the
+bench's own deck and post script), except the offset, from the `signoff run` of `.ci/run` on a
+clean clone of commit 31a6822. The logic's bank toggle changed after the sndr, noise, pm and
+switch runs (an XOR cell replaced by a flop cleared by the integrator reset, same behaviour;
+docs/failures.md); the noise and pm figures that `.ci/run` printed again after the change are
+the same to the printed digits. A row marked open is in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
@@ -40,7 +44,7 @@ bench's own deck and post script. A row marked open is in `signoff/pending` with
 | pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 71.1 deg | 86.0 deg | 66.2 deg | pm1 | met on the schematic |
 | pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.5 deg | 92.5 deg | 64.1 deg | pm2 | met |
 | common-mode loop margin, int1 / int2 (printed) | 61.9 / 69.5 deg | 64.8 / 72.7 deg | 59.6 / 70.6 deg | pm1, pm2 | no row |
-| offset: abs(mean) + 3 sigma of 30 mismatch samples (within 15 mV, tt) | OFFSET_FIGURE | | | offset, `make mc` | OFFSET_STATUS |
+| offset: abs(mean) + 3 sigma of 30 mismatch samples (within 15 mV, tt) | 7.98 mV over 29 samples (mean 1.11, sigma 2.29 mV); sample 9 stalls in ngspice | | | offset in `.ci/run` (`signoff run`, clean clone of 31a6822) | open: a sample that does not run fails the row |
 | jitter_advantage (>= 12 dB, model) | not built | | | model | open (step 3) |
 | model_sndr_error (<= 2 dB, model) | not built | | | model | open (step 3) |
 | Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.57 ns | 9.85 ns | phasegen | met |

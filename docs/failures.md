@@ -115,3 +115,10 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   behaviour: bank A samples first, one period after the release); both seeds then ran through
   3 us without a stall (ngspice on the samples' own decks), and the phasegen bench gives the same
   windows.
+
+## One offset mismatch sample stalls at the reference node (open)
+- Seen: `.ci/run`, offset sample 9: "Timestep too small ... trouble with node iref" at 3.96 us;
+  the row cannot be judged, so it stays open in signoff/pending.
+- Cause: not found yet. The node is the bias cell's NMOS reference diode, fed by the bench's
+  ideal 10 uA current source, with little capacitance of its own.
+- Fix: the next step (the convergence of that node, then the whole mismatch run again).
