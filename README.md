@@ -34,8 +34,8 @@ the same to the printed digits. A row marked open is in `signoff/pending` with i
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
-| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 84.4 dB | 66.3 dB | 78.8 dB | sndr | met on the schematic; extraction is step 2 |
-| sndr stretch (62 dB at tt) | 84.4 dB | | | sndr | met on the schematic |
+| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 84.4 dB; 79.7 dB in `.ci/run` | 66.3 dB | 78.8 dB | sndr | met on the schematic; extraction is step 2 |
+| sndr stretch (62 dB at tt) | 84.4 dB; 79.7 dB in `.ci/run` | | | sndr | met on the schematic |
 | power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
 | full-band THD / SFDR (printed, design review R3) | -54.7 / 55.3 dB | -41.8 / 42.6 dB | -54.4 / 55.0 dB | sndr | no row; two-tone bench open |
 | v1 / v2 swing, differential pp at -6 dBFS | 0.68 / 0.58 V | 0.57 / 0.56 V | 0.80 / 0.73 V | sndr | |
@@ -51,8 +51,17 @@ the same to the printed digits. A row marked open is in `signoff/pending` with i
 | int1 dump time constant (<= 1.6 ns, project's own) | 1.02 ns | 3.04 ns | 0.65 ns | switches | open at ss |
 | phase generator and logic power | 188 uW | 150 uW | 236 uW | phasegen | met (400 uW budget) |
 
-Runs of the sndr bench take about 20 minutes at tt (`run_seconds`), 33 to 35 minutes at ss and ff
-with other runs beside them.
+The sndr figure at tt moved from 84.4 dB (signoff sim, before the logic change) to 79.7 dB in
+`.ci/run` (after it), with THD, SFDR and power the same to within 0.2 dB and 0.01 mW: at that
+level the in-band error is close to what the transient's tolerances resolve (design review R4;
+the tighter-tolerance rerun is open as sndr-accuracy). Runs of the sndr bench take about 20
+minutes at tt (`run_seconds` 1291 in `.ci/run`), 33 to 35 minutes at ss and ff with other runs
+beside them.
+
+![held output spectrum at tt](docs/sndr-spectrum.png)
+![switch Ron against signal](docs/switch-ron.png)
+
+The plots are drawn by `make plots` (docs/plots.py) from the runs of `.ci/run` on a clean clone.
 
 ## Set-up
 

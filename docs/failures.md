@@ -122,3 +122,11 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: not found yet. The node is the bias cell's NMOS reference diode, fed by the bench's
   ideal 10 uA current source, with little capacitance of its own.
 - Fix: the next step (the convergence of that node, then the whole mismatch run again).
+
+## signoff run looked for the logic's schematic where signoff sim did not
+- Seen: `.ci/run` on a clean clone: "schematic of emejit_ctrl: there is no file
+  build/xschem/emejit_ctrl.spice" for the sndr and phasegen rows (signoff sim had run them).
+- Cause: the [[cell]] entry of emejit_ctrl named only its `netlist`; signoff run also reads each
+  cell's schematic, whose default path is that of the xschem cells.
+- Fix: the entry names build/rtl/emejit_ctrl.spice as its schematic too; a signoff run of the
+  phasegen row with it passed (a configuration of that one row, not committed).
