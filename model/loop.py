@@ -17,6 +17,8 @@ from functools import cached_property
 
 import numpy as np
 
+from measure import integrate_psd
+
 POINTS = ("e_co", "e_cf", "e_out", "q1", "q2")
 
 
@@ -106,4 +108,4 @@ class Loop:
         z = np.exp(-2j * np.pi * np.outer(f, k) * self.T)
         h = sum(g * (z @ resp[p]) for p, g in gains.items())
         dens = np.abs(h) ** 2 / np.abs(s) ** 2 * 2 * self.T
-        return float(np.sum(0.5 * (dens[1:] + dens[:-1]) * np.diff(f)))
+        return integrate_psd(f, dens, f1, f2)

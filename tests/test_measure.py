@@ -93,8 +93,7 @@ def test_output_error_is_referred_by_the_held_gain():
     lp = loop.Loop(steps=50)
     f = np.linspace(0.1e6, 2e6, 60)
     s2 = np.abs(lp.signal_transfer(f)) ** 2
-    dens = 2 * lp.T / s2
-    want = np.sum(0.5 * (dens[1:] + dens[:-1]) * np.diff(f))
+    want = measure.integrate_psd(f, 2 * lp.T / s2, f[0], f[-1])
     assert lp.inband_input_referred({"e_out": 1.0}) == pytest.approx(want, rel=0.05)
     assert want == pytest.approx(0.19 / (lp.Co / (lp.Co + lp.CL)) ** 2, rel=0.15)
 
