@@ -85,4 +85,5 @@ naming its row in `signoff/pending`.
 (int1, int2, sampler, emejit), `rtl/` the logic, `bench/` the ngspice benches and their numpy
 post scripts, `model/` the measurement code (and the loop model used to refer sampled noise),
 `signoff/` the sign-off configuration, `docs/` the design notes, the review table, the design
-failures met, the switch sizes and the plots (`make plots` draws them from the runs' folders).
+failures met, the switch sizes and the plots (`make plots` draws them from the runs' folders),
+`doc/design_review.rst` the cases of the second review of the plan with their outcomes.

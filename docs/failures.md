@@ -116,12 +116,18 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   3 us without a stall (ngspice on the samples' own decks), and the phasegen bench gives the same
   windows.
 
-## One offset mismatch sample stalls at the reference node (open)
+## One offset mismatch sample stalled at the reference node
 - Seen: `.ci/run`, offset sample 9: "Timestep too small ... trouble with node iref" at 3.96 us;
-  the row cannot be judged, so it stays open in signoff/pending.
-- Cause: not found yet. The node is the bias cell's NMOS reference diode, fed by the bench's
-  ideal 10 uA current source, with little capacitance of its own.
-- Fix: the next step (the convergence of that node, then the whole mismatch run again).
+  the row could not be judged. Reproduced on that sample's own deck (seed 9, ngspice by hand,
+  2026-12-20): the same stall at 3.96 us after 650 s.
+- Cause: the node is the bias cell's NMOS reference diode, fed by the bench's ideal 10 uA source,
+  with nothing but gate and junction capacitance of its own; the default sparse solver lost its
+  step there in that draw (the same deck with ngspice's KLU solver ran through, 942 s, offset
+  -0.17 mV), so the stall is numerical and not a fault of the bias.
+- Fix: a 1 pF cap_cmim (Cref) across the reference diode in the bias cell, which a reference
+  input wants anyway (filtering against the pad and the phase generator's switching; pole at
+  24 MHz at tt). The deck of sample 9 with it ran through 6.21 us (982 s, offset -0.43 mV,
+  gain 0.839); the whole mismatch run is that of the `.ci/run` named in the README.
 
 ## signoff run looked for the logic's schematic where signoff sim did not
 - Seen: `.ci/run` on a clean clone: "schematic of emejit_ctrl: there is no file

@@ -1,8 +1,7 @@
 # emejit: review table
 
 Each finding of the design review of the plan (R1 to R12), with the test, bench figure or run that
-shows its fix, or the step that will. Then the cases of the second review of the plan (an issue
-filed by a person), each with its test and outcome. Figures name the run that printed them; the
+shows its fix, or the step that will. Figures name the run that printed them; the
 results table of the README has the rest.
 
 ## Design review, R1 to R12
@@ -24,13 +23,5 @@ results table of the README has the rest.
 
 ## Second review of the plan (cases 1 to 4)
 
-Four cases found by reading the plan and the specification. Each was checked against the plan
-and, where a block exists, by the shortest run that shows it. All four held for the plan.
-
-| case | what held for the plan | what was done | shown by | outcome |
-|---|---|---|---|---|
-| 1 the jitter row is predicted to miss, and is tested only after layout | the plan's own analysis gives 2 to 3 dB with every edge jittered, 7 to 8 dB with only the sampling edges, so retiming or splitting the int1 dump alone cannot reach 12 dB; only a stronger NTF is left, which moves coefficients, capacitor ratios, swings and noise | not built yet: the real-number model is step 3. The rule it must follow (every clock edge jittered, 12 dB at every corner, attempts recorded before the loop's coefficients are frozen) stands in the model's pending row | nothing simulated yet | not built yet (listed as `model` and `emejit:spec:jitter_advantage` in signoff/pending) |
-| 2 the noise budget leaves out OTA noise sampled by the dumps | each dump leaves the OTA's virtual-ground noise, wideband and folded, on Co and Cf | the noise bench runs .noise in the d1 and hold phases and integrates the noise across Co and Cf from 0.1 MHz up; each is referred to the input through the loop's transfer for its injection point | noise bench: term_d1_uvrms is the largest term (README table); row noise_int1_dump (budget 60 uVrms) | measured; over its budget at tt, so the noise row stays open |
-| 3 output-gate thermal noise on the 0.5 pF load is uncounted | kT/CL * Co/(Co+CL) per side, unshaped; through the plan's held gain of 0.36 it alone is about 160 uVrms in band | k2 = 1 (held gain 0.89) chosen before the transistors were sized (design notes, section "Loop values"); the noise bench integrates the noise on the load in the hold phase | noise bench: term_out_uvrms (README table); row noise_output_gate (budget 70 uVrms) | fixed |
-| 4 a shared bottom-plate switch does not make Co's and Cf's noise one draw | after the bottom plate opens, the top gates still move charge between Co and Cf: kT*Co*Cf/(Co+Cf) per side, seen by the output and a1 as Co's error and by a2 as Cf's | the noise bench counts that term through the loop's transfer (first-order shaped), and prints the truly common kT/(Co+Cf) apart | noise bench: term_co_cf_uvrms, term_common_uvrms (README table); row noise_co_cf (budget 25 uVrms) | fixed |
-
+The four cases of the second review of the plan, each with what held, what was done, the run that
+shows it and its outcome, are in doc/design_review.rst, where that review's issue asked for them.
