@@ -83,10 +83,9 @@ C {lab_pin.sym} 100 200 0 0 {name=l50 lab=vb2}
 C {lab_pin.sym} 140 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 140 200 0 1 {name=l52 lab=vss}
 T {Cref: 1 pF cap_cmim (25u square) across the reference diode: filters the reference input
-against the pad and the phase generator's switching, and gives node iref a capacitance of its
-own (ngspice stalled there with 'timestep too small' in one mismatch sample without it,
-docs/failures.md); with the diode (MN0 near weak inversion, 0.33 V at 10 uA) its pole is at
-24 MHz at tt (ac run of the cell alone): it settles within the supply ramp and the 2.5 reset periods.} -240 300 0 0 0.2 0.2 {}
+against the pad and the phase generator's switching. With the diode (MN0 near weak inversion,
+0.33 V at 10 uA) its pole is at 24 MHz at tt (ac run of the cell alone): it settles within the
+supply ramp and the 2.5 reset periods.} -240 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 460 0 0 {name=Cref model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 430 0 0 {name=l60 lab=iref}
 C {lab_pin.sym} -200 490 0 0 {name=l61 lab=vss}

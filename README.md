@@ -25,43 +25,45 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
 ## Results
 
 Figures of the first cut, on the schematic (the first integrator is not drawn yet), each printed
-by the run named beside it: `signoff sim signoff/emejit.toml BENCH --corner C` on 2026-12-20 (the
-bench's own deck and post script), except the offset, from the `signoff run` of `.ci/run` on a
-clean clone of commit 31a6822. The logic's bank toggle changed after the sndr, noise, pm and
-switch runs (an XOR cell replaced by a flop cleared by the integrator reset, same behaviour;
-docs/failures.md); the noise and pm figures that `.ci/run` printed again after the change are
-the same to the printed digits. A row marked open is in `signoff/pending` with its reason.
+by the `signoff run` of `.ci/run` on a clean clone of commit 10bf0b3 (2026-12-20, empty HOME;
+every bench at every corner that its row names), offset included. A row marked open is in `signoff/pending` with
+its reason.
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
-| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 84.4 dB; 79.7 dB in `.ci/run` | 66.3 dB | 78.8 dB | sndr | met on the schematic; extraction is step 2 |
-| sndr stretch (62 dB at tt) | 84.4 dB; 79.7 dB in `.ci/run` | | | sndr | met on the schematic |
+| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.7 dB | 60.6 dB | 79.2 dB | sndr | met on the schematic; extraction is step 2 |
+| sndr stretch (62 dB at tt) | 79.7 dB | | | sndr | met on the schematic |
 | power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
-| full-band THD / SFDR (printed, design review R3) | -54.7 / 55.3 dB | -41.8 / 42.6 dB | -54.4 / 55.0 dB | sndr | no row; two-tone bench open |
+| full-band THD / SFDR (printed, design review R3) | -54.7 / 55.2 dB | -41.7 / 42.5 dB | -54.4 / 55.1 dB | sndr | no row; two-tone bench open |
 | v1 / v2 swing, differential pp at -6 dBFS | 0.68 / 0.58 V | 0.57 / 0.56 V | 0.80 / 0.73 V | sndr | |
 | noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 125 uVrms | 161 uVrms | 108 uVrms | noise | open |
 | noise terms: continuous / int1 dump / int2 dump / output gate / Co-Cf / reset / common (printed, not summed) | 44 / 80 / 50 / 66 / 20 / 5 / 2.5 | 45 / 105 / 80 / 74 / 25 / 6 / 3 | 44 / 69 / 34 / 60 / 16 / 4 / 2 | noise | int1 dump over its budget |
 | pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 71.1 deg | 86.0 deg | 66.2 deg | pm1 | met on the schematic |
 | pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.5 deg | 92.5 deg | 64.1 deg | pm2 | met |
 | common-mode loop margin, int1 / int2 (printed) | 61.9 / 69.5 deg | 64.8 / 72.7 deg | 59.6 / 70.6 deg | pm1, pm2 | no row |
-| offset: abs(mean) + 3 sigma of 30 mismatch samples (within 15 mV, tt) | 7.98 mV over 29 samples (mean 1.11, sigma 2.29 mV); sample 9 stalls in ngspice | | | offset in `.ci/run` (`signoff run`, clean clone of 31a6822) | open: a sample that does not run fails the row |
+| offset: abs(mean) + 3 sigma of 30 mismatch samples (within 15 mV, tt) | mean -0.36 mV, sigma 2.83 mV over 27 samples: -8.85 to +8.13 mV (mean - 3 sigma to mean + 3 sigma); samples 19, 26 and 27 stop in ngspice | | | offset | open: a sample that does not run fails the row |
 | jitter_advantage (>= 12 dB, model) | not built | | | model | open (step 3) |
 | model_sndr_error (<= 2 dB, model) | not built | | | model | open (step 3) |
-| Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.57 ns | 9.85 ns | phasegen | met |
+| Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.58 ns | 9.85 ns | phasegen | met |
 | int1 dump time constant (<= 1.6 ns, project's own) | 1.02 ns | 3.04 ns | 0.65 ns | switches | open at ss |
 | phase generator and logic power | 188 uW | 150 uW | 236 uW | phasegen | met (400 uW budget) |
 
-The sndr figure at tt moved from 84.4 dB (signoff sim, before the logic change) to 79.7 dB in
-`.ci/run` (after it), with THD, SFDR and power the same to within 0.2 dB and 0.01 mW: at that
-level the in-band error is close to what the transient's tolerances resolve (design review R4;
-the tighter-tolerance rerun is open as sndr-accuracy). Runs of the sndr bench take about 20
-minutes at tt (`run_seconds` 1291 in `.ci/run`), 33 to 35 minutes at ss and ff with other runs
-beside them.
+The sndr figure at ss is 60.6 dB here against 66.3 dB in a `signoff sim` run at ss before two
+changes (the logic's bank toggle, an XOR cell replaced by a flop cleared by the integrator
+reset, and the bias cell's reference capacitor); the run that would tell which moved it has not
+been made, and the next step (corners) starts from it. At tt the in-band error is close to what
+the transient's tolerances resolve (84.4 dB in that earlier run, 79.7 here, with THD, SFDR and
+power the same to within 0.2 dB and 0.01 mW; design review R4, the tighter-tolerance rerun is
+open as sndr-accuracy). Run times in that `.ci/run` (`run_seconds`): sndr 1280 s at tt and
+1444 and 1472 s at ss and ff (beside other runs), an offset sample 1030 to 1110 s, noise 36 to
+43 s, pm1 and pm2 25 to 42 s, switches and phasegen 100 to 125 s a corner; signoff's spec check
+took 5155 s.
 
 ![held output spectrum at tt](docs/sndr-spectrum.png)
 ![switch Ron against signal](docs/switch-ron.png)
 
-The plots are drawn by `make plots` (docs/plots.py) from the runs of `.ci/run` on a clean clone.
+The plots are drawn by `make plots` (docs/plots.py) from the run folders of that `.ci/run` (clean
+clone of 10bf0b3).
 
 ## Set-up
 

@@ -116,18 +116,29 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   3 us without a stall (ngspice on the samples' own decks), and the phasegen bench gives the same
   windows.
 
-## One offset mismatch sample stalled at the reference node
-- Seen: `.ci/run`, offset sample 9: "Timestep too small ... trouble with node iref" at 3.96 us;
-  the row could not be judged. Reproduced on that sample's own deck (seed 9, ngspice by hand,
-  2026-12-20): the same stall at 3.96 us after 650 s.
-- Cause: the node is the bias cell's NMOS reference diode, fed by the bench's ideal 10 uA source,
-  with nothing but gate and junction capacitance of its own; the default sparse solver lost its
-  step there in that draw (the same deck with ngspice's KLU solver ran through, 942 s, offset
-  -0.17 mV), so the stall is numerical and not a fault of the bias.
-- Fix: a 1 pF cap_cmim (Cref) across the reference diode in the bias cell, which a reference
-  input wants anyway (filtering against the pad and the phase generator's switching; pole at
-  24 MHz at tt). The deck of sample 9 with it ran through 6.21 us (982 s, offset -0.43 mV,
-  gain 0.839); the whole mismatch run is that of the `.ci/run` named in the README.
+## Offset mismatch samples stop at the Ds timer's trip (open)
+- Seen: `.ci/run` on a clean clone of 31a6822: sample 9 of 30 stopped with "Timestep too
+  small ... trouble with node iref" at 3.96 us. After a 1 pF reference capacitor was added to the
+  bias cell (`.ci/run` of 10bf0b3), sample 9 ran but samples 19, 26 and 27 stopped the same way,
+  at 5.91, 1.06 and 3.71 us, naming nodes iref, xdut.xctrl.n6 and iref. A sample that does not
+  run fails the offset row.
+- What the runs show (each sample's own deck, ngspice by hand, 2026-12-20): every stop falls
+  12.46 ns into a clock period, 7.4 ns after the rising edge, where the phase generator's Ds
+  ramp (xpg.vt, 0.51 V) crosses the trip inverter's threshold (xpg.t1 rising at 0.8 V/ns). The
+  step is cut from about 0.15 ns down to 1.25e-21 s without Newton converging, so the named node
+  is only where the last iteration moved most (different nodes for the same stop under other
+  options). The capacitor changed the draws of the devices after it, not the hazard. Sample 26
+  stopped at the same 1.06246 us with the KLU solver, with itl4 = 100, with gmin = 1e-10 and
+  with abstol = 1e-10; with rshunt = 1e12 it passed that cycle and stopped at 1.46 us, and
+  sample 27 at 5.86 us (samples 1, 2, 3, 5 and 19 ran through); method = trap and vntol = 1e-5
+  passed its first stop (runs to 1.2 us only). So some mismatch draws make that trip hard for
+  ngspice in every cycle; no simulator option tried removes it.
+- Cause: not found yet. Newton fails there at every step size, which points at the trip
+  inverter's devices (a model discontinuity at that bias in those draws) rather than the step.
+- Fix: the next step: the Ds timer's trip stage (a faster regenerative comparator in place of
+  the slow ramp through an inverter, which the leaner phase generator for CI time replaces
+  anyway), then the whole mismatch run again. The 1 pF reference capacitor stays as a filter of
+  the reference input. The offset row stays open in signoff/pending.
 
 ## signoff run looked for the logic's schematic where signoff sim did not
 - Seen: `.ci/run` on a clean clone: "schematic of emejit_ctrl: there is no file
