@@ -26,7 +26,9 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
 
 Figures of the first cut, on the schematic (the first integrator is not drawn yet), each printed
 by the `signoff run` of `.ci/run` on a clean clone of commit 10bf0b3 (2026-12-20, empty HOME;
-every bench at every corner that its row names), offset included. A row marked open is in `signoff/pending` with
+every bench at every corner that its row names); the `.ci/run` of 298389e (clean clone, 2026-12-21,
+docs, a schematic comment and the pending list changed only) printed the same figures to every digit, ended SIGNOFF
+OPEN and took 5457 s. A row marked open is in `signoff/pending` with
 its reason.
 
 | row (limit) | tt | ss | ff | bench | status |
@@ -41,7 +43,7 @@ its reason.
 | pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 71.1 deg | 86.0 deg | 66.2 deg | pm1 | met on the schematic |
 | pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.5 deg | 92.5 deg | 64.1 deg | pm2 | met |
 | common-mode loop margin, int1 / int2 (printed) | 61.9 / 69.5 deg | 64.8 / 72.7 deg | 59.6 / 70.6 deg | pm1, pm2 | no row |
-| offset: abs(mean) + 3 sigma of 30 mismatch samples (within 15 mV, tt) | mean -0.36 mV, sigma 2.83 mV over 27 samples: -8.85 to +8.13 mV (mean - 3 sigma to mean + 3 sigma); samples 19, 26 and 27 stop in ngspice | | | offset | open: a sample that does not run fails the row |
+| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | mean -0.36 mV, sigma 2.83 mV over 27 samples: -8.85 to +8.13 mV (mean - 3 sigma to mean + 3 sigma); samples 19, 26 and 27 stop in ngspice | | | offset | open: a sample that does not run fails the row |
 | jitter_advantage (>= 12 dB, model) | not built | | | model | open (step 3) |
 | model_sndr_error (<= 2 dB, model) | not built | | | model | open (step 3) |
 | Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.58 ns | 9.85 ns | phasegen | met |
@@ -55,7 +57,7 @@ been made, and the next step (corners) starts from it. At tt the in-band error i
 the transient's tolerances resolve (84.4 dB in that earlier run, 79.7 here, with THD, SFDR and
 power the same to within 0.2 dB and 0.01 mW; design review R4, the tighter-tolerance rerun is
 open as sndr-accuracy). Run times in that `.ci/run` (`run_seconds`): sndr 1280 s at tt and
-1444 and 1472 s at ss and ff (beside other runs), an offset sample 1030 to 1110 s, noise 36 to
+1444 and 1472 s at ss and ff (beside other runs), an offset sample 1026 to 1308 s, noise 36 to
 43 s, pm1 and pm2 25 to 42 s, switches and phasegen 100 to 125 s a corner; signoff's spec check
 took 5155 s.
 

@@ -19,7 +19,7 @@ results table of the README has the rest.
 | R9 drawn int1 could not be broken | Co lives only in the sampler; int1 and int2 bring o and v out as separate ports, joined in spice/emejit.spice | pm1 and pm2 break the loop at that join (Middlebrook double injection); int1.wiring_fF comes with the drawn int1 | schematic part done; layout is step 2 |
 | R10 offset margin | OTA1 input pair 35 um^2 each (NMOS, L = 1u) | `offset` bench over 30 mismatch samples (`make mc`): in the `.ci/run` of 10bf0b3, 27 samples give mean -0.36 mV, sigma 2.83 mV, so mean +- 3 sigma within -8.85 to +8.13 mV (design 11 mV, limit 15) | three samples stop in ngspice: the row is open |
 | R11 OTA2 power short | OTA2 budgeted 2.6 mW with k2 = 1 | `sndr` bench power_mw for the whole sampler | done (power row met at tt) |
-| R12 CI time | each bench prints run_seconds; `.ci/run` prints the whole run's time | the offset bench runs 124 cycles a sample (32 + 64 at zero, 8 + 16 at 50 mV, after 4 of reset), over R12's 100 by the gain stretch that the specification adds | open: 86 minutes in the `.ci/run` of 10bf0b3 on a clean clone, every bench at every corner; `ci-time` in signoff/pending |
+| R12 CI time | each bench prints run_seconds; `.ci/run` prints the whole run's time | the offset bench runs 124 cycles a sample (32 + 64 at zero, 8 + 16 at 50 mV, after 4 of reset), over R12's 100 by the gain stretch that the specification adds | open: 86 and 91 minutes in the `.ci/run` of 10bf0b3 and 298389e on clean clones, every bench at every corner; `ci-time` in signoff/pending |
 
 ## Second review of the plan (cases 1 to 4)
 
