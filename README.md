@@ -51,8 +51,8 @@ its reason.
 | phase generator and logic power | 188 uW | 150 uW | 236 uW | phasegen | met (400 uW budget) |
 
 The sndr figure at ss is 60.6 dB here against 66.3 dB in a `signoff sim` run at ss before two
-changes (the logic's bank toggle, an XOR cell replaced by a flop cleared by the integrator
-reset, and the bias cell's reference capacitor); the run that would tell which moved it has not
+changes: the logic's bank toggle (an XOR cell replaced by a flop cleared by the integrator
+reset) and the bias cell's reference capacitor; the run that would tell which moved it has not
 been made, and the next step (corners) starts from it. At tt the in-band error is close to what
 the transient's tolerances resolve (84.4 dB in that earlier run, 79.7 here, with THD, SFDR and
 power the same to within 0.2 dB and 0.01 mW; design review R4, the tighter-tolerance rerun is

@@ -127,7 +127,8 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   ramp (xpg.vt, 0.51 V) crosses the trip inverter's threshold (xpg.t1 rising at 0.8 V/ns). The
   step is cut from about 0.15 ns down to 1.25e-21 s without Newton converging, so the named node
   is only where the last iteration moved most (different nodes for the same stop under other
-  options). The capacitor changed the draws of the devices after it, not the hazard. Sample 26
+  options). The capacitor did not remove the hazard; that it moved the stops to other samples by changing
+  the mismatch draws of the devices after it is a guess, not checked. Sample 26
   stopped at the same 1.06246 us with the KLU solver, with itl4 = 100, with gmin = 1e-10 and
   with abstol = 1e-10; with rshunt = 1e12 it passed that cycle and stopped at 1.46 us, and
   sample 27 at 5.86 us (samples 1, 2, 3, 5 and 19 ran through); method = trap and vntol = 1e-5
