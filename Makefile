@@ -55,9 +55,9 @@ test: netlist
 	@echo "---- signoff/pending: open rows and unbuilt parts ----"
 	@cat signoff/pending
 
-# The PNG plots of docs/, from the run folders that signoff sim or signoff run left in build/signoff.
+# The PNG plots of doc/, from the run folders that signoff sim or signoff run left in build/signoff.
 plots:
-	python3 docs/plots.py build/signoff
+	python3 doc/plots.py build/signoff
 
 # Not built yet: each exits non-zero naming its row in signoff/pending.
 layout drc lvs pex:

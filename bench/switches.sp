@@ -187,7 +187,7 @@ echo "ron_cm_min_ohm = $&rmin"
 echo "ron_cm_vcm_ohm = $&rmid"
 echo "ron_cm_ratio = $&rratio"
 let rsmp = r_smp[6]
-* the curves, for the plot that docs/plots.py draws (switch-ron.png)
+* the curves, for the plot that doc/plots.py draws (switch-ron.png)
 set wr_singlescale
 wrdata ron.txt r_trk r_smp r_out r_d1 r_d2 r_rst r_cm
 echo "ron_smp_ohm = $&rsmp"

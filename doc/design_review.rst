@@ -5,7 +5,7 @@ emejit: second review of the plan
 The second review of the plan (an issue filed by a person) found four cases by reading the plan
 and the specification; nothing was simulated for it. Each case below held for the plan. For each:
 what held, what the design and its benches now do, the run that shows it, and its outcome. The
-review of the first design review (R1 to R12) is the table in ``docs/review.md``; the figures
+review of the first design review (R1 to R12) is the table in ``doc/review.md``; the figures
 named here are those of the README's results table, which names the run behind each.
 
 Case 1: the jitter row is predicted to miss, and would be tested only after layout

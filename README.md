@@ -61,10 +61,10 @@ open as sndr-accuracy). Run times in that `.ci/run` (`run_seconds`): sndr 1280 s
 43 s, pm1 and pm2 25 to 42 s, switches and phasegen 100 to 125 s a corner; signoff's spec check
 took 5155 s.
 
-![held output spectrum at tt](docs/sndr-spectrum.png)
-![switch Ron against signal](docs/switch-ron.png)
+![held output spectrum at tt](doc/sndr-spectrum.png)
+![switch Ron against signal](doc/switch-ron.png)
 
-The plots are drawn by `make plots` (docs/plots.py) from the run folders of that `.ci/run` (clean
+The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run` (clean
 clone of 10bf0b3).
 
 ## Set-up
@@ -88,6 +88,6 @@ naming its row in `signoff/pending`.
 `xschem/` leaf cells (ota, cmfb, tgate, phasegen, bias), `spice/` the levels above them
 (int1, int2, sampler, emejit), `rtl/` the logic, `bench/` the ngspice benches and their numpy
 post scripts, `model/` the measurement code (and the loop model used to refer sampled noise),
-`signoff/` the sign-off configuration, `docs/` the design notes, the review table, the design
+`signoff/` the sign-off configuration, `doc/` the design notes, the review table, the design
 failures met, the switch sizes and the plots (`make plots` draws them from the runs' folders),
 `doc/design_review.rst` the cases of the second review of the plan with their outcomes.
