@@ -3,6 +3,8 @@
 #   make sim CORNER=tt      the sndr bench through signoff sim (tt, ss or ff)
 #   make mc                 the offset bench over its 30 mismatch samples
 #   make test               pytest, then the whole sign-off run
+#   make accuracy           sndr at CORNER with the project's tolerances and ten times tighter (outside CI)
+#   make crossings          the blocks' short benches at the crossing corners, the loop at 0 dBFS (outside CI)
 CORNER ?= tt
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
 export PDK := ihp-sg13g2
@@ -12,7 +14,7 @@ CELLS   := ota cmfb tgate phasegen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST    := build/rtl/emejit_ctrl.spice
 
-.PHONY: netlist sim mc test plots layout drc lvs pex model sjnr datasheet clean
+.PHONY: netlist sim mc test accuracy crossings plots layout drc lvs pex model sjnr datasheet clean
 
 netlist: $(XSCHEM_NETLISTS) $(CTRL_NETLIST)
 
@@ -54,6 +56,25 @@ test: netlist
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open rows and unbuilt parts ----"
 	@cat signoff/pending
+
+# Design review R4: the two sndr runs side by side, each in its own run folder.
+accuracy: netlist
+	python3 bench/variants.py accuracy
+	$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) > build/accuracy/sndr.$(CORNER).log 2>&1 & \
+	$(SIGNOFF) sim build/accuracy/accuracy.toml sndr --corner $(CORNER) > build/accuracy/tight.$(CORNER).log 2>&1; \
+	wait $$!; grep -h "^sndr $(CORNER):" build/accuracy/sndr.$(CORNER).log build/accuracy/tight.$(CORNER).log
+
+# Crossings of the corner ranges, and the whole loop at full scale (design review P5).
+CROSS_CORNERS := slow_fastpass fast_slowpass fast_hot_lowvdd slow_hot
+CROSS_BENCHES := pm1 pm2 switches phasegen
+crossings: netlist
+	python3 bench/variants.py crossings
+	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
+	done; done
+	for c in ss ff; do $(SIGNOFF) sim build/crossings/crossings.toml fullscale --corner $$c \
+	  > build/crossings/fullscale.$$c.log 2>&1 || exit 1; done
+	grep -h "^row\|^[a-z0-9]* [a-z_]*:" build/crossings/*.log
 
 # The PNG plots of doc/, from the run folders that signoff sim or signoff run left in build/signoff.
 plots:

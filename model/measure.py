@@ -74,6 +74,14 @@ def sfdr_db(y, sig):
     return 10 * np.log10(p[sig] / others.max())
 
 
+def worst_spur_dbc(y, tones, spurs):
+    """The largest of the spur bins against the largest tone bin, in dBc."""
+    p = bin_powers(y)
+    for k in (*tones, *spurs):
+        tone_bin(k, len(y))
+    return 10 * np.log10(max(p[k] for k in spurs) / max(p[k] for k in tones))
+
+
 def sjnr_db(y_clean, y_jitter, sig, band=None):
     """SJNR: the tone's bin power of the jitter-free output over the power of the jitter error
     (output with jitter minus output without) in bins 1..band (default: the whole Nyquist band)."""

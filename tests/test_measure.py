@@ -156,3 +156,11 @@ def test_two_tone_sndr_counts_both_tones_and_the_third_order_products():
     im3 = 1.25e-4 * (np.sin(2 * np.pi * 3 * t) + np.sin(2 * np.pi * 9 * t))
     # two tones of equal power over two products each 60 dB below one tone: 60 dB
     assert measure.sndr_db(tones + im3, [5, 7], band) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("low,high", [(1e-3, 1e-4), (1e-4, 1e-3)])
+def test_worst_product_is_the_larger_in_either_order(low, high):
+    n = 128
+    t = np.arange(n) / n
+    y = sum(np.sin(2 * np.pi * k * t) for k in (5, 7)) + low * np.sin(2 * np.pi * 3 * t) + high * np.sin(2 * np.pi * 9 * t)
+    assert measure.worst_spur_dbc(y, (5, 7), (3, 9)) == pytest.approx(-60.0, abs=0.01)

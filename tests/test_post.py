@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 POSTS = {
     "bench/sndr_post.py": ["sndr.dat"],
     "bench/offset_post.py": ["offset.dat"],
+    "bench/twotone_post.py": ["twotone.dat"],
     "bench/noise_post.py": ["noise_track.dat", "noise_d1.dat", "noise_d2.dat", "noise_out.dat",
                             "noise_rppd.dat"],
 }

@@ -1,0 +1,20 @@
+emejit two-tone bench: bins 5 and 7 of 128 at -12 dBFS each, in-band SNDR with the third-order products
+* Third-order products fall in bins 3 and 9, in band, where the single-tone sndr run cannot see
+* distortion (its harmonics fold out of band). Same record as the sndr bench: 32 settling cycles
+* after the integrators' release, then 128 held samples.
+.include bench/fixture.spice
+.param f1={5/128*20e6} f2={7/128*20e6}
+.param apk=0.0625         $ -12 dBFS: 0.125 V peak differential per tone
+Vinp vinp_src 0 sin({vcm} {apk} {f1} 0 0 0)
+Vinn vinn_src 0 sin({vcm} {-apk} {f1} 0 0 0)
+Vinp2 vinp vinp_src sin(0 {apk} {f2} 0 0 0)
+Vinn2 vinn vinn_src sin(0 {-apk} {f2} 0 0 0)
+
+.save v(voutp) v(voutn)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 8210n uic
+wrdata twotone.dat v(voutp)-v(voutn)
+.endc
+.end
