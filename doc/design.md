@@ -46,8 +46,11 @@ which bank A samples, 0 when bank B samples; it toggles on each rising edge of c
 | d1X | (k+1)T + tn | (k+1)T + Ds - tn | CoX top into int1's summing node |
 (Change from the plan: its smp_X closed only for tracking, which left the shared bottom
 plate floating during out, d2 and d1, so no charge could move; here it is also closed during them.)
-CMFB clocks: p1 while clk is high, p2 while clk is low, non-overlapping (the falling edge times only
-the CMFB). Integrator reset ri while the logic's irst_n is low. Every phase comes with its complement
+CMFB clocks: p1 from kT + tn to kT + Ds - tn (the d1 window of either bank), p2 from kT + Ds + 2tn
+to (k+1)T (the out window of either bank), so they switch on edges that already move the bank
+phases. The first cut ran them from the falling clock edge, which cost about 56 time points a
+period for the CMFB alone. The CMFB settles to the same point with the short p1, since its
+equilibrium does not depend on how far Ct charges in one period. Integrator reset ri while the logic's irst_n is low. Every phase comes with its complement
 (suffix b: smpab, trkab, ..., p1b, p2b, rib), for transmission gates (en = NMOS gate, enb = PMOS gate).
 Between (k+1)T (out of the previous bank opens) and (k+1)T + Ds + tn no bank drives vout; the bench
 resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just before each rising edge.
@@ -92,3 +95,38 @@ of the first cut, with the second review's cases 2 to 4 held as the project's ow
 | Co to Cf charge after the bottom plate opens, first order (case 4) | 25 | noise_co_cf |
 | next stage's reset noise on the held charge | 10 | (in the total) |
 | total | 115 | noise |
+
+## Phase generator
+
+The phase generator (xschem/phasegen.sch) is built from six small cells: an inverter, NAND and
+NOR gates (pginv, pgnand2, pgnor2), a delay stage (pgdly), a phase driver (pgdrv) and the Ds timer
+(pgtimer). Everything it does hangs on one latch, done, which is set by the timer's trip and reset
+by a 0.5 ns pulse at each rising clock edge. While done is low, the reference current discharges
+a 0.16 pF cap_cmim from vdd; the trip stage is an NMOS against a weak PMOS load, so it fires near
+the NMOS threshold, and a feedback NMOS pulls the ramp down once it starts, so the trip
+regenerates. Once set, done precharges the capacitor again, so the falling clock edge moves only
+the clock's own gates.
+
+Two delay stages give dd (done late by tn) and ddd (a further 1.2 ns). From them:
+
+| signal | high from | to | used for |
+|---|---|---|---|
+| ed | rising edge + tn | trip | d1 (with the bank latch), p1 |
+| lb low | ddd | next rising edge | out, d2 (with the delayed bank latch), p2 |
+| en | dd | ddd | opens the bank latch, which takes bank at the sample |
+| ha, hb | the bank's sample | the other bank's sample | smp, trk, out, d2, d1 |
+
+The bank latch is open only from dd to ddd, far from the logic's clock-to-Q, so a bank phase never
+follows bank itself. ha is delayed twice (0.2 ns for trk after smp, a further 0.5 ns for the end of
+the smp gap); the inverted taps of the same delay stages serve bank b.
+
+Each delay stage is a long-channel inverter loading a cap_cmim, followed by two restoring
+inverters, so its delay rests on the MIM capacitor and its rising and falling delays match. The
+drivers take each phase to its switches' gates in 0.1 to 0.3 ns; the complement comes one stage
+later.
+
+The trip's threshold tracks the corners against the ramp. The ramp is slowest at ss (the bias
+cell's current is about 10 % low and the capacitor 10 % high), and there the NMOS threshold is
+highest against vdd, so the ramp has less to fall. An inverter near vdd/2 as the trip stage gave
+Ds of 9.9, 12.6 and 8.5 ns at tt, ss and ff; the NMOS trip gives 10.5, 10.5 and 10.7 ns
+(phasegen bench).

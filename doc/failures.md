@@ -148,3 +148,33 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   cell's schematic, whose default path is that of the xschem cells.
 - Fix: the entry names build/rtl/emejit_ctrl.spice as its schematic too; a signoff run of the
   phasegen row with it passed (a configuration of that one row, not committed).
+
+## The lean phase generator's done latch did not reset
+- Seen: phasegen bench, first try of the rebuilt generator: no phase switched; done stayed high
+  and the Ds ramp never started.
+- Cause: the rising-edge pulse that resets done came from one long-channel inverter and lasted
+  about 0.2 ns, too short to flip the NOR latch through its series PMOS.
+- Fix: the pulse's delay is a pgdly stage (about 0.5 ns).
+
+## Bank b's output gate flashed at bank a's sample
+- Seen: phasegen bench, second try: out_b 0.51 ns wide, 20 glitches, edges up to 0.61 ns.
+- Cause: a long-channel inverter loaded by three gates delayed ha far more on one edge than on
+  the other, so the out window (lb) opened before the delayed bank latch had changed.
+- Fix: every delay is a pgdly stage (long-channel inverter into a cap_cmim, then two restoring
+  inverters, rising and falling delays within 10 %), and the out window opens 1.2 ns after the
+  bank latch, a margin of about 0.5 ns over the latch's own delays.
+
+## The inverter trip stage spread Ds over 4 ns
+- Seen: phasegen bench with the bias cell: Ds 9.9, 12.6 and 8.5 ns at tt, ss and ff, 12.6 against
+  the 12 ns row.
+- Cause: the bias cell gives about 10 % less current at ss and the capacitor is 10 % larger, while
+  an inverter's threshold near vdd/2 leaves the ramp as far to fall at every corner.
+- Fix: the trip stage is an NMOS against a weak PMOS load: its threshold rises against vdd at ss
+  and falls at ff, which cancels the ramp's spread (10.5, 10.5 and 10.7 ns).
+
+## The whole loop stopped at the Ds trip with KLU
+- Seen: signoff sim sndr at tt with `.options klu`: "Timestep too small; time = 3.13573e-07 ...
+  trouble with node vinp", 8.5 ns after a rising edge, where the Ds timer trips.
+- Cause: not found. The same deck ran through 400 ns with the default solver, and with KLU and
+  rshunt = 1e12.
+- Fix: the transient decks use the default solver; KLU was worth only 7 % (tool notes).
