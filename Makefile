@@ -67,13 +67,12 @@ accuracy: netlist
 # Crossings of the corner ranges, and the whole loop at full scale (design review P5).
 CROSS_CORNERS := slow_fastpass fast_slowpass fast_hot_lowvdd slow_hot
 CROSS_BENCHES := pm1 pm2 switches phasegen
+# A bench's corners run one after another: a run empties its bench's folder.
 crossings: netlist
 	python3 bench/variants.py crossings
-	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
-	  $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
-	done; done
-	for c in ss ff; do $(SIGNOFF) sim build/crossings/crossings.toml fullscale --corner $$c \
-	  > build/crossings/fullscale.$$c.log 2>&1 || exit 1; done
+	{ for b in $(CROSS_BENCHES); do echo $$b $(CROSS_CORNERS); done; echo fullscale ss ff; } | \
+	  xargs -P 5 -L 1 sh -c 'b=$$0; for c in "$$@"; do \
+	    $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 255; done'
 	grep -h "^row\|^[a-z0-9]* [a-z_]*:" build/crossings/*.log
 
 # The PNG plots of doc/, from the run folders that signoff sim or signoff run left in build/signoff.

@@ -20,7 +20,7 @@ CROSSINGS = [
 FULLSCALE = '''
 [[bench]]
 name = "fullscale"
-deck = "bench/fullscale.sp"
+deck = "build/crossings/fullscale.sp"
 minutes = 90
 post = "python3 bench/sndr_post.py"
 '''
@@ -38,7 +38,20 @@ def tighten(text):
     return text.replace(line[0], f'options = "{joined}"')
 
 
+def fullscale_deck():
+    """The sndr deck with its tone at 0 dBFS (0.5 V peak differential)."""
+    deck = (ROOT / "bench/sndr.sp").read_text()
+    line = re.search(r"^\.param apk=.*$", deck, re.M)
+    if line is None:
+        sys.exit("bench/sndr.sp has no .param apk line")
+    deck = deck.replace(line[0], ".param apk=0.25", 1).replace("-6 dBFS", "0 dBFS", 1)
+    out = ROOT / "build/crossings/fullscale.sp"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(deck)
+
+
 def crossings(text):
+    fullscale_deck()
     corners = "".join(
         f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
         f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\nparams = {{vcm = 0.6}}\n'
