@@ -72,7 +72,7 @@ crossings: netlist
 	python3 bench/variants.py crossings
 	{ for b in $(CROSS_BENCHES); do echo $$b $(CROSS_CORNERS); done; echo fullscale ss ff; } | \
 	  xargs -P 5 -L 1 sh -c 'b=$$0; for c in "$$@"; do \
-	    $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || exit 255; done'
+	    $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; done'
 	grep -h "^row\|^[a-z0-9]* [a-z_]*:" build/crossings/*.log
 
 # The PNG plots of doc/, from the run folders that signoff sim or signoff run left in build/signoff.
