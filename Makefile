@@ -8,7 +8,7 @@ CORNER ?= tt
 export PDK := ihp-sg13g2
 SIGNOFF ?= signoff
 CONFIG  := signoff/emejit.toml
-CELLS   := ota cmfb tgate phasegen bias
+CELLS   := ota cmfb tgate gboost nswitch phasegen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST    := build/rtl/emejit_ctrl.spice
 

@@ -3,7 +3,7 @@
 * int2 with its own R2, C2, switches and CMFB, fed by the bias cell (iref = 10 uA from vdd), and
 * its real load: the sampler (spice/sampler.spice) with bank b tracking v2 (trkb and smpb closed:
 * Co_b + Cf_b = 8 pF a side through the track gates) and the next stage's 0.5 pF on vout. In the
-* dump phase bank a's d2 and out gates are closed with smpa: Cf_a (4 pF, bottom plate at vcm) hangs
+* dump phase bank a's d2 and out gates are closed with smpa: Cf_a (4 pF, bottom plate at vss) hangs
 * on each summing node and Co_a drives vout. In the track phase bank a's d2 and out are open.
 * int1's output drives R2 from a low impedance: here a source at vcm.
 * Method: Middlebrook's double injection at the join of the OTA output (o2) and the C2 net (v2),
@@ -60,6 +60,12 @@ Vsmpb smpb 0 {vdd}
 Vsmpbb smpbb 0 0
 Vtrkb trkb 0 {vdd}
 Vtrkbb trkbb 0 0
+* Bank b's boosted track line (gboost) is held through 1 ohm at 1.2 x vdd, about the level its
+* gboost reaches on this load (switches bench boost_trk_v). A boosted level exists only after a
+* rising edge, and a transient that started with trkb low, or from the gboost's own DC state,
+* stopped at its first steps here.
+Rhtb xsmp.trkbh vhtb 1
+Vhtb vhtb 0 {1.2*vdd}
 Vri ri 0 0
 Vrib rib 0 {vdd}
 

@@ -29,15 +29,19 @@ xota g2p g2n o2p o2n vcmfb ib vdd vss ota w5=320u w7=160u wc=30u lz=2u
 * CMFB on the C2 net, reference vb (bias cell replica of OTA2's sinks)
 xcmfb v2p v2n vcm vb vcmfb p1 p1b p2 p2b vdd vss cmfb
 
-* d2 dump gates, crossed: Cf_n -> g2p, Cf_p -> g2n (4 pF in about 38 ns); 6.6u/20u in two
+* d2 dump gates, crossed: Cf_n -> g2p, Cf_p -> g2n (4 pF in about 38 ns); 9.9u/30u in three
 * fingers, l = 0.3u (switch sizes note, section "Sizes")
-xd2ap cfan g2p d2a d2ab vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
-xd2an cfap g2n d2a d2ab vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
-xd2bp cfbn g2p d2b d2bb vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
-xd2bn cfbp g2n d2b d2bb vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
+xd2ap cfan g2p d2a d2ab vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2an cfap g2n d2a d2ab vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2bp cfbn g2p d2b d2bb vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2bn cfbp g2n d2b d2bb vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
 
 * reset gates across C2
 xrstp g2p v2n ri rib vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 xrstn g2n v2p ri rib vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+
+* estimated wire loads (ideal, until int2 is drawn): the summing nodes
+cwg2p g2p vss 50f
+cwg2n g2n vss 50f
 
 .ends int2
