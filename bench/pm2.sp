@@ -27,9 +27,9 @@
 * top plates and the frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band
 .option rshunt=1e9
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
-Vrs vrs 0 {vdd}
+Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iref vrs iref 10u
 Vipg ipg 0 {vdd/2}
 Xbias iref ib1 ib2 ipg vb1 vb2 vdd 0 bias
@@ -60,12 +60,11 @@ Vsmpb smpb 0 {vdd}
 Vsmpbb smpbb 0 0
 Vtrkb trkb 0 {vdd}
 Vtrkbb trkbb 0 0
-* Bank b's boosted track line (gboost) is held through 1 ohm at 1.2 x vdd, about the level its
-* gboost reaches on this load (switches bench boost_trk_v). A boosted level exists only after a
-* rising edge, and a transient that started with trkb low, or from the gboost's own DC state,
-* stopped at its first steps here.
+* Bank b's boosted track line (gboost) is held through 1 ohm at 1.15 x vdd, about the level its
+* gboost reaches on this load (switches bench boost_trk_v), because a boosted level exists only
+* after a rising edge.
 Rhtb xsmp.trkbh vhtb 1
-Vhtb vhtb 0 {1.2*vdd}
+Vhtb vhtb 0 dc {1.15*vdd} pwl(0 0 20n {1.15*vdd})
 Vri ri 0 0
 Vrib rib 0 {vdd}
 
@@ -119,7 +118,9 @@ foreach ph 0 1
   op
   let vbv = v(vb2)
   alter vhold dc = vbv
-  tran 0.25n 2u 0
+  * The settling transient starts from zero with the supplies ramped over 20 ns (uic), as in the
+  * sndr bench. Started from the .op, it stopped within its first picosecond at ss and ff.
+  tran 0.25n 2u 0 uic
   let ocm = v(o2p)/2+v(o2n)/2
   meas tran vcmfb_tr avg v(xint2.vcmfb) from=1.9u to=1.95u
   meas tran ocm_tr avg ocm from=1.9u to=1.95u

@@ -55,10 +55,12 @@ xsmpbn bbn vss smpb vss nswitch wn=60u l=0.13u nf=6
 
 * -------------------------------------------------------- top-plate track gates
 * trk: v2 = 0.6 +- 0.3 V onto 4 pF within ~38 ns. The NMOS gates are driven to about
-* 1.2 x vdd by gboost (CB 12u for the four gates of a bank), which brings the worst-case Ron
+* 1.15 x vdd by gboost (CB 10u for the four gates of a bank), which brings the worst-case Ron
 * near the common mode down and flattens it against signal; the PMOS gates stay on trkXb.
-xbta trka trkab trkah vdd vss gboost cb=12u
-xbtb trkb trkbb trkbh vdd vss gboost cb=12u
+* The boosted line floats, so it follows part of v2's swing through the gate capacitance;
+* CB keeps it below the 1.65 V oxide limit at ff with that swing (switches bench).
+xbta trka trkab trkah vdd vss gboost cb=10u
+xbtb trkb trkbb trkbh vdd vss gboost cb=10u
 xtcoap v2p coap trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
 xtcfap v2p cfap trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
 xtcoan v2n coan trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5

@@ -39,7 +39,7 @@ which bank A samples, 0 when bank B samples; it toggles on each rising edge of c
 1 ns non-overlap. For bank X sampling at t = kT + Ds:
 | phase | closes (high) | opens (low) | switches |
 |---|---|---|---|
-| smpX | kT + Ds + tn (after the sample) | (k+2)T + Ds (its next sample) | shared bottom plate of CoX and CfX to vcm; its opening is the sampling instant; so smp is open only from the sample until out closes (about tn) |
+| smpX | kT + Ds + tn (after the sample) | (k+2)T + Ds (its next sample) | shared bottom plate of CoX and CfX to vss; its opening is the sampling instant; so smp is open only from the sample until out closes (about tn) |
 | trkX | (k-1)T + Ds + tn | kT + Ds + ~0.3 ns, after smpX opens | top plates of CoX and CfX (two gates) on v2 |
 | outX | kT + Ds + tn | (k+1)T + small delay, before d1X closes | CoX top on vout |
 | d2X | as outX | as outX | CfX top into int2's summing node |
@@ -54,6 +54,9 @@ resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just 
 
 ## Cells and ports (order matters)
 - tgate: a b en enb vdd vss, with subcircuit parameters wn wp l nf (nf fingers of wn/nf, wp/nf).
+- gboost: in inb h vdd vss, parameter cb (width of its 5 um tall cap_cmim). h follows in, boosted to
+  about 1.2 x vdd while in is high; it drives the en of the track and d1 gates (switch sizes note).
+- nswitch: a b en vss, parameters wn l nf. The NMOS that ties each shared bottom plate to vss.
 - ota: inp inn outp outn vcmfb ibias vdd vss. outp - outn = A*(inp - inn).
 - cmfb: outp outn vcm vbias vcmfb p1 p1b p2 p2b vdd vss.
 - bias: iref ib1 ib2 ipg vb1 vb2 vdd vss: iref = 10 uA from the bench into an NMOS diode;
@@ -71,7 +74,8 @@ resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just 
 - int2 (spice/int2.spice): v1p v1n o2p o2n v2p v2n cfap cfan cfbp cfbn d2a d2ab d2b d2bb
   ri rib p1 p1b p2 p2b vcm ib vb vdd vss. OTA2, CMFB, R2, C2, d2 switches, reset switch.
 - sampler (spice/sampler.spice): v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
-  smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd vss. Both banks: Co and
+  smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd vss (vcm and the smp
+  complements are no longer used inside, since the bottom plates moved to vss). Both banks: Co and
   Cf per side per bank sharing one bottom-plate node and one bottom-plate switch (smp), separate top
   gates for Co and Cf (trk), output gates (out).
 - emejit top (spice/emejit.spice): vinp vinn voutp voutn vcm iref clk rst_n vdd vss.

@@ -148,3 +148,61 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   cell's schematic, whose default path is that of the xschem cells.
 - Fix: the entry names build/rtl/emejit_ctrl.spice as its schematic too; a signoff run of the
   phasegen row with it passed (a configuration of that one row, not committed).
+
+## The noise bench counted the bottom plates' noise as charge on Co and Cf
+- Seen: the int1 dump term was 80 uVrms at tt and 105 at ss, and 60 % of the variance behind it
+  lay above 1 GHz, where the .noise density across Co's top plates stayed near 1 nV/rtHz up to
+  10 GHz; OTA1's loop crosses over near 100 MHz.
+- Cause: the bench read v(coap, coan), the top plates against ground. The bottom-plate switch's
+  thermal noise (4kT x 60 ohm is 1 nV/rtHz) moves both plates of Co together and leaves its
+  charge alone, which is what the dump delivers.
+- Fix: the bench reads the voltage across each capacitor, top less its shared bottom plate, on
+  both sides (noiseless E sources). With the first-cut circuit (01df30d, only the bench changed)
+  the int1 dump term became 45, 38 and 46 uVrms and the int2 dump term 20, 25 and 16 at tt, ss
+  and ff; the total 95, 102 and 90 uVrms.
+
+## The gate booster did not latch at ss
+- Seen: in the first gboost draft, h rose only to 0.78 V at ss (1.08 V), so the boosted gates
+  were weaker than unboosted ones (a prototype deck run by hand).
+- Cause: the precharge pulse was about 0.15 ns, too short for MNP to pull the gate of the
+  precharge PMOS down against MPR, and the kick came before h had reached vdd.
+- Fix: the first two delay stages at l = 0.4u (a pulse of about 0.3 ns), MPR at 0.5u/1u, and
+  the kick two slower stages (l = 0.8u) after the pulse ends.
+
+## The switches miss their windows at ss: closed by boosted gates and a bottom plate at vss
+- Seen: the note above on the int1 dump switch (d1 3.0 ns, trk 4.5 ns, d2 7.5 ns, held error
+  2.9 mV at ss).
+- Fix: the NMOS gates of the track and d1 gates are driven to about 1.2 x vdd by gboost, the
+  shared bottom plates sit at vss behind an NMOS with the full supply on its gate (nswitch),
+  and the d2 gates are 1.5 times wider. The switches bench on 3643fd5 meets the four rows at
+  tt, ss and ff (switch sizes note).
+
+## A lower OTA1 zero alone cost the track phase its margin at ss
+- Seen: with Rz at 4u (1.1 kOhm) the int1 dump left -0.8 % on Co at every corner, but pm1 gave
+  58.1 degrees at ss in the track phase, where the loop gain then crossed 0 dB a second time
+  near 360 MHz.
+- Cause: the zero cancelled the output pole, and the gain stayed near 0 dB up to where the
+  kit's parasitic poles take the phase.
+- Fix: Rz at 3u with OTA1's stage-2 current raised 1.5 times (w5 = 240u, w7 = 120u): pm1 gives
+  76 degrees at ss and the dump bench -0.46 % at ss.
+
+## The frozen-switch benches stalled on the boosted lines
+- Seen: pm1 stopped with 'timestep too small' 1.6 us into a settling transient, pm1 and pm2 at
+  their first steps once an inductor of 1e12 H held the boosted line, and pm2 at ss and ff at
+  its first steps with a resistor hold too.
+- Cause: a boosted level exists only after a rising edge; in a DC operating point the gboost
+  output and its precharge gate are held only by leakage. The 1e12 H inductor made the
+  transient's matrix ill-conditioned. The pm2 stall, with an off gboost on bank a, was not
+  traced further.
+- Fix: the holds are 1 ohm to a source during the frozen runs and 1e15 ohm during the
+  transients (noise, pm1), whose gboost is started by a rising phase so the level can be read;
+  pm2 holds bank b's line at 1.2 x vdd and starts its transient from zero with the supplies
+  ramped (uic), as the sndr bench does.
+
+## OTA2 lost its margin at ff behind the boosted track gates
+- Seen: pm2 gave 58.6 degrees at ff in the track phase (72.5 at tt in the first cut, 60.7 at tt
+  before the fix).
+- Cause: the boosted track gates and the bottom plates at vss put bank b's 8 pF on v2 through
+  about 100 ohm instead of 300, so the load stays capacitive up to OTA2's crossover.
+- Fix: OTA2's Cc from 1.35 to 1.73 pF (34u) and Rz from 2u to 3u: 70.8 degrees at ff (pm2 on a
+  copy of its ff deck with only the OTA2 line changed).
