@@ -18,8 +18,8 @@
 * capacitor's charge unchanged to first order.
 *
 * Switch sizes and their Ron against signal at each corner: the switch sizes note,
-* from bench/switches.sp. All gates use l = 0.3u (lowest worst-case Ron per um
-* at ss); a wide switch is one tgate in fingers of at most 10 um (nf).
+* from bench/switches.sp. The top-plate gates use l = 0.3u (lowest worst-case Ron per um
+* at ss); a wide switch is one device in fingers of at most 10 um (nf).
 *
 * Ports as in the design notes, section "Cells and ports".
 .subckt sampler v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn

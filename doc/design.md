@@ -21,8 +21,9 @@ specification's 0.5 Vppd), about 1 Vppd at full scale.
 - C2 = 2 pF per side; Cf = a2*C2 = 4 pF per side per bank; R2 = T*k1/(k2*C2) = 10 kOhm (rppd).
 - vcm = 0.6 V (from the bench) at every corner; bench reference current iref = 10 uA, sourced by the
   bench from vdd into the bias block's iref pin.
-- Power budget at tt (limit 5 mW at 1.2 V): OTA1 with CMFB 1.3 mW, OTA2 with CMFB 2.6 mW, bias
-  0.1 mW, phase generator and logic 0.4 mW.
+- Power budget at tt (limit 5 mW at 1.2 V): OTA1 with CMFB 1.7 mW (its stage 2 carries 1.5 times
+  the first cut's current, for the int1 dump's settling), OTA2 with CMFB 2.6 mW, bias 0.1 mW, phase
+  generator and logic 0.4 mW, gate boosters 0.05 mW.
 
 ## Polarity (fully differential)
 - int1: R1 from vinp to OTA1 summing node g1p, C1 from g1p to v1n (and vinn->g1n, C1 g1n->v1p), so
@@ -82,17 +83,32 @@ resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just 
 
 ## Noise budget
 
-Input-referred, 0.1 to 2 MHz, limit 120 uVrms at every corner. The noise bench prints each term
-(the continuous part from a frozen .noise run; each sampled term from the noise left on its
-capacitor, referred to the input through the loop's transfer for its injection point). Budget
-of the first cut, with the second review's cases 2 to 4 held as the project's own rows:
+Input-referred, 0.1 to 2 MHz, limit 120 uVrms at every corner. The noise bench prints each term:
+the continuous part from a frozen .noise run, and each sampled term from the noise left across its
+capacitor (top plate less its shared bottom plate), referred to the input through the loop's
+transfer for its injection point. The second review's cases 2 to 4 are held as the project's own
+rows. The budget below sums to 119.6 uVrms, and every term of the bench's runs on ee20d3e stays
+within it:
 
-| term | budget (uVrms) | row |
-|---|---|---|
-| continuous: R1, OTA1, R2 and OTA2 through int1 | 50 | (in the total) |
-| int1 dump: kT/C of the d1 and smp gates with Co, OTA1 wideband noise folded (case 2) | 60 | noise_int1_dump |
-| int2 dump: the same on Cf, first-order shaped | 40 | (in the total) |
-| output gate on the load, unshaped (case 3) | 70 | noise_output_gate |
-| Co to Cf charge after the bottom plate opens, first order (case 4) | 25 | noise_co_cf |
-| next stage's reset noise on the held charge | 10 | (in the total) |
-| total | 115 | noise |
+    signoff sim signoff/emejit.toml noise --corner tt   (and ss, ff)
+
+| term | budget | row | tt | ss | ff |
+|---|---|---|---|---|---|
+| continuous: R1, OTA1, R2 and OTA2 through int1 | 50 | (in the total) | 44.0 | 45.3 | 43.7 |
+| int1 dump: kT/C of the d1 and smp gates with Co, OTA1's noise while Co hangs on g1 (case 2) | 60 | noise_int1_dump | 52.1 | 52.6 | 49.9 |
+| int2 dump: the same on Cf, first-order shaped | 35 | (in the total) | 19.4 | 24.4 | 15.4 |
+| output gate on the load, unshaped (case 3) | 78 | noise_output_gate | 65.6 | 72.2 | 60.3 |
+| Co to Cf charge after the bottom plate opens, first order (case 4) | 28 | noise_co_cf | 20.1 | 25.4 | 15.5 |
+| next stage's reset noise on the held charge | 10 | (in the total) | 5.0 | 6.3 | 3.9 |
+| total | 119.6 | noise | 98.8 | 106.4 | 92.4 |
+
+The output gate gets the largest share. Its noise is kT over the series capacitance of Co and the
+0.5 pF load, so it is set by the load and the held gain rather than by any size of ours, and at
+ss the held gain falls as R1 and Co grow with the worst-case passives (sndr bench vout_pp 0.374 V
+at ss against 0.416 V at tt in the first cut). The Co to Cf term grows at ss for the same reason.
+
+The int1 dump term is about 45 uVrms of Co's own kT/C and OTA1's wideband noise on top. The
+boosted d1 gate widens the band over which Co sees the summing node (its time constant falls from
+3.0 to 0.75 ns at ss), and with it and the faster OTA1 the term rose from 45 to 52 uVrms at tt.
+The first cut's 80 and 105 uVrms at tt and ss counted the bottom plates' own noise, which moves both
+plates together (design failures, "The noise bench counted the bottom plates' noise").

@@ -184,7 +184,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: the zero cancelled the output pole, and the gain stayed near 0 dB up to where the
   kit's parasitic poles take the phase.
 - Fix: Rz at 3u with OTA1's stage-2 current raised 1.5 times (w5 = 240u, w7 = 120u): pm1 gives
-  76 degrees at ss and the dump bench -0.46 % at ss.
+  81.4 degrees at ss and the dump bench -0.46 % at ss (ee20d3e).
 
 ## The frozen-switch benches stalled on the boosted lines
 - Seen: pm1 stopped with 'timestep too small' 1.6 us into a settling transient, pm1 and pm2 at
