@@ -15,7 +15,10 @@ T {CB sets the level and is chosen per load: h must stay below 1.65 V at ff (1.3
 the kit's limit for every terminal pair of an sg13_lv device. The switches bench prints
 the largest gate-oxide voltage at each corner. PMOS bulks sit on vdd, so h forward-biases
 the drains of MPH and MPG by at most 0.25 V (picoamperes).} -400 -260 0 0 0.25 0.25 {}
-C {code_shown.sym} -400 -100 0 0 {name=s1 only_toplevel=false value=".param cb=12u"}
+T {MPX clamps h near vdd + |Vtp| (about 1.6 V). While its phase is high, h floats and follows
+part of the switches' channel voltage through their gate capacitance; at power-up, before the
+common-mode loops settle, that lifted it to 1.70 V at tt in the whole circuit.} -400 -120 0 0 0.25 0.25 {}
+C {code_shown.sym} -400 10 0 0 {name=s1 only_toplevel=false value=".param cb=12u"}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=in}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=inb}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=h}
@@ -136,6 +139,11 @@ C {lab_pin.sym} 1020 570 0 1 {name=l89 lab=pg}
 C {lab_pin.sym} 980 600 0 0 {name=l90 lab=pre}
 C {lab_pin.sym} 1020 630 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1020 600 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CB model=cap_cmim w=cb l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l93 lab=h}
-C {lab_pin.sym} 1200 630 0 1 {name=l94 lab=kick}
+C {pfet.sym} 1200 600 0 0 {name=MPX w=4u l=0.5u ng=1}
+C {lab_pin.sym} 1220 570 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 1220 630 0 1 {name=l95 lab=h}
+C {lab_pin.sym} 1220 600 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CB model=cap_cmim w=cb l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 1 {name=l97 lab=h}
+C {lab_pin.sym} 200 830 0 1 {name=l98 lab=kick}

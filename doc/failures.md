@@ -206,3 +206,15 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   about 100 ohm instead of 300, so the load stays capacitive up to OTA2's crossover.
 - Fix: OTA2's Cc from 1.35 to 1.73 pF (34u) and Rz from 2u to 3u: 70.8 degrees at ff (pm2 on a
   copy of its ff deck with only the OTA2 line changed).
+
+## A boosted track line reached 1.70 V at power-up
+- Seen: the whole circuit at tt (the sndr deck with the boosted lines saved, ee20d3e) held bank
+  a's track line at 1.70 V 81 ns after the supply ramp, during reset; in steady operation it
+  stays at 1.44 V.
+- Cause: while its phase is high the boosted line floats on CB, and it follows part of the track
+  channels' voltage through their gate capacitance. Before the common-mode loops settle, v2's
+  common mode moves far from vcm, and the line went with it.
+- Fix: a clamp PMOS (MPX, 4u/0.5u) from the line to vdd, gate on vdd, which conducts once the
+  line is about |Vtp| above vdd. The same power-up then peaks at 1.57 V at tt; in steady
+  operation the clamp leaks a 26 mV droop over a 34 ns window at ff (gboost alone, its track
+  load).
