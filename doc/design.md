@@ -87,7 +87,7 @@ Input-referred, 0.1 to 2 MHz, limit 120 uVrms at every corner. The noise bench p
 the continuous part from a frozen .noise run, and each sampled term from the noise left across its
 capacitor (top plate less its shared bottom plate), referred to the input through the loop's
 transfer for its injection point. The second review's cases 2 to 4 are held as the project's own
-rows. The budget below sums to 119.6 uVrms, and every term of the bench's runs on ee20d3e stays
+rows. The budget below sums to 119.6 uVrms, and every term of the bench's runs on 132b308 stays
 within it:
 
     signoff sim signoff/emejit.toml noise --corner tt   (and ss, ff)
@@ -95,12 +95,12 @@ within it:
 | term | budget | row | tt | ss | ff |
 |---|---|---|---|---|---|
 | continuous: R1, OTA1, R2 and OTA2 through int1 | 50 | (in the total) | 44.0 | 45.3 | 43.7 |
-| int1 dump: kT/C of the d1 and smp gates with Co, OTA1's noise while Co hangs on g1 (case 2) | 60 | noise_int1_dump | 52.1 | 52.6 | 49.9 |
+| int1 dump: kT/C of the d1 and smp gates with Co, OTA1's noise while Co hangs on g1 (case 2) | 60 | noise_int1_dump | 52.0 | 52.5 | 49.8 |
 | int2 dump: the same on Cf, first-order shaped | 35 | (in the total) | 19.4 | 24.4 | 15.4 |
 | output gate on the load, unshaped (case 3) | 78 | noise_output_gate | 65.6 | 72.2 | 60.3 |
 | Co to Cf charge after the bottom plate opens, first order (case 4) | 28 | noise_co_cf | 20.1 | 25.4 | 15.5 |
 | next stage's reset noise on the held charge | 10 | (in the total) | 5.0 | 6.3 | 3.9 |
-| total | 119.6 | noise | 98.8 | 106.4 | 92.4 |
+| total | 119.6 | noise | 98.8 | 106.3 | 92.3 |
 
 The output gate gets the largest share. Its noise is kT over the series capacitance of Co and the
 0.5 pF load, so it is set by the load and the held gain rather than by any size of ours, and at

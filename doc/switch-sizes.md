@@ -11,10 +11,10 @@ measures give them the drive they need:
   plate that stays at one voltage through tracking, holding and both dumps leaves every charge
   that the loop transfers unchanged, so nothing else moves. The integrators' inputs and outputs
   stay at vcm.
-- The NMOS gates of the track (trk) and int1 dump (d1) switches are boosted to about 1.2 × vdd
-  (1.13 at ff, 1.22 at ss) by the `gboost` cell. Their PMOS gates stay on the phase complements.
+- The NMOS gates of the track (trk) and int1 dump (d1) switches are boosted to about 1.15 × vdd
+  (1.11 at ff, 1.21 at ss) by the `gboost` cell. Their PMOS gates stay on the phase complements.
 
-The figures below come from `bench/switches.sp` on commit ee20d3e:
+The figures below come from `bench/switches.sp` on commit 132b308:
 
     signoff sim signoff/emejit.toml switches --corner tt   (and ss, ff)
 
@@ -43,14 +43,18 @@ on each side:
 
 | figure | tt | ss | ff | bound |
 |---|---|---|---|---|
-| boost_trk_v (track line) | 1.405 | 1.307 | 1.486 |  |
-| boost_d1_v (d1 line) | 1.408 | 1.314 | 1.495 |  |
-| gate_oxide_max_v | 1.436 | 1.341 | 1.515 | row switch_gate_oxide, at most 1.65 |
+| boost_trk_v (track line) | 1.396 | 1.304 | 1.468 |  |
+| boost_d1_v (d1 line) | 1.405 | 1.311 | 1.488 |  |
+| gate_oxide_max_v | 1.429 | 1.338 | 1.503 | row switch_gate_oxide, at most 1.65 |
 | ron_smp_ohm (nswitch at 0 V) | 9.9 | 11.4 | 10.4 |  |
 
 The noise bench reads the track line's first kick in its start-up transient, before v2's common
-mode has settled: 1.30, 1.22 and 1.61 V at tt, ss and ff (ee20d3e). That is inside the limit but
-above this bench's figure, so the whole circuit's power-up at ff should be checked for it too.
+mode has settled: 1.30, 1.23 and 1.56 V at tt, ss and ff (132b308). At power-up the whole circuit moves
+v2's common mode far from vcm, and without a clamp the floating line followed it to 1.70 V at tt
+(the sndr deck cut to 400 ns with the boosted lines saved, ngspice by hand on ee20d3e). A clamp
+PMOS from h to vdd, with its gate on vdd, now conducts once h is about |Vtp| above vdd: the same
+run on 132b308 peaks at 1.57 V at tt and 1.59 V at ff. In steady operation of the whole circuit at
+ff, with v2 swinging 0.76 Vppd, the track line sat at 1.54 V (the full sndr deck, ee20d3e).
 
 The PMOS bulks inside gboost sit on vdd, so a boosted h forward-biases the drains of two of its
 PMOS by at most 0.2 V, which passes picoamperes.
@@ -87,9 +91,9 @@ widened (from two fingers to three) rather than boosted.
 
 | use | tt | ss | ff |
 |---|---|---|---|
-| trk | 133 / 112 / 1.8 | 203 / 172 / 2.6 | 104 / 98 / 1.2 |
+| trk | 135 / 114 / 1.8 | 206 / 174 / 2.6 | 107 / 100 / 1.3 |
 | out, reset | 2522 / 2370 / 2.2 | 7858 / 7787 / 4.9 | 1509 / 1439 / 1.4 |
-| d1 | 118 / 76 / 2.4 | 176 / 111 / 3.6 | 85 / 67 / 1.6 |
+| d1 | 119 / 76 / 2.4 | 177 / 112 / 3.6 | 86 / 68 / 1.6 |
 | d2 | 369 / 338 / 2.2 | 1094 / 1094 / 4.9 | 226 / 212 / 1.4 |
 | cmfb | 3789 / 3620 / 2.1 | 12471 / 11861 / 5.0 | 2250 / 2173 / 1.3 |
 
@@ -99,10 +103,10 @@ widened (from two fingers to three) rather than boosted.
 
 | figure | tt | ss | ff | bound or window |
 |---|---|---|---|---|
-| tau_trk_ns (4 pF x Rtrk,max + 8 pF x Rsmp) | 0.61 | 0.90 | 0.50 | row switch_trk, at most 2.0 |
-| tau_trk_ratio (largest / smallest over signal) | 1.60 | 2.24 | 1.20 |  |
+| tau_trk_ns (4 pF x Rtrk,max + 8 pF x Rsmp) | 0.62 | 0.91 | 0.51 | row switch_trk, at most 2.0 |
+| tau_trk_ratio (largest / smallest over signal) | 1.61 | 2.26 | 1.21 |  |
 | tau_d1_ns ((Rd1 at 0.6 V + Rsmp) x 4 pF) | 0.34 | 0.49 | 0.31 |  |
-| tau_d1_max_ns (with Rd1,max) | 0.51 | 0.75 | 0.38 | row switch_d1, at most 1.6 |
+| tau_d1_max_ns (with Rd1,max) | 0.51 | 0.76 | 0.39 | row switch_d1, at most 1.6 |
 | tau_d2_ns | 1.51 | 4.42 | 0.95 | row switch_d2, at most 5.0 |
 | tau_out_ns ((Rout + Rsmp) x 0.44 pF) | 1.13 | 3.50 | 0.68 | 38 ns window |
 | tau_rst1_ns (Rreset x 8.9 pF) | 22 | 70 | 13 | reset time |
@@ -120,11 +124,11 @@ from it.
 
 | figure | tt | ss | ff | bound |
 |---|---|---|---|---|
-| held_gain (ideal Co/(Co+CL) = 0.889) | 0.901 | 0.905 | 0.897 |  |
-| held_gain_err_pct | 1.3 | 1.8 | 0.9 |  |
-| held_delay_ns (tracking lag) | 0.47 | 0.76 | 0.40 |  |
-| held_err_mv (of 0.45 V peak) | 0.90 | 0.74 | 0.68 | row held_linearity, at most 1.0 |
-| held_cm_mv (output common-mode shift) | 1.2 | 2.3 | 0.3 |  |
+| held_gain (ideal Co/(Co+CL) = 0.889) | 0.901 | 0.905 | 0.898 |  |
+| held_gain_err_pct | 1.4 | 1.8 | 1.0 |  |
+| held_delay_ns (tracking lag) | 0.48 | 0.77 | 0.41 |  |
+| held_err_mv (of 0.45 V peak) | 0.89 | 0.79 | 0.71 | row held_linearity, at most 1.0 |
+| held_cm_mv (output common-mode shift) | 1.3 | 2.3 | 0.5 |  |
 
 The gain is about 1 % above Co/(Co+CL) because the junctions of the trk, d1 and out gates on
 Co's top plate sample v2 too and share into the load.
