@@ -178,3 +178,27 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: not found. The same deck ran through 400 ns with the default solver, and with KLU and
   rshunt = 1e12.
 - Fix: the transient decks use the default solver; KLU was worth only 7 % (tool notes).
+
+## The whole loop stopped during the int1 dump at tt
+- Seen: `signoff sim signoff/emejit.toml sndr --corner tt` (commit ec1c71c, default solver):
+  "Timestep too small; time = 4.26295e-06 ... trouble with node iref", 7.9 ns after a rising edge,
+  in period 85 of 164; the sndr, power and timing rows got no value. The step before the stop was
+  0.93 ns long, in the quiet tail of bank b's int1 dump (Co b held 4 mV, d1b still closed); the
+  Ds timer was still ramping and its trip stage idle.
+- Cause: not found. The stop falls where the first cut's stops fell (late in the d1 window, tool
+  notes and the note on the Ds trip above), not at the trip, so the new trip stage did not remove
+  it. Until then the run gave 274 accepted time points a period and 9.5 Newton iterations a point.
+- Fix: open. The offset bench's 30 samples (52 periods each) show how often it happens.
+
+## The lean phase generator did not cut the whole loop's time points
+- Seen: sndr deck cut to 400 ns at tt, periods 5 to 7: 268 points a period with the new phase
+  generator against 274 with the first cut's (the first cut's deck and netlists of 01df30d, run by
+  hand). The falling clock edge now costs about 30 points instead of 59, but the trip and sample
+  cluster grew from about 86 to 111 points over 8 to 13 ns after the edge, and the rising-edge
+  cluster stayed near 75.
+- Cause: the points follow the sequence of events more than the phase generator's size: trip,
+  done, d1 and p1 opening, the sample, trk opening, smp closing, out, d2 and p2 closing are five
+  instants 0.3 to 0.7 ns apart, each followed by the integrators' own settling, and the d1 dump
+  at the rising edge sets the OTA1 transient.
+- Fix: open. Each whole-loop period costs about 7 s of CPU on this machine, so a 164-period sndr run
+  takes about 20 minutes, against the 8-minute budget.
