@@ -11,7 +11,7 @@ C {iopin.sym} -600 -510 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -480 0 0 {name=p5 lab=vss}
 T {pgdly: delay stage, y = a and yb = not a, both delayed by the same amount} -600 -760 0 0 0.3 0.3 {}
 T {slow stage: long channel into a cap_cmim, so the delay rests on the MIM capacitor;
-wp = 5 x wn balances the rising and falling delays (0.47 / 0.50 ns at tt for l = 1u, c = 3u)} -250 -400 0 0 0.2 0.2 {}
+wp = 5 x wn balances the rising and falling delays (about 0.5 ns at tt for l = 1u, c = 3u, within 10 %)} -250 -400 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -300 0 0 {name=MP1 w=2.5u l=l ng=1}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=m}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=a}

@@ -43,8 +43,8 @@ C {lab_pin.sym} 180 -300 0 0 {name=l20 lab=pre}
 C {lab_pin.sym} 220 -270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l22 lab=vdd}
 T {Trip stage: the NMOS against a weak PMOS load trips near its threshold, which tracks the
-corners against the ramp (Ds 10.4 ns at tt, 10.2 at ss, 10.4 at ff); an inverter near vdd/2
-gave 9.9, 12.6 and 8.5 ns. MNf pulls vt down as det rises, so the trip regenerates.} -250 -50 0 0 0.2 0.2 {}
+corners against the ramp (Ds 10.51, 10.50 and 10.74 ns at tt, ss and ff, phasegen bench at ec1c71c);
+an inverter near vdd/2 spread Ds over 4 ns. MNf pulls vt down as det rises, so the trip regenerates.} -250 -50 0 0 0.2 0.2 {}
 C {nfet.sym} 0 150 0 0 {name=MNt w=1u l=0.13u ng=1}
 C {lab_pin.sym} 20 120 0 1 {name=l23 lab=det}
 C {lab_pin.sym} -20 150 0 0 {name=l24 lab=vt}

@@ -128,5 +128,25 @@ later.
 The trip's threshold tracks the corners against the ramp. The ramp is slowest at ss (the bias
 cell's current is about 10 % low and the capacitor 10 % high), and there the NMOS threshold is
 highest against vdd, so the ramp has less to fall. An inverter near vdd/2 as the trip stage gave
-Ds of 9.9, 12.6 and 8.5 ns at tt, ss and ff; the NMOS trip gives 10.5, 10.5 and 10.7 ns
-(phasegen bench).
+Ds of 9.9, 12.6 and 8.5 ns at tt, ss and ff (phasegen bench on a hand-written draft of this
+generator, Ct 10 um). The phasegen bench of commit ec1c71c gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Ds (ns) | 10.51 | 10.50 | 10.74 |
+| d1 window (ns) | 8.43 | 7.52 | 9.09 |
+| smallest non-overlap (ns) | 0.51 | 0.67 | 0.43 |
+| trk after smp (ns) | 0.31 | 0.41 | 0.26 |
+| p1, p2 windows (ns) | 8.4, 38.8 | 7.5, 39.0 | 9.1, 38.4 |
+| 10-90 % edges (ns) | 0.11 to 0.18 | 0.16 to 0.25 | 0.09 to 0.13 |
+| supply power with the logic (uW) | 127 | 99 | 164 |
+
+The d1 window at ss is 7.5 ns, not the plan's 8 ns: the window is Ds less the path from the clock
+edge to the out gates' opening (about 1.2 ns at ss), tn before d1 and the gap from d1's end to
+the sample, and a longer Ds would leave less margin to the 12 ns bound. The rows hold it at 7 ns.
+
+Inside the running loop (sndr deck at tt, ec1c71c, periods 36 to 84 before the stop noted in the
+design failures) Ds moves from sample to sample between 10.34 and 10.60 ns, the d1 window is at
+least 8.25 ns and the smallest non-overlap 0.47 ns (smp closing after trk opens). The spread of Ds
+follows the loop's activity, most likely through the bias cell's shared mirror gate; it is a
+sampling-time error that the loop shapes like clock jitter.
