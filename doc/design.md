@@ -148,5 +148,5 @@ the sample, and a longer Ds would leave less margin to the 12 ns bound. The rows
 Inside the running loop (sndr deck at tt, ec1c71c, periods 36 to 84 before the stop noted in the
 design failures) Ds moves from sample to sample between 10.34 and 10.60 ns, the d1 window is at
 least 8.25 ns and the smallest non-overlap 0.47 ns (smp closing after trk opens). The spread of Ds
-follows the loop's activity, most likely through the bias cell's shared mirror gate; it is a
-sampling-time error that the loop shapes like clock jitter.
+follows the loop's activity, most likely through the bias cell's shared mirror gate. It acts as
+jitter on the sampling edge does, and its share of the in-band error is not measured yet.
