@@ -1,11 +1,11 @@
 emejit offset bench: input-referred offset and gain, one mismatch sample a run
-* Fixture: bench/fixture.spice. Both inputs at vcm: 12 settling cycles after the integrators'
-* release at edge 4, then the mean held output over 16 periods (samples of edges 16..31); then a
-* 50 mV differential DC input from just before edge 32: 12 settling periods, then the mean over
-* 8 periods (samples of edges 44..51). bench/offset_post.py prints the offset, the gain and the
+* Fixture: bench/fixture.spice. Both inputs at vcm: 8 settling cycles after the integrators'
+* release at edge 4, then the mean held output over 8 periods (samples of edges 12..19); then a
+* 50 mV differential DC input from just before edge 20: 8 settling periods, then the mean over
+* 8 periods (samples of edges 28..35). bench/offset_post.py prints the offset, the gain and the
 * drift of the held output across each averaging window.
 .include bench/fixture.spice
-.param tstep={tclk0+32*tper-5n}
+.param tstep={tclk0+20*tper-5n}
 Vinp vsp 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm+25m})
 Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 
@@ -13,7 +13,7 @@ Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 2610n uic
+tran 1n 1810n uic
 rusage time tranpoints traniter
 wrdata offset.dat v(voutp)-v(voutn)
 .endc
