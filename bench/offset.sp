@@ -10,10 +10,12 @@ Vinp vsp 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm+25m})
 Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 
 .save v(voutp) v(voutn)
+* The step is capped at 0.3 ns: with the default 1 ns cap, ngspice could step across the
+* onset of the Ds timer's trip in one step and then fail to converge at any step size.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 1810n uic
+tran 1n 1810n 0 0.3n uic
 rusage time tranpoints traniter
 wrdata offset.dat v(voutp)-v(voutn)
 .endc
