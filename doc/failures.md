@@ -179,16 +179,21 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   rshunt = 1e12.
 - Fix: the transient decks use the default solver; KLU was worth only 7 % (tool notes).
 
-## The whole loop stopped during the int1 dump at tt
+## The whole loop stopped at the onset of the Ds trip
 - Seen: `signoff sim signoff/emejit.toml sndr --corner tt` (commit ec1c71c, default solver):
   "Timestep too small; time = 4.26295e-06 ... trouble with node iref", 7.9 ns after a rising edge,
-  in period 85 of 164; the sndr, power and timing rows got no value. The step before the stop was
-  0.93 ns long, in the quiet tail of bank b's int1 dump (Co b held 4 mV, d1b still closed); the
-  Ds timer was still ramping and its trip stage idle.
-- Cause: not found. The stop falls where the first cut's stops fell (late in the d1 window, tool
-  notes and the note on the Ds trip above), not at the trip, so the new trip stage did not remove
-  it. Until then the run gave 274 accepted time points a period and 9.5 Newton iterations a point.
-- Fix: open. The offset bench's 30 samples (52 periods each) show how often it happens.
+  in period 85 of 164. The offset bench's mismatch sample 1 (commit 4eb13e4) stopped the same way
+  at 1.31393 us, 8.9 ns after an edge, naming xdut.xbias.pd.
+- Cause: sample 1's own deck, rerun by hand with the Ds timer's nodes saved, shows ngspice taking
+  1 ns steps along the linear ramp (the 1 ns cap of `tran 1n`) and accepting one from 7.88 to
+  8.88 ns that carried the trip stage's output from 0.08 to 0.40 V, where its feedback NMOS turns
+  on. From that point no step converged. The trip node holds a few fF, so the charge-based error
+  estimate does not stop such a step. The first cut's stops (the note on the Ds trip above) fell at
+  the same place in its timer.
+- Fix: the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same deck then ran
+  through the stop. It costs about a quarter more CPU time (259 s against 204 s to 1.33 us).
+  A trip stage whose output starts to move early and slowly enough for the step control to see
+  it would make the cap unnecessary.
 
 ## The lean phase generator did not cut the whole loop's time points
 - Seen: sndr deck cut to 400 ns at tt, periods 5 to 7: 268 points a period with the new phase
