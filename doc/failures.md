@@ -193,7 +193,9 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same deck then ran
   through the stop. It costs about a quarter more CPU time (259 s against 204 s to 1.33 us).
   A trip stage whose output starts to move early and slowly enough for the step control to see
-  it would make the cap unnecessary.
+  it would make the cap unnecessary. A 55 fF cap_cmim on the trip node was tried for that and not
+  kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
+  bench). A stronger load, switched off by done to save its static current, is the next try.
 
 ## The lean phase generator did not cut the whole loop's time points
 - Seen: sndr deck cut to 400 ns at tt, periods 5 to 7: 268 points a period with the new phase
