@@ -145,8 +145,10 @@ The d1 window at ss is 7.5 ns, not the plan's 8 ns: the window is Ds less the pa
 edge to the out gates' opening (about 1.2 ns at ss), tn before d1 and the gap from d1's end to
 the sample, and a longer Ds would leave less margin to the 12 ns bound. The rows hold it at 7 ns.
 
-Inside the running loop (sndr deck at tt, ec1c71c, periods 36 to 84 before the stop noted in the
-design failures) Ds moves from sample to sample between 10.34 and 10.60 ns, the d1 window is at
-least 8.25 ns and the smallest non-overlap 0.47 ns (smp closing after trk opens). The spread of Ds
-follows the loop's activity, most likely through the bias cell's shared mirror gate. It acts as
-jitter on the sampling edge does, and its share of the in-band error is not measured yet.
+Inside the running loop (sndr bench at tt, commit 48649ab, the 128 recorded periods) Ds moves
+from sample to sample between 10.45 and 10.59 ns, the d1 window is at least 8.37 ns and the
+smallest non-overlap is 0.47 ns (smp closing after trk opens). The spread of Ds follows the loop's
+activity, most likely through the bias cell's shared mirror gate. It acts as jitter on the
+sampling edge does, and its share of the in-band error is not measured yet. The same run leaves
+3.7 % of the held value on Co when d1 opens (worst dump; -2.4 % as a fit over all dumps), against
+the 2 % row.
