@@ -207,5 +207,6 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   done, d1 and p1 opening, the sample, trk opening, smp closing, out, d2 and p2 closing are five
   instants 0.3 to 0.7 ns apart, each followed by the integrators' own settling, and the d1 dump
   at the rising edge sets the OTA1 transient.
-- Fix: open. Each whole-loop period costs about 7 s of CPU on this machine, so a 164-period sndr run
-  takes about 20 minutes, against the 8-minute budget.
+- Fix: open. With the 0.3 ns step cap that the trip needs (the note above), the sndr run at tt took
+  1742 s at 362 accepted points a period, and an offset sample (36 periods) about 340 s, against
+  the 8-minute budget of a whole-loop run.
