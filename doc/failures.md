@@ -248,3 +248,35 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   line is about |Vtp| above vdd. The same power-up then peaks at 1.57 V at tt; in steady
   operation the clamp leaks a 26 mV droop over a 34 ns window at ff (gboost alone, its track
   load).
+
+## The whole loop stopped at the onset of the Ds trip
+- Seen: `signoff sim signoff/emejit.toml sndr --corner tt` (commit ec1c71c, default solver):
+  "Timestep too small; time = 4.26295e-06 ... trouble with node iref", 7.9 ns after a rising edge,
+  in period 85 of 164. The offset bench's mismatch sample 1 (commit 4eb13e4) stopped the same way
+  at 1.31393 us, 8.9 ns after an edge, naming xdut.xbias.pd.
+- Cause: sample 1's own deck, rerun by hand with the Ds timer's nodes saved, shows ngspice taking
+  1 ns steps along the linear ramp (the 1 ns cap of `tran 1n`) and accepting one from 7.88 to
+  8.88 ns that carried the trip stage's output from 0.08 to 0.40 V, where its feedback NMOS turns
+  on. From that point no step converged. The trip node holds a few fF, so the charge-based error
+  estimate does not stop such a step. The first cut's stops (the note on the Ds trip above) fell at
+  the same place in its timer.
+- Fix: the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same deck then ran
+  through the stop. It costs about a quarter more CPU time (259 s against 204 s to 1.33 us).
+  A trip stage whose output starts to move early and slowly enough for the step control to see
+  it would make the cap unnecessary. A 55 fF cap_cmim on the trip node was tried for that and not
+  kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
+  bench). A stronger load, switched off by done to save its static current, is the next try.
+
+## The lean phase generator did not cut the whole loop's time points
+- Seen: sndr deck cut to 400 ns at tt, periods 5 to 7: 268 points a period with the new phase
+  generator against 274 with the first cut's (the first cut's deck and netlists of 01df30d, run by
+  hand). The falling clock edge now costs about 30 points instead of 59, but the trip and sample
+  cluster grew from about 86 to 111 points over 8 to 13 ns after the edge, and the rising-edge
+  cluster stayed near 75.
+- Cause: the points follow the sequence of events more than the phase generator's size: trip,
+  done, d1 and p1 opening, the sample, trk opening, smp closing, out, d2 and p2 closing are five
+  instants 0.3 to 0.7 ns apart, each followed by the integrators' own settling, and the d1 dump
+  at the rising edge sets the OTA1 transient.
+- Fix: open. With the 0.3 ns step cap that the trip needs (the note above), the sndr run at tt took
+  1742 s at 362 accepted points a period, and an offset sample (36 periods) about 340 s, against
+  the 8-minute budget of a whole-loop run.
