@@ -190,8 +190,11 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   on. From that point no step converged. The trip node holds a few fF, so the charge-based error
   estimate does not stop such a step. The first cut's stops (the note on the Ds trip above) fell at
   the same place in its timer.
-- Fix: the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same deck then ran
-  through the stop. It costs about a quarter more CPU time (259 s against 204 s to 1.33 us).
+- Fix (partial): the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same
+  deck then ran through the stop. It costs about a quarter more CPU time (259 s against 204 s to
+  1.33 us). It is not enough: with it (commit 48649ab) the sndr run at tt and six of the first
+  seven offset samples ran to the end, but offset sample 7 stopped at 314.0 ns and the sndr run at
+  ss at 663.4 ns, both near the trip's onset and both naming iref.
   A trip stage whose output starts to move early and slowly enough for the step control to see
   it would make the cap unnecessary. A 55 fF cap_cmim on the trip node was tried for that and not
   kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
