@@ -198,7 +198,11 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   A trip stage whose output starts to move early and slowly enough for the step control to see
   it would make the cap unnecessary. A 55 fF cap_cmim on the trip node was tried for that and not
   kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
-  bench). A stronger load, switched off by done to save its static current, is the next try.
+  bench). A stronger load switched off by done (2u/0.5u, gate on done), tried on the samples'
+  own decks by hand, let sample 7 run past its stop but stopped sample 1 at 510.7 ns, again naming
+  iref; a 0.1 ns cap let sample 7 through at 40 % more CPU time. Every stop so far names iref or
+  the bias cell's mirror gate and falls near the trip's onset, so the coupling of the timer's
+  mirror (its drain is the ramp) back into the bias network is the next suspect.
 
 ## The lean phase generator did not cut the whole loop's time points
 - Seen: sndr deck cut to 400 ns at tt, periods 5 to 7: 268 points a period with the new phase
