@@ -200,7 +200,8 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
   bench). A stronger load switched off by done (2u/0.5u, gate on done), tried on the samples'
   own decks by hand, let sample 7 run past its stop but stopped sample 1 at 510.7 ns, again naming
-  iref; a 0.1 ns cap let sample 7 through at 40 % more CPU time. Every stop so far names iref or
+  iref; a 0.1 ns cap let sample 7 through (101.9 s of CPU to 360 ns, against 76.7 s for the
+  switched load with the 0.3 ns cap). Every stop so far names iref or
   the bias cell's mirror gate and falls near the trip's onset, so the coupling of the timer's
   mirror (its drain is the ramp) back into the bias network is the next suspect.
 
