@@ -260,12 +260,20 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   on. From that point no step converged. The trip node holds a few fF, so the charge-based error
   estimate does not stop such a step. The first cut's stops (the note on the Ds trip above) fell at
   the same place in its timer.
-- Fix: the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same deck then ran
-  through the stop. It costs about a quarter more CPU time (259 s against 204 s to 1.33 us).
+- Fix (partial): the whole-loop decks cap the step at 0.3 ns (`tran 1n ... 0 0.3n`); the same
+  deck then ran through the stop. It costs about a quarter more CPU time (259 s against 204 s to
+  1.33 us). It is not enough: with it (commit 48649ab) the sndr run at tt and six of the first
+  seven offset samples ran to the end, but offset sample 7 stopped at 314.0 ns and the sndr run at
+  ss at 663.4 ns, both near the trip's onset and both naming iref.
   A trip stage whose output starts to move early and slowly enough for the step control to see
   it would make the cap unnecessary. A 55 fF cap_cmim on the trip node was tried for that and not
   kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
-  bench). A stronger load, switched off by done to save its static current, is the next try.
+  bench). A stronger load switched off by done (2u/0.5u, gate on done), tried on the samples'
+  own decks by hand, let sample 7 run past its stop but stopped sample 1 at 510.7 ns, again naming
+  iref; a 0.1 ns cap let sample 7 through (101.9 s of CPU to 360 ns, against 76.7 s for the
+  switched load with the 0.3 ns cap). Every stop so far names iref or
+  the bias cell's mirror gate and falls near the trip's onset, so the coupling of the timer's
+  mirror (its drain is the ramp) back into the bias network is the next suspect.
 
 ## The lean phase generator did not cut the whole loop's time points
 - Seen: sndr deck cut to 400 ns at tt, periods 5 to 7: 268 points a period with the new phase
