@@ -22,6 +22,11 @@ C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=vt}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=vss}
+T {Cg on the mirror gate, 25 um square (about 0.95 pF): the ramp's fast edges kick this
+high-impedance node through MNm's gate overlap, and ngspice failed to converge there without it} 100 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -620 0 0 {name=Cg model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -650 0 1 {name=l90 lab=iref}
+C {lab_pin.sym} 100 -590 0 1 {name=l91 lab=vss}
 T {Ct 10.2 um square, about 0.16 pF} 400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=Ct model=cap_cmim w=ct l=ct m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 1 {name=l9 lab=vt}

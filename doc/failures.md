@@ -288,3 +288,16 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: open. With the 0.3 ns step cap that the trip needs (the note above), the sndr run at tt took
   1742 s at 362 accepted points a period, and an offset sample (36 periods) about 340 s, against
   the 8-minute budget of a whole-loop run.
+
+## The whole loop still stopped near the Ds trip with the step capped
+- Seen: offset mismatch sample 7 (commit 48649ab) stopped at 314 ns and the sndr run at ss at
+  663 ns, both with "Timestep too small ... trouble with node iref", the phase generator's
+  mirror gate (net ipg at the top level).
+- Cause: that node is the gate of the timer's 1:1 mirror, fed by a current source from the bias
+  cell and holding only the two 2u/2u gates. The ramp's fast edges (the regenerative pull-down at
+  the trip, the precharge after it) kick it through the mirror's gate overlap, and Newton failed
+  to follow. An ideal 1 pF from that node to vss let sample 7's own deck run to its end (1.81 us,
+  559 s on a loaded machine); reltol 1e-4 alone also passed the stop (run by hand on the same deck).
+- Fix: a 0.95 pF cap_cmim (Cg, 25 um square) from the timer's mirror gate to vss in pgtimer. The
+  mirror settles in about 10 ns through the diode's gm, so start-up and Ds are unchanged (phasegen
+  bench at tt: Ds 10.48 ns against 10.51 before).
