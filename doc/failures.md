@@ -297,7 +297,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   cell and holding only the two 2u/2u gates. The ramp's fast edges (the regenerative pull-down at
   the trip, the precharge after it) kick it through the mirror's gate overlap, and Newton failed
   to follow. An ideal 1 pF from that node to vss let sample 7's own deck run to its end (1.81 us,
-  559 s on a loaded machine); reltol 1e-4 alone also passed the stop (run by hand on the same deck).
+  559 s on a loaded machine).
 - Fix: a 0.95 pF cap_cmim (Cg, 25 um square) from the timer's mirror gate to vss in pgtimer. The
   mirror settles in about 10 ns through the diode's gm, so start-up and Ds are unchanged (phasegen
   bench at tt: Ds 10.48 ns against 10.51 before).
