@@ -301,3 +301,13 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: a 0.95 pF cap_cmim (Cg, 25 um square) from the timer's mirror gate to vss in pgtimer. The
   mirror settles in about 10 ns through the diode's gm, so start-up and Ds are unchanged (phasegen
   bench at tt: Ds 10.48 ns against 10.51 before).
+
+## The first cut missed the two-tone row at ss
+- Seen: `signoff sim signoff/emejit.toml twotone --corner ss` on commit 2dca642 (the first cut's
+  circuit with the new two-tone bench): in-band SNDR 53.7 dB against 58, third-order products at
+  -51.9 dBc, 1378 s.
+- Cause: the distortion that the single-tone run hides out of band (full-band THD -41.7 dB at ss in
+  the first cut): the near-threshold transmission gates at 1.08 V and -20 C and the incomplete int1
+  dump (design review F2, F6).
+- Fix: the boosted d1 and track gates, the bottom plates at vss and OTA1's faster settling; the
+  row's figure at every corner comes from the `.ci/run` named in the README.
