@@ -42,7 +42,8 @@ them; where none is named, the README's results table gives it.
      - high
      - Non-linear block transfers feed the model (step 3); a tenfold-tighter rerun of sndr moves it
        by under 0.5 dB
-     - ``make accuracy`` (outside CI, recorded in doc/accuracy.md); model open
+     - ``make accuracy`` (outside CI); not run on the present circuit, open: ``sndr-accuracy``;
+       model open
    * - R5
      - Sampled noise larger than budgeted, separate bottom-plate switches make independent draws
      - high
@@ -52,7 +53,7 @@ them; where none is named, the README's results table gives it.
      - Transmission gates near threshold at ss (1.08 V, -20 C, 0.6 V common mode)
      - high
      - Switch bench first, then gate drive at ss (F6)
-     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity
+     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity, switch_gate_oxide
    * - R7
      - Frozen-switch benches have no defined bias (CMFB node on capacitors only)
      - medium
@@ -116,15 +117,16 @@ them; where none is named, the README's results table gives it.
    * - F2
      - The int1 dump does not complete: 12 % of the held value left on Co at ss, -4 % at tt and ff
      - high
-     - Switch and OTA1 settling budgeted together against the measured window; the residue printed
-       at every corner
-     - ``sndr`` bench figure d1_residue_pct, row d1_residue (max 2 %)
+     - Boosted d1 gates and OTA1's stage 2 at 1.5 times the current (its output pole up, its zero
+       lower); the residue printed at every corner
+     - ``dump`` bench rows dump_residue_block, dump_residue_block_large (int1 alone); ``sndr``
+       bench row d1_residue (whole loop, max 2 %), open while its worst single dump exceeds it
    * - F3
      - sndr cannot see distortion, and its margin at ss moved with two unseparated changes
      - high
      - A two-tone row at every corner (R3); a tighter-tolerance rerun at tt and ss (R4); no
        single low-tone bench, for CI time (P3)
-     - ``twotone`` bench; ``make accuracy``
+     - ``twotone`` bench, row twotone_sndr; ``make accuracy`` not run yet (``sndr-accuracy``)
    * - F4
      - Benches break the rules for benches: ideal input sources, ideal clock into the logic, ideal
        reset switch, no wire loads
@@ -136,19 +138,23 @@ them; where none is named, the README's results table gives it.
    * - F5
      - CI takes 91 minutes: 87 % in the 30 offset samples, 280 to 300 time points a period
      - high
-     - A lean hierarchical phase generator, CMFB clocks on edges that already cost points, a short
-       offset bench that prints its own settling
-     - ``.ci/run`` time; ``offset`` bench row offset_settled; each bench's run_seconds
+     - A phase generator of small cells, CMFB clocks on edges that already cost points, a 36-period
+       offset bench that prints its own settling; the time points a period did not fall (design
+       failures), so the time budget is open
+     - ``.ci/run`` time; ``offset`` bench row offset_settled; each bench's run_seconds and
+       points_per_period; open: ``ci-time``
    * - F6
      - Transmission gates near threshold at ss: d1, track and d2 time constants 3.0, 4.5, 7.5 ns
      - high
-     - Gate drive within the kit's 1.65 V limit; the largest oxide voltage printed
-     - ``switches`` bench rows
+     - NMOS gates of the d1 and track gates boosted to about 1.15 to 1.2 times vdd (gboost), the
+       shared bottom plates switched to vss by an NMOS (nswitch); the largest oxide voltage printed
+     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity, switch_gate_oxide
    * - F7
      - Noise misses at tt and ss (125 and 161 uVrms), int1 dump's OTA1 noise largest
      - high
-     - A new noise budget, met at every corner
-     - ``noise`` bench, row noise
+     - The bench reads the noise across Co and Cf (top less bottom plate), which the first cut
+       overstated; a new budget (output gate 78, Co to Cf 28, int2 dump 35 uVrms, total 119.6)
+     - ``noise`` bench, rows noise, noise_int1_dump, noise_output_gate, noise_co_cf
    * - F8
      - No failing-input tests; worst-picking figures not tested in both orders
      - medium
@@ -190,4 +196,4 @@ them; where none is named, the README's results table gives it.
      - Full scale is never run: at 0 dBFS v2 reaches 1.1 to 1.5 Vppd
      - medium
      - A 0 dBFS whole-loop run at ss and ff outside CI, with the swings against each OTA's range
-     - ``make crossings`` (recorded in doc/crossings.md)
+     - ``make crossings``; not run yet, open: ``crossings``
