@@ -22,6 +22,21 @@ set rcm_seg     8
 set rz_w        1.0    ;# Rz: lz = 2u
 set rz_l        2.0
 set cc_side     30.0   ;# Cc: wc = 30u
+set r1_w        1.0    ;# R1: 53.6u a side, in segments
+set r1_l        53.6
+set r1_seg      4
+set c1_unit     27.225 ;# C1: 77u x 77u a side as eight units of 741 um^2
+set c1_cols     8
+set d1_wn       25.0   ;# d1 gates: nf fingers each
+set d1_wp       50.0
+set d1_l        0.3
+set d1_nf       5
+set rst_wn      1.5    ;# reset gates
+set rst_wp      4.5
+set rst_l       0.3
+set cm_wn       1.0    ;# CMFB gates
+set cm_wp       2.5
+set cm_l        0.13
 
 # Part to draw: int1 (default) or ota alone
 if {[info exists env(INT1_PART)]} { set part $env(INT1_PART) } else { set part int1 }
@@ -407,14 +422,360 @@ proc draw_ota {cell} {
     foreach net {inp inn vcmfb outp outn ibias} {
         label_at m3 [dict get $xr $net] [lindex [lsort -real $track_y($net)] 0] $net
     }
+
+    # What the level above needs: extent, supply rails, lowest end of each pin track
+    global ota_info
+    select top cell
+    set bb [box values]
+    set ota_info [dict create bottom [lindex $bb 1] right [lindex $bb 2] \
+        vss [lindex [lsort -real $track_y(vss)] 0] vdd [lindex [lsort -real $track_y(vdd)] 0]]
+    foreach net {inp inn vcmfb outp outn ibias} {
+        dict set ota_info low_$net [expr {[lindex [lsort -real $track_y($net)] 0] + 0.2}]
+    }
+    select clear
     return $xr
+}
+
+# Transmission gate: NMOS row (sources on net a below, drains on a metal2 bus for net b),
+# PMOS row above it in its own well, a substrate tap at the bottom and a well tap on top.
+# Every pin leaves the bottom edge (y = 0) on metal3. Returns the pins as net -> x.
+proc draw_tgate {cell wn wp l nf} {
+    load $cell
+    set p [expr {$l + 0.38}]
+    set wfn [expr {$wn / $nf}]
+    set wfp [expr {$wp / $nf}]
+    set x0 3.5
+    set xc [expr {$x0 + 0.15 + $nf * $p / 2.0}]
+
+    # Substrate tap (vss)
+    set xr [expr {$x0 + 0.3 + $nf * $p + 0.6}]
+    set xpins [dict create vss 0.5 a 1.5 vdd 2.5 b [expr {$xr + 0.6}] en [expr {$xr + 1.5}] enb [expr {$xr + 2.4}]]
+    rect m1 0.1 0 [expr {$xr + 2.8}] 0.6
+    rect psubdiff 0.2 0.08 [expr {$xr + 2.7}] 0.52
+    rect psubdiffcont 0.3 0.22 [expr {$xr + 2.6}] 0.38
+
+    # NMOS
+    set yb [expr {0.9 + 0.92}]
+    set dn [mos $cell mn sg13_lv_nmos $wfn $l $nf $xc [expr {$yb + $wfn / 2.0 + 0.095}]]
+    strips_to_rail $dn [evens $nf]
+    strips_to_bus $dn [odds $nf] [dict get $dn yc]
+    rect m1 1.1 0.9 [dict get $dn right] 1.7
+    hw m2 [expr {[lindex [dict get $dn xs] 1] - 0.25}] [dict get $xpins b] [dict get $dn yc] 0.4
+    via 2 [dict get $xpins b] [dict get $dn yc]
+    set gx [expr {[lindex [dict get $dn xs] 0] + $p / 2.0}]
+    set barn [dict get $dn bar]
+    gate_via $gx $barn
+    hw m2 $gx [expr {[dict get $xpins en] + 0.2}] [expr {$barn + 0.03}] 0.4
+    via 2 [dict get $xpins en] [expr {$barn + 0.03}]
+    vw m3 [dict get $xpins en] 0 [expr {$barn + 0.03}] 0.4
+
+    # PMOS, in its well
+    set ypr [expr {$barn + 0.35}]
+    set yb [expr {$ypr + 0.92}]
+    set dp [mos $cell mp sg13_lv_pmos $wfp $l $nf $xc [expr {$yb + $wfp / 2.0 + 0.095}]]
+    strips_to_rail $dp [evens $nf]
+    strips_to_bus $dp [odds $nf] [dict get $dp yc]
+    rect m1 1.1 $ypr [dict get $dp right] [expr {$ypr + 0.8}]
+    hw m2 [expr {[lindex [dict get $dp xs] 1] - 0.25}] [dict get $xpins b] [dict get $dp yc] 0.4
+    via 2 [dict get $xpins b] [dict get $dp yc]
+    vw m3 [dict get $xpins b] 0 [dict get $dp yc] 0.4
+    set gx [expr {[lindex [dict get $dp xs] 0] + $p / 2.0}]
+    set barp [dict get $dp bar]
+    gate_via $gx $barp
+    hw m2 $gx [expr {[dict get $xpins enb] + 0.2}] [expr {$barp + 0.03}] 0.4
+    via 2 [dict get $xpins enb] [expr {$barp + 0.03}]
+    vw m3 [dict get $xpins enb] 0 [expr {$barp + 0.03}] 0.4
+
+    # Well tap (vdd) on top
+    set yt [expr {$barp + 0.55}]
+    rect m1 0.1 $yt [expr {$xr + 2.8}] [expr {$yt + 0.6}]
+    rect nsubdiff 0.2 [expr {$yt + 0.08}] [expr {$xr + 2.7}] [expr {$yt + 0.52}]
+    rect nsubdiffcont 0.3 [expr {$yt + 0.22}] [expr {$xr + 2.6}] [expr {$yt + 0.38}]
+    rect nwell -0.2 [expr {$ypr - 0.2}] [expr {$xr + 3.1}] [expr {$yt + 0.9}]
+
+    # Pins: a joins both rails on metal1; vss and vdd come down from their taps
+    vw m1 1.5 0.9 [expr {$ypr + 0.8}] 0.8
+    stack 1 3 1.5 1.3
+    vw m3 1.5 0 1.3 0.4
+    stack 1 3 0.5 0.3
+    vw m3 0.5 0 0.3 0.4
+    stack 1 3 2.5 [expr {$yt + 0.3}]
+    vw m3 2.5 0 [expr {$yt + 0.3}] 0.4
+    return [dict create pins $xpins width [expr {$xr + 2.9}] height [expr {$yt + 0.9}]]
+}
+
+# Routing channel: one horizontal metal4 line a net; every block pin is a metal3 wire
+# from the block's edge to its line, with a via3 there
+proc pin {net x yedge} {
+    global pins
+    lappend pins [list $net $x $yedge]
+}
+
+proc channel_draw {nets y0 pitch} {
+    global pins
+    # Two pins of different nets on one column would short
+    foreach a $pins {
+        foreach b $pins {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 0.85} {
+                error "channel: pins of [lindex $a 0] and [lindex $b 0] at x = [lindex $a 1], [lindex $b 1]"
+            }
+        }
+    }
+    set i 0
+    foreach net $nets {
+        set yline($net) [expr {$y0 + $pitch * $i}]
+        incr i
+    }
+    foreach p $pins {
+        lassign $p net x ye
+        if {![info exists yline($net)]} { error "channel: no line for $net" }
+        lappend xs($net) $x
+        vw m3 $x $ye $yline($net) 0.4
+        via 3 $x $yline($net)
+    }
+    foreach net $nets {
+        if {![info exists xs($net)]} { error "channel: $net has no pin" }
+        set l [lsort -real $xs($net)]
+        hw m4 [expr {[lindex $l 0] - 0.2}] [expr {[lindex $l end] + 0.2}] $yline($net) 0.4
+    }
+    return [array get yline]
+}
+
+# TopVia1 with its pads, from TopMetal1 down to metal3
+proc top_stack {x y} {
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    stack 3 5 $x $y
+}
+
+# A MIM capacitor below the channel, pins up: bottom plate (metal5 tab) on the left,
+# top plate (TopMetal1 tab) on the right
+proc cap_up {name xc yc side top bot ytop} {
+    place int1 $name cap_cmim $xc $yc w $side l $side
+    set pt [expr {$yc + $side / 2.0 + 0.6}]
+    set xb [expr {$xc - $side / 2.0 + 1.0}]
+    vw m5 $xb [expr {$pt - 0.5}] [expr {$pt + 1.6}] 1.0
+    stack 3 5 $xb [expr {$pt + 1.5}]
+    pin $bot $xb [expr {$pt + 1.5}]
+    set xt [expr {$xc + $side / 2.0 - 1.5}]
+    vw m6 $xt [expr {$pt - 2.0}] [expr {$pt + 4.0}] 2.0
+    top_stack $xt [expr {$pt + 3.0}]
+    pin $top $xt [expr {$pt + 3.0}]
+}
+
+# R1: four segments a side, interleaved A B B A A B B A, with the terminals on top
+proc draw_r1 {x0 ytop} {
+    global r1_w r1_l r1_seg
+    set seg [expr {$r1_l / $r1_seg}]
+    set head [expr {$seg / 2.0 + 0.28}]
+    set yc [expr {$ytop - $head - 2.0}]
+    set yt [expr {$yc + $head}]
+    set yb [expr {$yc - $head}]
+    set pitch 3.0
+    set order {}
+    for {set i 0} {$i < 2 * $r1_seg} {incr i} {
+        lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? "p" : "n"}]
+    }
+    set i 0
+    foreach side $order {
+        set x($i) [expr {$x0 + $pitch * $i}]
+        place int1 r1_$i rppd $x($i) $yc w $r1_w l $seg guard 0 bar 0 vias 0
+        lappend seglist($side) $i
+        incr i
+    }
+    # Each side's chain alternates bottom and top joins; a join over the other side's
+    # heads runs on metal2
+    foreach side {p n} first {vinp vinn} last {g1p g1n} {
+        set l $seglist($side)
+        for {set k 0} {$k < [llength $l] - 1} {incr k} {
+            set a [lindex $l $k]
+            set b [lindex $l [expr {$k + 1}]]
+            set y [expr {$k % 2 == 0 ? $yb : $yt}]
+            if {$b == $a + 1} {
+                hw m1 [expr {$x($a) - 0.2}] [expr {$x($b) + 0.2}] $y 0.3
+            } else {
+                via 1 $x($a) $y
+                via 1 $x($b) $y
+                hw m2 $x($a) $x($b) $y 0.4
+            }
+        }
+        # the chain's ends: the last join was at the top when the count is even
+        foreach i [list [lindex $l 0] [lindex $l end]] net [list $first $last] {
+            set y [expr {[llength $l] % 2 == 0 ? $yt : $yb}]
+            stack 1 3 $x($i) $yt
+            pin $net $x($i) $yt
+        }
+    }
+    return [expr {$x0 + $pitch * 2 * $r1_seg}]
+}
+
+# C1: eight units a side in two rows; columns A B B A A B B A, both units of a column
+# of one side. A columns (g1p over v1n) leave below, B columns (g1n over v1p) above.
+proc draw_c1 {x0 ytop} {
+    global c1_unit c1_cols
+    set u $c1_unit
+    set plate [expr {$u + 1.2}]
+    set px [expr {$plate + 2.0}]
+    set y1 [expr {$ytop - 8.0 - $plate / 2.0}]
+    set y2 [expr {$y1 - $plate - 2.0}]
+    set top1 [expr {$y1 + $plate / 2.0}]
+    set bot2 [expr {$y2 - $plate / 2.0}]
+    set xl [expr {$x0 + 6.0}]
+    for {set c 0} {$c < $c1_cols} {incr c} {
+        set xc [expr {$xl + $plate / 2.0 + $c * $px}]
+        set a [expr {($c % 4 == 0 || $c % 4 == 3)}]
+        lappend cols($a) $xc
+        place int1 c1_${c}_1 cap_cmim $xc $y1 w $u l $u
+        place int1 c1_${c}_2 cap_cmim $xc $y2 w $u l $u
+        # both units of the column: metal5 on the left, TopMetal1 on the right
+        set xm [expr {$xc - $u / 4.0}]
+        set xt [expr {$xc + $u / 4.0}]
+        if {$a} {
+            vw m5 $xm [expr {$bot2 - 3.0}] $y1 3.0
+            vw m6 $xt [expr {$bot2 - 6.5}] $y1 3.0
+            via 4 $xm [expr {$bot2 - 2.0}] {0.6 0.6} {0.6 0.6}
+        } else {
+            vw m5 $xm $y2 [expr {$top1 + 3.0}] 3.0
+            vw m6 $xt $y2 [expr {$top1 + 6.5}] 3.0
+            via 4 $xm [expr {$top1 + 2.0}] {0.6 0.6} {0.6 0.6}
+        }
+    }
+    set xr [expr {$xl + $c1_cols * $px}]
+
+    # B columns: v1p on metal4, g1n on TopMetal1, both above the array
+    set bl [expr {[lindex $cols(0) 0] - $u / 4.0}]
+    set br [expr {[lindex $cols(0) end] + $u / 4.0}]
+    hw m4 [expr {$bl - 1.0}] [expr {$br - $u / 2.0 + 0.3}] [expr {$top1 + 2.0}] 0.6
+    stack 3 4 [expr {$bl - 1.0}] [expr {$top1 + 2.0}]
+    pin v1p [expr {$bl - 1.0}] [expr {$top1 + 2.0}]
+    hw m6 [expr {$bl + $u / 2.0 - 1.5}] [expr {$br + 3.0}] [expr {$top1 + 5.5}] 2.0
+    top_stack [expr {$br + 2.0}] [expr {$top1 + 5.5}]
+    pin g1n [expr {$br + 2.0}] [expr {$top1 + 5.5}]
+
+    # A columns: v1n on metal4 and g1p on TopMetal1 below, brought up the left side
+    set al [expr {[lindex $cols(1) 0] - $u / 4.0}]
+    set ar [expr {[lindex $cols(1) end] - $u / 4.0}]
+    hw m4 [expr {$x0 + 1.0}] [expr {$ar + 0.3}] [expr {$bot2 - 2.0}] 0.6
+    vw m4 [expr {$x0 + 1.0}] [expr {$bot2 - 2.3}] [expr {$top1 + 2.0}] 0.6
+    via 3 [expr {$x0 + 1.0}] [expr {$top1 + 2.0}]
+    pin v1n [expr {$x0 + 1.0}] [expr {$top1 + 2.0}]
+    hw m6 [expr {$x0 + 3.5}] [expr {$ar + $u / 2.0 + 1.5}] [expr {$bot2 - 5.5}] 2.0
+    vw m6 [expr {$x0 + 3.5}] [expr {$bot2 - 6.5}] [expr {$top1 + 5.5}] 2.0
+    top_stack [expr {$x0 + 3.5}] [expr {$top1 + 5.5}]
+    pin g1p [expr {$x0 + 3.5}] [expr {$top1 + 5.5}]
+    return $xr
+}
+
+proc pin_free {x} {
+    global pins
+    foreach p $pins {
+        if {abs([lindex $p 1] - $x) < 0.85} { return 0 }
+    }
+    return 1
+}
+
+# Place a gate at the first x from the given one where none of its pins falls on a column in use
+proc tgate_pins {name cell x ybot nets} {
+    global tg
+    while 1 {
+        set ok 1
+        dict for {role xp} [dict get $tg($cell) pins] {
+            if {![pin_free [expr {$x + $xp}]]} { set ok 0 }
+        }
+        if {$ok} break
+        set x [expr {$x + 0.5}]
+    }
+    load int1
+    getcell $cell child 0 0 parent [s $x] [s $ybot]
+    identify $name
+    dict for {role xp} [dict get $tg($cell) pins] {
+        pin [dict get $nets $role] [expr {$x + $xp}] $ybot
+    }
+    return [expr {$x + [dict get $tg($cell) width] + 1.5}]
+}
+
+proc draw_int1 {} {
+    global tg pins ota_info d1_wn d1_wp d1_l d1_nf rst_wn rst_wp rst_l cm_wn cm_wp cm_l
+    set pins {}
+    set xr [draw_ota ota]
+    set tg(tgate_d1) [draw_tgate tgate_d1 $d1_wn $d1_wp $d1_l $d1_nf]
+    set tg(tgate_rst) [draw_tgate tgate_rst $rst_wn $rst_wp $rst_l 1]
+    set tg(tgate_cm) [draw_tgate tgate_cm $cm_wn $cm_wp $cm_l 1]
+    load int1
+
+    set nets {vss vdd vinp vinn g1p g1n o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb
+        ri rib p1 p1b p2 p2b vcm vb ib vcmfb tp tn bp bn}
+    set pitch 0.9
+    set ychan [expr {$pitch * [llength $nets] + 1.5}]
+
+    # Upper row: OTA1, then the dump, reset and CMFB gates
+    set xo 8.0
+    set yo [expr {$ychan - [dict get $ota_info bottom] + 1.0}]
+    getcell ota child 0 0 parent [s $xo] [s $yo]
+    identify xota
+    set ybot [expr {$ychan + 1.0}]
+    foreach net {vss vdd} xp {-6.5 -5.5} {
+        set yr [expr {$yo + [dict get $ota_info $net]}]
+        hw m1 [expr {$xo - 1.2}] [expr {$xo + $xp - 0.3}] $yr 0.6
+        stack 1 3 [expr {$xo + $xp}] $yr
+        vw m3 [expr {$xo + $xp}] $ybot $yr 0.4
+        pin $net [expr {$xo + $xp}] $ybot
+    }
+    foreach net {inp inn vcmfb outp outn ibias} to {g1p g1n vcmfb o1p o1n ib} {
+        set x [expr {$xo + [dict get $xr $net]}]
+        vw m3 $x $ybot [expr {$yo + [dict get $ota_info low_$net]}] 0.4
+        pin $to $x $ybot
+    }
+    # Lower row: R1, the CMFB capacitors, C1
+    set ytop 0.0
+    set x [draw_r1 10.0 $ytop]
+    set x [expr {$x + 4.0}]
+    foreach name {csp csn ctp ctn} side {16.0 16.0 11.5 11.5} top {v1p v1n tp tn} \
+            bot {vcmfb vcmfb bp bn} {
+        set yc [expr {$ytop - 6.0 - $side / 2.0 - 0.6}]
+        cap_up $name [expr {$x + $side / 2.0 + 0.6}] $yc $side $top $bot $ytop
+        set x [expr {$x + $side + 1.2 + 4.0}]
+    }
+    draw_c1 $x $ytop
+
+    # Gates beside OTA1
+    set x [expr {$xo + [dict get $ota_info right] + 3.0}]
+    foreach name {xd1ap xd1an xd1bp xd1bn} a {coan coap cobn cobp} b {g1p g1n g1p g1n} \
+            en {d1a d1a d1b d1b} enb {d1ab d1ab d1bb d1bb} {
+        set x [tgate_pins $name tgate_d1 $x $ybot [dict create a $a b $b en $en enb $enb vdd vdd vss vss]]
+    }
+    foreach name {xrstp xrstn} a {g1p g1n} b {v1n v1p} {
+        set x [tgate_pins $name tgate_rst $x $ybot [dict create a $a b $b en ri enb rib vdd vdd vss vss]]
+    }
+    foreach name {xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8} a {tp bp tn bn tp bp tn bn} \
+            b {vcm vb vcm vb v1p vcmfb v1n vcmfb} p {p1 p1 p1 p1 p2 p2 p2 p2} {
+        set x [tgate_pins $name tgate_cm $x $ybot [dict create a $a b $b en $p enb ${p}b vdd vdd vss vss]]
+    }
+
+
+    # Channel, then the ports on their lines
+    array set yline [channel_draw $nets 1.0 $pitch]
+    foreach p $pins { lappend px([lindex $p 0]) [lindex $p 1] }
+    foreach net {vinp vinn o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb
+            ri rib p1 p1b p2 p2b vcm ib vb vdd vss} {
+        label_at m4 [lindex [lsort -real $px($net)] 0] $yline($net) $net
+    }
 }
 
 if {$part eq "ota"} {
     draw_ota ota
     set top ota
+} elseif {$part eq "tgate"} {
+    draw_tgate tgate 25.0 50.0 0.3 5
+    draw_tgate tgate_small 1.0 2.5 0.13 1
+    draw_tgate tgate_reset 1.5 4.5 0.3 1
+    load tgate
+    foreach {c x} {tgate_small 30 tgate_reset 45} { getcell $c child 0 0 parent $x 0 }
+    set top tgate
 } else {
-    error "int1: only the ota part is drawn so far"
+    draw_int1
+    set top int1
 }
 
 load $top
