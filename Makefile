@@ -3,6 +3,8 @@
 #   make sim CORNER=tt      the sndr bench through signoff sim (tt, ss or ff)
 #   make mc                 the offset bench over its 30 mismatch samples
 #   make test               pytest, then the whole sign-off run
+#   make layout             int1 drawn by Magic into build/layout/int1.gds
+#   make drc lvs pex        int1's checks through signoff/int1.toml
 CORNER ?= tt
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
 export PDK := ihp-sg13g2
@@ -59,9 +61,34 @@ test: netlist
 plots:
 	python3 doc/plots.py build/signoff
 
+# The first integrator's layout: Magic draws it from layout/int1.tcl, then the rppd
+# resistors get the EXTBlock layer that Magic leaves out of its GDS.
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+INT1_GDS   := build/layout/int1.gds
+INT1_CONFIG := signoff/int1.toml
+
+layout: $(INT1_GDS)
+
+$(INT1_GDS): layout/int1.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >$(@D)/int1.magic.log 2>&1
+	@! grep -n "^Error" $(@D)/int1.magic.log || { rm -f $@; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/int1.magic.log; echo "magic wrote no $@"; exit 1; }
+	python3 layout/extblock.py $@
+
+drc: $(INT1_GDS)
+	$(SIGNOFF) run $(INT1_CONFIG) --only drc
+
+lvs: $(INT1_GDS) netlist
+	$(SIGNOFF) run $(INT1_CONFIG) --only lvs
+
+# Capacitance-only extraction: int1.wiring_fF, and the netlist in build/extracted/int1.spice
+pex: $(INT1_GDS) netlist
+	$(SIGNOFF) run $(INT1_CONFIG) --only pex -v
+	$(SIGNOFF) extract $(INT1_CONFIG) int1
+
 # Not built yet: each exits non-zero naming its row in signoff/pending.
-layout drc lvs pex:
-	@echo "make $@: not built yet, see signoff/pending row int1-layout (the drawn first integrator, step 2)"; exit 1
 model:
 	@echo "make model: not built yet, see signoff/pending row model (the real-number model, step 3)"; exit 1
 sjnr:
