@@ -26,7 +26,8 @@ set r1_w        1.0    ;# R1: 53.6u a side, in segments
 set r1_l        53.6
 set r1_seg      4
 set c1_unit     27.225 ;# C1: 77u x 77u a side as eight units of 741 um^2
-set c1_cols     8
+set c1_cols     4      ;# columns A B B A, each of c1_rows units of one side
+set c1_rows     4
 set d1_wn       25.0   ;# d1 gates: nf fingers each
 set d1_wp       50.0
 set d1_l        0.3
@@ -613,22 +614,23 @@ proc draw_r1 {x0 ytop} {
 # C1: eight units a side in two rows; columns A B B A A B B A, both units of a column
 # of one side. A columns (g1p over v1n) leave below, B columns (g1n over v1p) above.
 proc draw_c1 {x0 ytop} {
-    global c1_unit c1_cols
+    global c1_unit c1_cols c1_rows
     set u $c1_unit
     set plate [expr {$u + 1.2}]
     set px [expr {$plate + 2.0}]
     set y1 [expr {$ytop - 8.0 - $plate / 2.0}]
-    set y2 [expr {$y1 - $plate - 2.0}]
+    set yn [expr {$y1 - ($c1_rows - 1) * $px}]
     set top1 [expr {$y1 + $plate / 2.0}]
-    set bot2 [expr {$y2 - $plate / 2.0}]
+    set bot2 [expr {$yn - $plate / 2.0}]
     set xl [expr {$x0 + 6.0}]
     for {set c 0} {$c < $c1_cols} {incr c} {
         set xc [expr {$xl + $plate / 2.0 + $c * $px}]
         set a [expr {($c % 4 == 0 || $c % 4 == 3)}]
         lappend cols($a) $xc
-        place int1 c1_${c}_1 cap_cmim $xc $y1 w $u l $u
-        place int1 c1_${c}_2 cap_cmim $xc $y2 w $u l $u
-        # both units of the column: metal5 on the left, TopMetal1 on the right
+        for {set r 0} {$r < $c1_rows} {incr r} {
+            place int1 c1_${c}_$r cap_cmim $xc [expr {$y1 - $r * $px}] w $u l $u
+        }
+        # the column's units: metal5 on the left, TopMetal1 on the right
         set xm [expr {$xc - $u / 4.0}]
         set xt [expr {$xc + $u / 4.0}]
         if {$a} {
@@ -636,8 +638,8 @@ proc draw_c1 {x0 ytop} {
             vw m6 $xt [expr {$bot2 - 6.5}] $y1 3.0
             via 4 $xm [expr {$bot2 - 2.0}] {0.6 0.6} {0.6 0.6}
         } else {
-            vw m5 $xm $y2 [expr {$top1 + 3.0}] 3.0
-            vw m6 $xt $y2 [expr {$top1 + 6.5}] 3.0
+            vw m5 $xm $yn [expr {$top1 + 3.0}] 3.0
+            vw m6 $xt $yn [expr {$top1 + 6.5}] 3.0
             via 4 $xm [expr {$top1 + 2.0}] {0.6 0.6} {0.6 0.6}
         }
     }
@@ -649,12 +651,11 @@ proc draw_c1 {x0 ytop} {
     hw m4 [expr {$bl - 1.0}] [expr {$br - $u / 2.0 + 0.3}] [expr {$top1 + 2.0}] 0.6
     stack 3 4 [expr {$bl - 1.0}] [expr {$top1 + 2.0}]
     pin v1p [expr {$bl - 1.0}] [expr {$top1 + 2.0}]
-    hw m6 [expr {$bl + $u / 2.0 - 1.5}] [expr {$br + 3.0}] [expr {$top1 + 5.5}] 2.0
-    top_stack [expr {$br + 2.0}] [expr {$top1 + 5.5}]
-    pin g1n [expr {$br + 2.0}] [expr {$top1 + 5.5}]
+    hw m6 [expr {$bl + $u / 2.0 - 1.5}] [expr {$br + 1.5}] [expr {$top1 + 5.5}] 2.0
+    top_stack [expr {$bl + $u / 2.0}] [expr {$top1 + 5.5}]
+    pin g1n [expr {$bl + $u / 2.0}] [expr {$top1 + 5.5}]
 
     # A columns: v1n on metal4 and g1p on TopMetal1 below, brought up the left side
-    set al [expr {[lindex $cols(1) 0] - $u / 4.0}]
     set ar [expr {[lindex $cols(1) end] - $u / 4.0}]
     hw m4 [expr {$x0 + 1.0}] [expr {$ar + 0.3}] [expr {$bot2 - 2.0}] 0.6
     vw m4 [expr {$x0 + 1.0}] [expr {$bot2 - 2.3}] [expr {$top1 + 2.0}] 0.6
@@ -708,13 +709,48 @@ proc draw_int1 {} {
         ri rib p1 p1b p2 p2b vcm vb ib vcmfb tp tn bp bn}
     set pitch 0.9
     set ychan [expr {$pitch * [llength $nets] + 1.5}]
+    set ybot [expr {$ychan + 1.0}]
 
-    # Upper row: OTA1, then the dump, reset and CMFB gates
-    set xo 8.0
+    # Lower row: R1, C1, the CMFB capacitors
+    set ytop 0.0
+    set x [draw_r1 2.0 $ytop]
+    set x [draw_c1 [expr {$x + 2.0}] $ytop]
+    set x [expr {$x + 4.0}]
+    foreach name {csp csn ctp ctn} side {16.0 16.0 11.5 11.5} top {v1p v1n tp tn} \
+            bot {vcmfb vcmfb bp bn} {
+        set yc [expr {$ytop - 6.0 - $side / 2.0 - 0.6}]
+        cap_up $name [expr {$x + $side / 2.0 + 0.6}] $yc $side $top $bot $ytop
+        set x [expr {$x + $side + 1.2 + 4.0}]
+    }
+
+    # Upper row: the dump and reset gates next to OTA1's inputs, OTA1, the CMFB gates.
+    # Each block moves right until none of its pins falls on a column in use.
+    set x 0.0
+    foreach name {xd1ap xd1an xd1bp xd1bn} a {coan coap cobn cobp} b {g1p g1n g1p g1n} \
+            en {d1a d1a d1b d1b} enb {d1ab d1ab d1bb d1bb} {
+        set x [tgate_pins $name tgate_d1 $x $ybot [dict create a $a b $b en $en enb $enb vdd vdd vss vss]]
+    }
+    foreach name {xrstp xrstn} a {g1p g1n} b {v1n v1p} {
+        set x [tgate_pins $name tgate_rst $x $ybot [dict create a $a b $b en ri enb rib vdd vdd vss vss]]
+    }
+
+    set ota_pins [dict create vss -6.5 vdd -5.5]
+    foreach net {inp inn vcmfb outp outn ibias} {
+        dict set ota_pins $net [dict get $xr $net]
+    }
+    set xo [expr {$x + 7.0}]
+    while 1 {
+        set ok 1
+        dict for {net xp} $ota_pins {
+            if {![pin_free [expr {$xo + $xp}]]} { set ok 0 }
+        }
+        if {$ok} break
+        set xo [expr {$xo + 0.5}]
+    }
     set yo [expr {$ychan - [dict get $ota_info bottom] + 1.0}]
+    load int1
     getcell ota child 0 0 parent [s $xo] [s $yo]
     identify xota
-    set ybot [expr {$ychan + 1.0}]
     foreach net {vss vdd} xp {-6.5 -5.5} {
         set yr [expr {$yo + [dict get $ota_info $net]}]
         hw m1 [expr {$xo - 1.2}] [expr {$xo + $xp - 0.3}] $yr 0.6
@@ -727,32 +763,12 @@ proc draw_int1 {} {
         vw m3 $x $ybot [expr {$yo + [dict get $ota_info low_$net]}] 0.4
         pin $to $x $ybot
     }
-    # Lower row: R1, the CMFB capacitors, C1
-    set ytop 0.0
-    set x [draw_r1 10.0 $ytop]
-    set x [expr {$x + 4.0}]
-    foreach name {csp csn ctp ctn} side {16.0 16.0 11.5 11.5} top {v1p v1n tp tn} \
-            bot {vcmfb vcmfb bp bn} {
-        set yc [expr {$ytop - 6.0 - $side / 2.0 - 0.6}]
-        cap_up $name [expr {$x + $side / 2.0 + 0.6}] $yc $side $top $bot $ytop
-        set x [expr {$x + $side + 1.2 + 4.0}]
-    }
-    draw_c1 $x $ytop
 
-    # Gates beside OTA1
     set x [expr {$xo + [dict get $ota_info right] + 3.0}]
-    foreach name {xd1ap xd1an xd1bp xd1bn} a {coan coap cobn cobp} b {g1p g1n g1p g1n} \
-            en {d1a d1a d1b d1b} enb {d1ab d1ab d1bb d1bb} {
-        set x [tgate_pins $name tgate_d1 $x $ybot [dict create a $a b $b en $en enb $enb vdd vdd vss vss]]
-    }
-    foreach name {xrstp xrstn} a {g1p g1n} b {v1n v1p} {
-        set x [tgate_pins $name tgate_rst $x $ybot [dict create a $a b $b en ri enb rib vdd vdd vss vss]]
-    }
     foreach name {xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8} a {tp bp tn bn tp bp tn bn} \
             b {vcm vb vcm vb v1p vcmfb v1n vcmfb} p {p1 p1 p1 p1 p2 p2 p2 p2} {
         set x [tgate_pins $name tgate_cm $x $ybot [dict create a $a b $b en $p enb ${p}b vdd vdd vss vss]]
     }
-
 
     # Channel, then the ports on their lines
     array set yline [channel_draw $nets 1.0 $pitch]
