@@ -148,3 +148,29 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   cell's schematic, whose default path is that of the xschem cells.
 - Fix: the entry names build/rtl/emejit_ctrl.spice as its schematic too; a signoff run of the
   phasegen row with it passed (a configuration of that one row, not committed).
+
+## First DRC runs of the drawn OTA1 and its gates
+- Seen: `signoff run` of OTA1 alone (its own configuration, not committed), `--only drc`:
+  V1.c (76), V1.c1 (38) and M2.c1 (8) at the gate contacts and at the start of each drain bus,
+  NW.d, NW.e and LU.b at the left end of the PMOS rails, M2.b (2) where the input pair's two
+  drain buses reach their tracks. The first run of the gates gave NW.d on the small gates,
+  and the first int1 run NW.b between neighbouring gates and M3.b at each gate's vss pin.
+- Cause: the via1 pads on the generator's 0.16 um gate bar were drawn 0.2 um tall, which
+  leaves 0.005 um round the 0.19 um cut against 0.01; the buses began at the centre of their
+  first via; the supply rails ran out of the n-well, with their taps; the via2 pads (0.4 um) of
+  the drain buses came within 0.11 um of the other bus; the n-well of a 1 um gate came within
+  0.17 um of its NMOS, neighbouring wells were 0.6 um apart (0.62), and the vss pin had a 0.1 um
+  gap between its via pad and its wire.
+- Fix: gate vias get 0.3 x 0.22 um metal1 pads, raised 0.03 um so they keep 0.18 um from the
+  strips; buses start 0.25 um before their first via; the well covers the supply columns and
+  starts 0.4 um below the first tap; the pair's buses sit 0.43 um apart with 0.21 um via pads;
+  the gate's well starts 0.2 um below its PMOS rail and gates are 1.5 um apart. Every later run
+  of int1 had no DRC error.
+
+## The resistors did not match in LVS
+- Seen: the first LVS of OTA1: "the resistor ... has no EXTBlock (111/0), so it is no device",
+  rppd 0 in the layout against 4 in the schematic.
+- Cause: Magic writes rppd without the EXTBlock layer, which the kit's LVS deck needs to
+  recognise the device (a known trap of Magic on this kit).
+- Fix: `make layout` runs layout/extblock.py after Magic, which copies each resistor cell's pSD
+  shape to EXTBlock, as the kit's rppd PCell draws it. OTA1 and then int1 matched.
