@@ -22,6 +22,8 @@ set rcm_seg     8
 set rz_w        1.0    ;# Rz: lz = 2u
 set rz_l        2.0
 set cc_side     30.0   ;# Cc: wc = 30u
+set cs_side     16.0   ;# CMFB sense and switched capacitors
+set ct_side     11.5
 set r1_w        1.0    ;# R1: 53.6u a side, in segments
 set r1_l        53.6
 set r1_seg      4
@@ -94,10 +96,10 @@ proc track_draw {xs} {
     }
 }
 
-# A MOS row: one multi-finger device with its sources on a rail below, its drains on a
-# metal2 bus across the diffusion at height dy (from the diffusion centre) and its gates
-# joined by the generator's metal1 bar on top. Returns the geometry that routing needs.
-proc mos {cell name device w l nf x y args} {
+# A MOS row: one multi-finger device whose even strips (sources) go down to a rail, whose
+# odd strips (drains) take a metal2 bus across the diffusion, and whose gates are joined by
+# the generator's metal1 bar on top. Returns the geometry that routing needs.
+proc mos {cell name device w l nf x y} {
     place $cell $name $device $x $y w $w l $l nf $nf guard 0 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
     set p [expr {$l + 0.38}]
@@ -110,7 +112,7 @@ proc mos {cell name device w l nf x y args} {
         right [expr {[lindex $xs end] + 0.15}] nf $nf]
 }
 
-# Join strips to the rail below (metal1) or to a drain bus (metal2 at height y, width bw)
+# Join strips to the rail below (metal1) or to a drain bus (a via1 each, bus at height y)
 proc strips_to_rail {d idx} {
     set rt [expr {[dict get $d yb] - 0.12}]
     foreach i $idx {
@@ -698,6 +700,7 @@ proc tgate_pins {name cell x ybot nets} {
 
 proc draw_int1 {} {
     global tg pins ota_info d1_wn d1_wp d1_l d1_nf rst_wn rst_wp rst_l cm_wn cm_wp cm_l
+    global cs_side ct_side
     set pins {}
     set xr [draw_ota ota]
     set tg(tgate_d1) [draw_tgate tgate_d1 $d1_wn $d1_wp $d1_l $d1_nf]
@@ -716,7 +719,7 @@ proc draw_int1 {} {
     set x [draw_r1 2.0 $ytop]
     set x [draw_c1 [expr {$x + 2.0}] $ytop]
     set x [expr {$x + 4.0}]
-    foreach name {csp csn ctp ctn} side {16.0 16.0 11.5 11.5} top {v1p v1n tp tn} \
+    foreach name {csp csn ctp ctn} side [list $cs_side $cs_side $ct_side $ct_side] top {v1p v1n tp tn} \
             bot {vcmfb vcmfb bp bn} {
         set yc [expr {$ytop - 6.0 - $side / 2.0 - 0.6}]
         cap_up $name [expr {$x + $side / 2.0 + 0.6}] $yc $side $top $bot $ytop
@@ -782,13 +785,6 @@ proc draw_int1 {} {
 if {$part eq "ota"} {
     draw_ota ota
     set top ota
-} elseif {$part eq "tgate"} {
-    draw_tgate tgate 25.0 50.0 0.3 5
-    draw_tgate tgate_small 1.0 2.5 0.13 1
-    draw_tgate tgate_reset 1.5 4.5 0.3 1
-    load tgate
-    foreach {c x} {tgate_small 30 tgate_reset 45} { getcell $c child 0 0 parent $x 0 }
-    set top tgate
 } else {
     draw_int1
     set top int1
