@@ -250,11 +250,12 @@ proc draw_ota {cell} {
     array unset track_y
     load $cell
 
-    # Track columns: vss and vdd on metal1 at the left, signals on metal3
+    # Track columns: vss and vdd on metal1 at the left, the inputs on metal3 at the left,
+    # the rest on metal3 at the right (vcmfb there too, on the CMFB's side of int1)
     set rowend [expr {3.3 * ($pair_units + 2)}]
-    set xr [dict create vss -1.2 vdd -1.2 vcmfb -2.4 inp -3.3 inn -4.2]
+    set xr [dict create vss -1.2 vdd -1.2 inp -3.3 inn -4.2]
     set k 0
-    foreach net {outp outn tail ibias ap an cmg} {
+    foreach net {outp outn vcmfb tail ibias ap an cmg} {
         dict set xr $net [expr {$rowend + 1.0 + 0.9 * $k}]
         incr k
     }
@@ -269,7 +270,7 @@ proc draw_ota {cell} {
         strips_to_bus $d [odds $sink_nf] [dict get $d yc]
         track_at vss [rail $d [expr {[dict get $xr vss] - 0.4}] [dict get $d right] psub]
         to_track $net [lindex [dict get $d xs] 1] [dict get $d yc] [dict get $xr $net]
-        set gx [expr {[lindex [dict get $d xs] 0] + ($nl_l + 0.38) / 2.0}]
+        set gx [expr {[lindex [dict get $d xs] end] - ($nl_l + 0.38) / 2.0}]
         set yl [gate_up $d $gx 1]
         to_track vcmfb $gx $yl [dict get $xr vcmfb]
         set y0 [expr {$yl + 0.6}]
