@@ -1,0 +1,99 @@
+# emejit: layout of the first integrator
+
+The first integrator (int1: OTA1, its CMFB, R1, C1, the four d1 dump gates and the two reset
+gates) is drawn by `layout/int1.tcl`, a Magic script run in batch by `make layout`. Every
+device comes from Magic's generators for the kit (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`,
+`cap_cmim`); the script draws the wires. Magic writes rppd without the EXTBlock layer, so
+`layout/extblock.py` copies each resistor's pSD shape to EXTBlock, as the kit's PCell draws it.
+
+![int1 layout](int1-layout.png)
+
+## Floorplan
+
+The cell has two rows of blocks on either side of one routing channel. The channel holds a
+horizontal metal4 line for every net that leaves a block, and each block pin is a metal3 wire
+from the block's edge to its line with a via3 there. Because lines only run horizontally and
+pins only vertically, two wires cross without touching. The script refuses to draw two pins of
+different nets closer than 0.85 um in x, and places each gate and OTA1 at the first position
+where none of its pins lands on a column in use.
+
+- Upper row, left to right: the four d1 gates and the two reset gates next to OTA1's inputs,
+  so that the summing nodes g1p and g1n stay short, then OTA1, then the eight CMFB gates.
+- Lower row: R1, C1, the CMFB capacitors (Cs and Ct).
+- The ports of int1 are labelled on their channel lines (metal4).
+
+## Blocks
+
+**OTA1** is a stack of device rows. Each row is one generated multi-finger device, whose
+sources go down to a metal1 rail, whose drains meet on a metal2 bus across the diffusion and
+whose gates are joined by the generator's metal1 bar. The supply rails lie on substrate or
+n-well taps, so every row ties its own body. From the bottom: the sinks M7 and M8, the tail M9
+with the reference diode M10, the input pair, the loads M3 and M4 with the cross-coupled Mxa and
+Mxb, and the drivers M5 and M6. Metal3 tracks at both sides of the rows join them. Ra and Rb
+are eight series segments each (23.75 um), Cc is one 30 um capacitor a side, Rz sits above Cc
+and reaches its top plate through TopMetal1.
+
+The input pair is cross-coupled over two rows. Each unit is two 1.25 um fingers round a shared
+drain, and each row holds seven units of each device, alternating, with the order reversed in
+the second row, so both devices have the same centroid in x and y. A dummy unit at each end of
+both rows has its gate, drain and sources on the tail, so it is off and LVS drops it.
+
+**C1** is sixteen units of 27.225 um (741 um^2, eight a side), in four columns A B B A of four
+units each, where A is the g1p over v1n side and B the g1n over v1p side. The columns of one
+side share a centroid with the other's. Both units of a column are joined by a metal5 strap
+(bottom plates) and a TopMetal1 strap (top plates); A columns leave the array below and B
+columns above, so the two sides never cross.
+
+**R1** is four 13.4 um segments a side in one row, ordered A B B A A B B A, with the ends of
+both chains on top. A join that passes over the other side's heads runs on metal2.
+
+**Gates** are one cell for each size: an NMOS row and a PMOS row in its own well, a
+substrate tap below and a well tap above, with all six pins leaving the bottom edge on metal3.
+
+## Changing a size
+
+The sizes are Tcl variables at the top of `layout/int1.tcl`. When a schematic changes, the
+matching variable is set to the new value and `make layout drc lvs pex` is run; LVS fails
+until the two agree. The input pair must stay an even number of units a row, and the C1 unit
+times eight must stay within 1 % of the C1 area.
+
+    make layout       # build/layout/int1.gds
+    make drc lvs pex  # signoff run signoff/int1.toml --only drc (lvs, pex)
+    INT1_PART=ota magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
+                      # OTA1 alone, as build/layout/ota.gds
+    klayout -zz -r layout/snapshot.py -rd gds=build/layout/int1.gds -rd png=doc/int1-layout.png -rd width=1000 -rd height=720
+
+## Results
+
+From `signoff/int1.toml` on commit 6f89030 (the extracted netlist is capacitance only).
+
+| check | figure |
+|---|---|
+| DRC, the kit's KLayout deck (`make drc`) | 0 errors |
+| LVS against spice/int1.spice with its leaf cells (`make lvs`) | match, 79 devices and 38 nets after merging |
+| area of the bounding box (int1.area_um2) | 69335 um^2 |
+| wiring capacitance (int1.wiring_fF, `make pex`) | 1138 fF |
+| wiring on the summing nodes g1p, g1n | 145, 123 fF |
+| wiring on the C1 nets v1p, v1n and the OTA outputs o1p, o1n | 126, 152, 55, 58 fF |
+
+The wiring of single nets is the sum of the capacitors on that net in the netlist of
+`make pex` (build/extracted/int1.spice).
+
+The configuration's one row, pm_int1_extracted, runs the project's pm1 deck on the extracted
+int1, with the bias cell as a schematic. Its figures, from `signoff sim signoff/int1.toml pm1
+--corner C` on the same commit, are in the table below beside the schematic's (the README's
+results table).
+
+| figure | tt | ss | ff | schematic tt, ss, ff |
+|---|---|---|---|---|
+| pm_deg, the lower of track and dump (row: at least 60 deg) | 67.9 | 79.0 | 63.2 | 71.1, 86.0, 66.2 |
+| phase margin while tracking, in the dump (deg) | 75.8, 67.9 | 79.0, 83.3 | 72.2, 63.2 | |
+| loop crossover of the lower margin (MHz) | 80.6 | 134.7 | 84.3 | |
+| OTA1 DC gain with its integrator load (dB) | 69.3 | 67.6 | 70.7 | |
+| common-mode loop margin (deg, no row) | 57.7 | 58.5 | 55.5 | 61.9, 64.8, 59.6 |
+| run time (s) | 188 | 162 | 163 | 25 to 42 |
+
+The extracted wiring costs about 3 degrees of differential margin at tt and ff, and 4 to 6
+degrees of common-mode margin, which was already under 60 degrees at ff on the schematic.
+The common-mode loop runs through vcmfb, whose 87 fF of wiring is mostly the gate bars of the
+sinks M7 and M8 and their lanes.
