@@ -95,5 +95,6 @@ results table).
 
 The extracted wiring costs about 3 degrees of differential margin at tt and ff, and 4 to 6
 degrees of common-mode margin, which was already under 60 degrees at ff on the schematic.
-The common-mode loop runs through vcmfb, whose 87 fF of wiring is mostly the gate bars of the
-sinks M7 and M8 and their lanes.
+The common-mode loop runs through vcmfb. Of its 87 fF of wiring, 50 fF lie inside OTA1 (the
+gate bars of the sinks M7 and M8 and their lanes), as OTA1 extracted alone (`INT1_PART=ota`)
+shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1.
