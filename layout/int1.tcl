@@ -202,14 +202,20 @@ proc pair_unit {cell name x y role} {
     return $d
 }
 
+# Units sit 0.24 um apart, so that their gate bars keep the metal1 spacing
+proc pair_pitch {} {
+    global pair_l
+    return [expr {2.0 * ($pair_l + 0.38) + 0.54}]
+}
+
 proc pair_row {cell row x0 y0 order xr} {
-    global pair_w
+    global pair_w pair_l
     set y [row_origin $y0 $pair_w]
-    set pitch 3.3
+    set pitch [pair_pitch]
     set i 0
     set units {}
     foreach role $order {
-        set x [expr {$x0 + 1.53 + $i * $pitch}]
+        set x [expr {$x0 + $pair_l + 0.53 + $i * $pitch}]
         set d [pair_unit $cell m12_${row}_$i $x $y $role]
         lappend units $d
         incr i
@@ -252,7 +258,8 @@ proc draw_ota {cell} {
 
     # Track columns: vss and vdd on metal1 at the left, the inputs on metal3 at the left,
     # the rest on metal3 at the right (vcmfb there too, on the CMFB's side of int1)
-    set rowend [expr {3.3 * ($pair_units + 2)}]
+    set rowend [expr {max([pair_pitch] * ($pair_units + 2), $sink_nf * ($nl_l + 0.38) + 1.0,
+        $drive_nf * ($pl_l + 0.38) + 1.0, $tail_nf * ($nl_l + 0.38) + 2.0 * ($nl_l + 2.18))}]
     set xr [dict create vss -1.2 vdd -1.2 inp -3.3 inn -4.2]
     set k 0
     foreach net {outp outn vcmfb tail ibias ap an cmg} {
