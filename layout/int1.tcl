@@ -299,12 +299,12 @@ proc draw_ota {cell} {
     set gx [expr {[lindex [dict get $d9 xs] end] - ($nl_l + 0.38) / 2.0}]
     set yl [gate_up $d9 $gx 1]
     to_track ibias $gx $yl [dict get $xr ibias]
+    # M10's gate stub ends on M9's ibias lane, which passes over it
     set gx [expr {[lindex [dict get $d10 xs] 0] + ($nl_l + 0.38) / 2.0}]
     gate_up $d10 $gx 1
     set y0 [expr {$yl + 0.6}]
 
     # Input pair: two rows, cross-coupled, so that both devices share one centroid
-    set half [expr {$pair_units / 2}]
     set ord1 {dummy}
     set ord2 {dummy}
     for {set i 0} {$i < $pair_units} {incr i} {
@@ -363,8 +363,6 @@ proc draw_ota {cell} {
     }
     rect nwell -2.0 [expr {$ywell - 0.4}] [expr {$rowend + 0.2}] [expr {$y0 + 0.3}]
 
-    set ytop $y0
-
     # Ra, Rb: common-mode sense, in series segments side by side (ap, Ra, cmg, Rb, an)
     set xres [expr {[dict get $xr cmg] + 3.0}]
     set seg [expr {$rcm_l / $rcm_seg}]
@@ -386,7 +384,6 @@ proc draw_ota {cell} {
         vw m2 $x $yh [expr {-1.0 * $k}] 0.4
         to_track $net $x [expr {-1.0 * $k}] [dict get $xr $net]
     }
-    set xend [expr {$xres + 2.0 * $n}]
 
     # Cc: Miller capacitors, bottom plates (metal5) on the outputs
     set cs [expr {$cc_side / 2.0 + 0.6}]
