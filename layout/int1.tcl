@@ -559,7 +559,7 @@ proc top_stack {x y} {
 
 # A MIM capacitor below the channel, pins up: bottom plate (metal5 tab) on the left,
 # top plate (TopMetal1 tab) on the right
-proc cap_up {name xc yc side top bot ytop} {
+proc cap_up {name xc yc side top bot} {
     place int1 $name cap_cmim $xc $yc w $side l $side
     set pt [expr {$yc + $side / 2.0 + 0.6}]
     set xb [expr {$xc - $side / 2.0 + 1.0}]
@@ -575,6 +575,8 @@ proc cap_up {name xc yc side top bot ytop} {
 # R1: four segments a side, interleaved A B B A A B B A, with the terminals on top
 proc draw_r1 {x0 ytop} {
     global r1_w r1_l r1_seg
+    # an even count a side leaves both ends of each chain on top
+    if {$r1_seg % 2} { error "r1_seg must be even" }
     set seg [expr {$r1_l / $r1_seg}]
     set head [expr {$seg / 2.0 + 0.28}]
     set yc [expr {$ytop - $head - 2.0}]
@@ -608,9 +610,7 @@ proc draw_r1 {x0 ytop} {
                 hw m2 $x($a) $x($b) $y 0.4
             }
         }
-        # the chain's ends: the last join was at the top when the count is even
         foreach i [list [lindex $l 0] [lindex $l end]] net [list $first $last] {
-            set y [expr {[llength $l] % 2 == 0 ? $yt : $yb}]
             stack 1 3 $x($i) $yt
             pin $net $x($i) $yt
         }
@@ -727,7 +727,7 @@ proc draw_int1 {} {
     foreach name {csp csn ctp ctn} side [list $cs_side $cs_side $ct_side $ct_side] top {v1p v1n tp tn} \
             bot {vcmfb vcmfb bp bn} {
         set yc [expr {$ytop - 6.0 - $side / 2.0 - 0.6}]
-        cap_up $name [expr {$x + $side / 2.0 + 0.6}] $yc $side $top $bot $ytop
+        cap_up $name [expr {$x + $side / 2.0 + 0.6}] $yc $side $top $bot
         set x [expr {$x + $side + 1.2 + 4.0}]
     }
 
