@@ -65,7 +65,8 @@ times eight must stay within 1 % of the C1 area.
 
 ## Results
 
-From `signoff/int1.toml` on commit 6f89030 (the extracted netlist is capacitance only).
+`signoff run signoff/int1.toml` on commit aa59db7 ended SIGNOFF PASS (3 min 45 s on two cores).
+Its figures, and those of `make pex`, are below; the extracted netlist is capacitance only.
 
 | check | figure |
 |---|---|
@@ -75,26 +76,48 @@ From `signoff/int1.toml` on commit 6f89030 (the extracted netlist is capacitance
 | wiring capacitance (int1.wiring_fF, `make pex`) | 1138 fF |
 | wiring on the summing nodes g1p, g1n | 145, 123 fF |
 | wiring on the C1 nets v1p, v1n and the OTA outputs o1p, o1n | 126, 152, 55, 58 fF |
+| the uncrossed-dump fault (tests/faults) | caught by LVS |
 
 The wiring of single nets is the sum of the capacitors on that net in the netlist of
 `make pex` (build/extracted/int1.spice).
 
-The configuration's one row, pm_int1_extracted, runs the project's pm1 deck on the extracted
-int1, with the bias cell as a schematic. Its figures, from `signoff sim signoff/int1.toml pm1
---corner C` on the same commit, are in the table below beside the schematic's (the README's
-results table).
+The configuration's rows run bench/int1_gain.sp on the extracted int1, biased by the bench
+alone (10 uA into ib, an NMOS replica of one sink unit for vb). The figures come from `signoff
+sim signoff/int1.toml int1_gain --corner C` on the same commit; the run above printed the same.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| OTA1 DC gain in int1, track phase (row int1_ota_gain: at least 60 dB) | 64.6 | 63.5 | 64.7 |
+| integrator unity-gain frequency (MHz, 1/(2 pi R1 C1) by design) | 1.24 | 1.04 | 1.51 |
+| held .op against the settled transient (row int1_bias_settled: at most 10 mV) | 0.04 | 0.07 | 0.08 |
+| run time (s) | 126 | 84 | 82 |
+
+## The extracted int1 in the loop
+
+These runs use the project's whole-loop decks with int1's layout given to signoff in a
+configuration that differs from signoff/emejit.toml by that one cell (not committed). The
+pm1 deck needs the bias cell, so it cannot stand in the int1 configuration, whose cells are all
+drawn or are int1's own. The pm1 figures come from commit 6f89030, the sndr figure from commit
+0857286, whose layout differs from it only in where OTA1's vcmfb track runs.
 
 | figure | tt | ss | ff | schematic tt, ss, ff |
 |---|---|---|---|---|
-| pm_deg, the lower of track and dump (row: at least 60 deg) | 67.9 | 79.0 | 63.2 | 71.1, 86.0, 66.2 |
-| phase margin while tracking, in the dump (deg) | 75.8, 67.9 | 79.0, 83.3 | 72.2, 63.2 | |
-| loop crossover of the lower margin (MHz) | 80.6 | 134.7 | 84.3 | |
-| OTA1 DC gain with its integrator load (dB) | 69.3 | 67.6 | 70.7 | |
-| common-mode loop margin (deg, no row) | 57.7 | 58.5 | 55.5 | 61.9, 64.8, 59.6 |
-| run time (s) | 188 | 162 | 163 | 25 to 42 |
+| pm1 pm_deg, the lower of track and dump (pm_int1: at least 60 deg) | 67.9 | 79.0 | 63.2 | 71.1, 86.0, 66.2 |
+| pm1 phase margin while tracking, in the dump (deg) | 75.8, 67.9 | 79.0, 83.3 | 72.2, 63.2 | |
+| pm1 loop crossover of the lower margin (MHz) | 80.6 | 134.7 | 84.3 | |
+| pm1 OTA1 DC gain with the bias cell's currents (dB) | 69.3 | 67.6 | 70.7 | |
+| pm1 common-mode loop margin (deg, no row) | 57.7 | 58.5 | 55.5 | 61.9, 64.8, 59.6 |
+| pm1 run time (s) | 188 | 162 | 163 | 25 to 42 |
+| sndr sndr_db (at least 58 dB) | 76.7 | | | 79.7 |
+| sndr THD, SFDR (dB), power (mW) | -53.6, 54.0, 3.68 | | | -54.7, 55.2, 3.69 |
+| sndr run time (s) | 1835 | | | 1280 |
 
 The extracted wiring costs about 3 degrees of differential margin at tt and ff, and 4 to 6
 degrees of common-mode margin, which was already under 60 degrees at ff on the schematic.
 The common-mode loop runs through vcmfb. Of its 87 fF of wiring, 50 fF lie inside OTA1 (the
 gate bars of the sinks M7 and M8 and their lanes), as OTA1 extracted alone (`INT1_PART=ota`)
-shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1.
+shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1. The sndr figure at tt
+lies within the spread that the transient's tolerances give at tt (the README's note on the
+sndr figure), so the 3 dB it lost is not yet a measured cost of the layout. OTA1's gain reads
+about 5 dB higher in pm1 than in int1_gain: the bias cell's mirrors give about 10 % more current
+than the bench's 10 uA, and the gain boost of the cross-coupled loads depends on that current.
