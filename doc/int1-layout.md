@@ -119,5 +119,6 @@ gate bars of the sinks M7 and M8 and their lanes), as OTA1 extracted alone (`INT
 shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1. The sndr figure at tt
 lies within the spread that the transient's tolerances give at tt (the README's note on the
 sndr figure), so the 3 dB it lost is not yet a measured cost of the layout. OTA1's gain reads
-about 5 dB higher in pm1 than in int1_gain: the bias cell's mirrors give about 10 % more current
-than the bench's 10 uA, and the gain boost of the cross-coupled loads depends on that current.
+about 5 dB higher in pm1 than in int1_gain, and the cause is not known yet. It is not the bias
+cell's 10 % of extra current: int1_gain with 11 uA in both of its bias currents (a copy of the
+deck, not committed) gave 64.9 dB at tt.
