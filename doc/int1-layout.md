@@ -119,8 +119,9 @@ gate bars of the sinks M7 and M8 and their lanes), as OTA1 extracted alone (`INT
 shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1. The sndr figure at tt
 lies within the spread that the transient's tolerances give at tt (the README's note on the
 sndr figure), so the 3 dB it lost is not yet a measured cost of the layout. OTA1's gain reads
-about 5 dB higher in pm1 than in int1_gain, and the cause is not known yet. It is not the bias
-cell's 10 % of extra current: int1_gain with 11 uA in both of its bias currents gave 64.9 dB at
-tt. It follows the point of excitation: on the schematic at tt, int1_gain gives 63.2 dB with its
-input driven and 68.0 dB with the input at rest and the excitation put at the o1/v1 join, as
-pm1 does (copies of the deck, not committed). The row takes the lower reading.
+about 5 dB higher in pm1 than in int1_gain. On the schematic at tt, int1_gain gives 63.2 dB
+with its input driven and 68.0 dB with the input at rest and the excitation put at the o1/v1
+join, as pm1 does; without the R2 load both read 67.5 dB (copies of the deck, not committed).
+So int1_gain reads OTA1's gain with its load, while in pm1 the injected voltage also drives
+R2's current and the ratio of o1 to g1 reads high. pm1's loop gain and margins are not
+affected, as the voltage and current injections together account for the load.
