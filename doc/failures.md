@@ -174,3 +174,14 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   recognise the device (a known trap of Magic on this kit).
 - Fix: `make layout` runs layout/extblock.py after Magic, which copies each resistor cell's pSD
   shape to EXTBlock, as the kit's rppd PCell draws it. OTA1 and then int1 matched.
+
+## The int1 configuration could not judge a row from the pm1 deck
+- Seen: `signoff run signoff/int1.toml` on the extracted int1 with the pm1 deck as its bench:
+  "pm_int1_extracted: bias has no layout yet; met on the schematic", SIGNOFF FAIL, although
+  every corner met 60 degrees.
+- Cause: a row of a configuration of kind analog is judged only on drawn cells, and the pm1
+  deck takes int1's bias from the bias cell, which is not drawn.
+- Fix: bench/int1_gain.sp biases int1 from the bench alone (10 uA into ib and an NMOS replica
+  of one sink unit for vb, as the bias cell makes them), and the configuration's rows are
+  OTA1's DC gain and the settled bias from it. The configuration then ended SIGNOFF PASS. The
+  pm1 figures on the extracted int1 stay in the layout note as the loop's margins.

@@ -105,7 +105,7 @@ drawn or are int1's own. The pm1 figures come from commit 6f89030, the sndr figu
 | pm1 pm_deg, the lower of track and dump (pm_int1: at least 60 deg) | 67.9 | 79.0 | 63.2 | 71.1, 86.0, 66.2 |
 | pm1 phase margin while tracking, in the dump (deg) | 75.8, 67.9 | 79.0, 83.3 | 72.2, 63.2 | |
 | pm1 loop crossover of the lower margin (MHz) | 80.6 | 134.7 | 84.3 | |
-| pm1 OTA1 DC gain with the bias cell's currents (dB) | 69.3 | 67.6 | 70.7 | |
+| pm1 dc_gain_db, which reads high (see below) (dB) | 69.3 | 67.6 | 70.7 | |
 | pm1 common-mode loop margin (deg, no row) | 57.7 | 58.5 | 55.5 | 61.9, 64.8, 59.6 |
 | pm1 run time (s) | 188 | 162 | 163 | 25 to 42 |
 | sndr sndr_db (at least 58 dB) | 76.7 | | | 79.7 |
