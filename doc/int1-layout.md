@@ -97,8 +97,9 @@ sim signoff/int1.toml int1_gain --corner C` on the same commit; the run above pr
 These runs use the project's whole-loop decks with int1's layout given to signoff in a
 configuration that differs from signoff/emejit.toml by that one cell (not committed). The
 pm1 deck needs the bias cell, so it cannot stand in the int1 configuration, whose cells are all
-drawn or are int1's own. The pm1 figures come from commit 6f89030, the sndr figure from commit
-0857286, whose layout differs from it only in where OTA1's vcmfb track runs.
+drawn or are int1's own. The pm1 figures come from commit 6f89030, the sndr figures at ss and
+ff from commit ea2c00d (the same layout), and the one at tt from commit 0857286, whose layout
+differs only in where OTA1's vcmfb track runs.
 
 | figure | tt | ss | ff | schematic tt, ss, ff |
 |---|---|---|---|---|
@@ -108,17 +109,18 @@ drawn or are int1's own. The pm1 figures come from commit 6f89030, the sndr figu
 | pm1 dc_gain_db, which reads high (see below) (dB) | 69.3 | 67.6 | 70.7 | |
 | pm1 common-mode loop margin (deg, no row) | 57.7 | 58.5 | 55.5 | 61.9, 64.8, 59.6 |
 | pm1 run time (s) | 188 | 162 | 163 | 25 to 42 |
-| sndr sndr_db (at least 58 dB) | 76.7 | | | 79.7 |
-| sndr THD, SFDR (dB), power (mW) | -53.6, 54.0, 3.68 | | | -54.7, 55.2, 3.69 |
-| sndr run time (s) | 1835 | | | 1280 |
+| sndr sndr_db (at least 58 dB) | 76.7 | 71.2 | 72.9 | 79.7, 60.6, 79.2 |
+| sndr THD, SFDR (dB), power (mW) | -53.6, 54.0, 3.68 | -42.0, 42.7, 2.65 | -54.2, 55.1, 4.82 | at tt -54.7, 55.2, 3.69 |
+| sndr run time (s) | 1835 | 2512 | 2558 | 1280, 1444, 1472 |
 
 The extracted wiring costs about 3 degrees of differential margin at tt and ff, and 4 to 6
 degrees of common-mode margin, which was already under 60 degrees at ff on the schematic.
 The common-mode loop runs through vcmfb. Of its 87 fF of wiring, 50 fF lie inside OTA1 (the
 gate bars of the sinks M7 and M8 and their lanes), as OTA1 extracted alone (`INT1_PART=ota`)
-shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1. The sndr figure at tt
-lies within the spread that the transient's tolerances give at tt (the README's note on the
-sndr figure), so the 3 dB it lost is not yet a measured cost of the layout. OTA1's gain reads
+shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1. The sndr figures move
+by more than the layout can explain (3 dB down at tt and 6 dB at ff, 11 dB up at ss): the
+README's note on the sndr figure gives the transient's tolerances as the likely cause, so they
+show that the loop works with the extracted int1 at every corner, not what the layout costs. OTA1's gain reads
 about 5 dB higher in pm1 than in int1_gain. On the schematic at tt, int1_gain gives 63.2 dB
 with its input driven and 68.0 dB with the input at rest and the excitation put at the o1/v1
 join, as pm1 does; without the R2 load both read 67.5 dB (copies of the deck, not committed).
