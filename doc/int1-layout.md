@@ -118,9 +118,9 @@ degrees of common-mode margin, which was already under 60 degrees at ff on the s
 The common-mode loop runs through vcmfb. Of its 87 fF of wiring, 50 fF lie inside OTA1 (the
 gate bars of the sinks M7 and M8 and their lanes), as OTA1 extracted alone (`INT1_PART=ota`)
 shows; the summing nodes carry 30 to 33 fF of their wiring inside OTA1. The sndr figures move
-by more than the layout can explain (3 dB down at tt and 6 dB at ff, 11 dB up at ss): the
-README's note on the sndr figure gives the transient's tolerances as the likely cause, so they
-show that the loop works with the extracted int1 at every corner, not what the layout costs. OTA1's gain reads
+both ways against the schematic's (3 dB down at tt and 6 dB at ff, 11 dB up at ss), and the
+README records moves of 5 and 6 dB between earlier runs of nearly the same circuit, so they
+show that the loop works with the extracted int1 at every corner, not yet what the layout costs. OTA1's gain reads
 about 5 dB higher in pm1 than in int1_gain. On the schematic at tt, int1_gain gives 63.2 dB
 with its input driven and 68.0 dB with the input at rest and the excitation put at the o1/v1
 join, as pm1 does; without the R2 load both read 67.5 dB (copies of the deck, not committed).
