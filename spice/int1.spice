@@ -51,11 +51,4 @@ xd1bn cobp g1n d1bh d1bb vdd vss tgate wn=25u wp=50u l=0.3u nf=5
 xrstp g1p v1n ri rib vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 xrstn g1n v1p ri rib vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 
-* estimated wire loads (ideal, until int1 is drawn): the summing nodes, which the Co plates
-* of both banks reach, and the boosted gate lines
-cwg1p g1p vss 50f
-cwg1n g1n vss 50f
-cwd1a d1ah vss 20f
-cwd1b d1bh vss 20f
-
 .ends int1
