@@ -8,19 +8,19 @@ set tail_w      5.0    ;# M9: 24 fingers
 set tail_nf     24
 set ref_w       5.0    ;# M10
 set nl_l        1.0    ;# NMOS length of M7 to M10
-set sink_w      2.5    ;# M7, M8: w7 = 80u in 32 fingers
+set sink_w      3.75   ;# M7, M8: w7 = 120u in 32 fingers
 set sink_nf     32
 set load_w      10.0   ;# M3, M4: 50u in 5 fingers
 set load_nf     5
 set cross_w     2.6    ;# Mxa, Mxb
 set pl_l        0.5    ;# PMOS length
-set drive_w     5.0    ;# M5, M6: w5 = 160u in 32 fingers
+set drive_w     7.5    ;# M5, M6: w5 = 240u in 32 fingers
 set drive_nf    32
 set rcm_w       0.5    ;# Ra, Rb: 190u long, in segments
 set rcm_l       190.0
 set rcm_seg     8
-set rz_w        1.0    ;# Rz: lz = 2u
-set rz_l        2.0
+set rz_w        1.0    ;# Rz: lz = 3u
+set rz_l        3.0
 set cc_side     30.0   ;# Cc: wc = 30u
 set cs_side     16.0   ;# CMFB sense and switched capacitors
 set ct_side     11.5
@@ -40,6 +40,21 @@ set rst_l       0.3
 set cm_wn       1.0    ;# CMFB gates
 set cm_wp       2.5
 set cm_l        0.13
+set cb_w        9.0    ;# gboost CB: cb = 9u, 5u long
+set cb_l        5.0
+# gboost devices: name, w, l, drain, gate, source (bulks on vss and vdd)
+set gb_nmos {
+    {mn1 1 0.4 n1 in vss} {mn2 1 0.4 n2 n1 vss} {mn3 1 0.8 n3 n2 vss} {mn4 1 0.8 n4 n3 vss}
+    {mna 1 0.13 pre inb vss} {mnb 1 0.13 pre n2 vss} {mnc 2 0.13 kickb in nc}
+    {mnd 2 0.13 nc n4 vss} {mnk 4 0.13 kick kickb vss} {mnh 6 0.13 h inb vss}
+    {mnp 2 0.13 pg pre vss}
+}
+set gb_pmos {
+    {mp1 2 0.4 n1 in vdd} {mp2 2 0.4 n2 n1 vdd} {mp3 2 0.8 n3 n2 vdd} {mp4 2 0.8 n4 n3 vdd}
+    {mpa 2 0.13 pa inb vdd} {mpb 2 0.13 pre n2 pa} {mpc 2 0.13 kickb in vdd}
+    {mpd 2 0.13 kickb n4 vdd} {mpk 8 0.13 kick kickb vdd} {mph 8 0.13 h pg vdd}
+    {mpg 1 0.13 pg kickb h} {mpr 0.5 1.0 pg h vdd} {mpx 4 0.5 vdd vdd h}
+}
 
 # Part to draw: int1 (default) or ota alone
 if {[info exists env(INT1_PART)]} { set part $env(INT1_PART) } else { set part int1 }
@@ -512,6 +527,103 @@ proc draw_tgate {cell wn wp l nf} {
     return [dict create pins $xpins width [expr {$xr + 2.9}] height [expr {$yt + 0.9}]]
 }
 
+# Gate booster: every device in one row, NMOS on the left and PMOS on the right in one well,
+# each with three metal3 columns 0.9 um apart (source, gate, drain) down to a channel of
+# metal4 lines inside the cell. The cell's own pins leave the bottom edge on metal3 at the
+# right, next to CB, so that the boosted line h is short to the gates beside it.
+proc gb_device {cell type dev x yb} {
+    lassign $dev name w l drn gate src
+    set xc [expr {$x + 1.35}]
+    set d [mos $cell $name $type $w $l 1 $xc [expr {$yb + $w / 2.0 + 0.095}]]
+    set xs [dict get $d xs]
+    set yc [dict get $d yc]
+    set xsrc [lindex $xs 0]
+    set xdrn [lindex $xs 1]
+    foreach xsd [list $xsrc $xdrn] {
+        rect via1 [expr {$xsd - 0.1}] [expr {$yc - 0.1}] [expr {$xsd + 0.1}] [expr {$yc + 0.1}]
+    }
+    # the source and drain jogs stop 0.12 um past their vias, to keep the metal2 spacing
+    rect m2 [expr {$xc - 1.1}] [expr {$yc - 0.2}] [expr {$xsrc + 0.12}] [expr {$yc + 0.2}]
+    rect m2 [expr {$xdrn - 0.12}] [expr {$yc - 0.2}] [expr {$xc + 1.1}] [expr {$yc + 0.2}]
+    via 2 [expr {$xc - 0.9}] $yc
+    via 2 [expr {$xc + 0.9}] $yc
+    pin $src [expr {$xc - 0.9}] $yc
+    pin $drn [expr {$xc + 0.9}] $yc
+    set bar [dict get $d bar]
+    gate_via $xc $bar
+    via 2 $xc $bar
+    pin $gate $xc $bar
+    return $bar
+}
+
+proc draw_gboost {cell cbw cbl} {
+    global pins gb_nmos gb_pmos
+    set saved $pins
+    set pins {}
+    load $cell
+    set nets {vss vdd in inb h n1 n2 n3 n4 pa pre nc kickb kick pg}
+    set pitch 0.9
+    set ychan [expr {1.0 + $pitch * [llength $nets]}]
+    set yb [expr {$ychan + 2.0}]
+    set rt [expr {$yb - 0.35}]
+    set rb [expr {$rt - 0.8}]
+
+    # NMOS on a substrate tap
+    set x 0.0
+    set top $yb
+    foreach dev $gb_nmos {
+        set top [expr {max($top, [gb_device $cell sg13_lv_nmos $dev $x $yb])}]
+        set x [expr {$x + 2.7}]
+    }
+    rect m1 -0.9 $rb [expr {$x - 0.2}] $rt
+    rect psubdiff -0.7 [expr {$rb + 0.1}] [expr {$x - 0.4}] [expr {$rt - 0.23}]
+    rect psubdiffcont -0.6 [expr {$rb + 0.17}] [expr {$x - 0.5}] [expr {$rt - 0.3}]
+    set xtap -0.45
+    stack 1 3 $xtap [expr {($rt + $rb) / 2.0}]
+    pin vss $xtap [expr {($rt + $rb) / 2.0}]
+
+    # PMOS on a well tap, one slot further
+    set x [expr {$x + 2.7}]
+    set xw $x
+    foreach dev $gb_pmos {
+        set top [expr {max($top, [gb_device $cell sg13_lv_pmos $dev $x $yb])}]
+        set x [expr {$x + 2.7}]
+    }
+    rect m1 [expr {$xw + 0.2}] $rb [expr {$x + 0.5}] $rt
+    rect nsubdiff [expr {$xw + 0.4}] [expr {$rb + 0.1}] [expr {$x + 0.3}] [expr {$rt - 0.23}]
+    rect nsubdiffcont [expr {$xw + 0.5}] [expr {$rb + 0.17}] [expr {$x + 0.2}] [expr {$rt - 0.3}]
+    set xtap [expr {$x + 0.45}]
+    stack 1 3 $xtap [expr {($rt + $rb) / 2.0}]
+    pin vdd $xtap [expr {($rt + $rb) / 2.0}]
+    rect nwell [expr {$xw - 0.5}] [expr {$rb - 0.4}] [expr {$x + 1.2}] [expr {$top + 0.6}]
+
+    # CB: bottom plate (metal5) on kick, top plate (TopMetal1) on h, both tabs down
+    set xcap [expr {$x + 3.0 + $cbw / 2.0 + 0.6}]
+    set pt [expr {$ychan + 5.5}]
+    set ycap [expr {$pt + $cbl / 2.0 + 0.6}]
+    place $cell cb cap_cmim $xcap $ycap w $cbw l $cbl
+    set xbot [expr {$xcap - $cbw / 2.0 + 1.0}]
+    vw m5 $xbot [expr {$pt - 1.6}] [expr {$pt + 0.5}] 1.0
+    stack 3 5 $xbot [expr {$pt - 1.5}]
+    pin kick $xbot [expr {$pt - 1.5}]
+    set xtop [expr {$xcap + $cbw / 2.0 - 1.5}]
+    vw m6 $xtop [expr {$pt - 4.0}] [expr {$pt + 2.0}] 2.0
+    top_stack $xtop [expr {$pt - 3.0}]
+    pin h $xtop [expr {$pt - 3.0}]
+
+    # Pins at the bottom edge, right of CB
+    set x [expr {$xcap + $cbw / 2.0 + 1.6}]
+    set xpins {}
+    foreach net {h in inb vdd vss} {
+        dict set xpins $net $x
+        pin $net $x 0
+        set x [expr {$x + 0.9}]
+    }
+    channel_draw $nets 1.0 $pitch
+    set pins $saved
+    return [dict create pins $xpins width [expr {$x + 0.5}]]
+}
+
 # Routing channel: one horizontal metal4 line a net; every block pin is a metal3 wire
 # from the block's edge to its line, with a via3 there
 proc pin {net x yedge} {
@@ -705,16 +817,17 @@ proc tgate_pins {name cell x ybot nets} {
 
 proc draw_int1 {} {
     global tg pins ota_info d1_wn d1_wp d1_l d1_nf rst_wn rst_wp rst_l cm_wn cm_wp cm_l
-    global cs_side ct_side
+    global cs_side ct_side cb_w cb_l
     set pins {}
     set xr [draw_ota ota]
     set tg(tgate_d1) [draw_tgate tgate_d1 $d1_wn $d1_wp $d1_l $d1_nf]
     set tg(tgate_rst) [draw_tgate tgate_rst $rst_wn $rst_wp $rst_l 1]
     set tg(tgate_cm) [draw_tgate tgate_cm $cm_wn $cm_wp $cm_l 1]
+    set tg(gboost) [draw_gboost gboost $cb_w $cb_l]
     load int1
 
     set nets {vss vdd vinp vinn g1p g1n o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb
-        ri rib p1 p1b p2 p2b vcm vb ib vcmfb tp tn bp bn}
+        d1ah d1bh ri rib p1 p1b p2 p2b vcm vb ib vcmfb tp tn bp bn}
     set pitch 0.9
     set ychan [expr {$pitch * [llength $nets] + 1.5}]
     set ybot [expr {$ychan + 1.0}]
@@ -731,11 +844,14 @@ proc draw_int1 {} {
         set x [expr {$x + $side + 1.2 + 4.0}]
     }
 
-    # Upper row: the dump and reset gates next to OTA1's inputs, OTA1, the CMFB gates.
-    # Each block moves right until none of its pins falls on a column in use.
+    # Upper row: the gate boosters, the dump and reset gates next to OTA1's inputs, OTA1,
+    # the CMFB gates. Each block moves right until none of its pins falls on a column in use.
     set x 0.0
+    foreach name {xbd1b xbd1a} in {d1b d1a} inb {d1bb d1ab} h {d1bh d1ah} {
+        set x [tgate_pins $name gboost $x $ybot [dict create in $in inb $inb h $h vdd vdd vss vss]]
+    }
     foreach name {xd1ap xd1an xd1bp xd1bn} a {coan coap cobn cobp} b {g1p g1n g1p g1n} \
-            en {d1a d1a d1b d1b} enb {d1ab d1ab d1bb d1bb} {
+            en {d1ah d1ah d1bh d1bh} enb {d1ab d1ab d1bb d1bb} {
         set x [tgate_pins $name tgate_d1 $x $ybot [dict create a $a b $b en $en enb $enb vdd vdd vss vss]]
     }
     foreach name {xrstp xrstn} a {g1p g1n} b {v1n v1p} {
