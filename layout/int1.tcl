@@ -561,7 +561,7 @@ proc draw_gboost {cell cbw cbl} {
     set saved $pins
     set pins {}
     load $cell
-    set nets {vss vdd in inb h n1 n2 n3 n4 pa pre nc kickb kick pg}
+    set nets {h vss vdd in inb n1 n2 n3 n4 pa pre nc kickb kick pg}
     set pitch 0.9
     set ychan [expr {1.0 + $pitch * [llength $nets]}]
     set yb [expr {$ychan + 2.0}]
@@ -611,10 +611,11 @@ proc draw_gboost {cell cbw cbl} {
     top_stack $xtop [expr {$pt - 3.0}]
     pin h $xtop [expr {$pt - 3.0}]
 
-    # Pins at the bottom edge, right of CB
+    # Pins at the bottom edge, right of CB. The boosted line h keeps supply neighbours in the
+    # channels, because its own inverse (inb) beside it would load CB twice over.
     set x [expr {$xcap + $cbw / 2.0 + 1.6}]
     set xpins {}
-    foreach net {h in inb vdd vss} {
+    foreach net {in inb vdd vss h} {
         dict set xpins $net $x
         pin $net $x 0
         set x [expr {$x + 0.9}]
@@ -827,14 +828,15 @@ proc draw_int1 {} {
     load int1
 
     set nets {vss vdd vinp vinn g1p g1n o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb
-        d1ah d1bh ri rib p1 p1b p2 p2b vcm vb ib vcmfb tp tn bp bn}
+        ri rib p1 p1b p2 p2b vcm vb ib vcmfb tp tn bp bn d1bh d1ah}
     set pitch 0.9
     set ychan [expr {$pitch * [llength $nets] + 1.5}]
     set ybot [expr {$ychan + 1.0}]
 
-    # Lower row: R1, C1, the CMFB capacitors
+    # Lower row: R1, C1, the CMFB capacitors. The row starts under the dump gates, past the
+    # two gate boosters, so that the summing-node and C1 lines stay short.
     set ytop 0.0
-    set x [draw_r1 2.0 $ytop]
+    set x [draw_r1 [expr {2.0 + 2.0 * ([dict get $tg(gboost) width] + 1.5)}] $ytop]
     set x [draw_c1 [expr {$x + 2.0}] $ytop]
     set x [expr {$x + 4.0}]
     foreach name {csp csn ctp ctn} side [list $cs_side $cs_side $ct_side $ct_side] top {v1p v1n tp tn} \
