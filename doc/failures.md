@@ -255,3 +255,35 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   of one sink unit for vb, as the bias cell makes them), and the configuration's rows are
   OTA1's DC gain and the settled bias from it. The configuration then ended SIGNOFF PASS. The
   pm1 figures on the extracted int1 stay in the layout note as the loop's margins.
+
+## The gate boosters lengthened the summing-node lines
+- Seen: the first int1 layout with the two gboost cells (LVS match) had 170 and 150 fF of
+  wiring on g1p and g1n and 150 and 175 fF on v1p and v1n, against 145, 123, 126 and 152 fF
+  before the boosters (`make pex`).
+- Cause: the boosters took the left end of the upper row, but R1 and C1 still began at the left
+  of the lower row, so the g1 and v1 lines of the channel ran from there past both boosters to
+  the d1 gates and OTA1.
+- Fix: the lower row starts past the two boosters, under the d1 gates: 145, 123, 126 and 152 fF
+  (commit 0022b6f).
+
+## The boosted lines carried more wiring than estimated
+- Seen: with the boosters drawn, d1ah and d1bh carried 52 and 57 fF of wiring, 11 fF of it
+  from d1ah to d1ab, where the schematic estimated 20 fF a line.
+- Cause: inside the booster h ran beside inb, and in int1's channel d1ah ran beside d1bb. The
+  inverse enable falls while h rises, so its coupling loads CB about twice over. The lines
+  themselves are long, because bank b's line passes bank a's booster.
+- Fix: h is the lowest line inside the booster, with vss beside it, and d1bh and d1ah are the
+  top lines of int1's channel: 42 and 50 fF, of which 3.5 and 3.7 fF to the enables (commit
+  0022b6f). That is still above the estimate. The dump bench on the extracted int1 at ss leaves
+  -0.94 % on Co, against -0.46 % on the schematic without wire loads (row dump_residue_block,
+  within 2 %).
+
+## pm1 stalls at ss once the wire loads are dropped (open)
+- Seen: with the four estimated wire loads removed from spice/int1.spice (commit 21e4b71),
+  `signoff sim signoff/emejit.toml pm1 --corner ss` stops with 'timestep too small' within
+  the first 6 ps of its first transient (node vb1), and so does the same bench on the
+  extracted int1. reltol=1e-4 only moved the stop to 5.1 ns. tt and ff run.
+- Cause: numerical, not traced further. With the loads back the schematic gives 81.4 degrees
+  at ss, and either pair alone (50 fF on g1p and g1n, or 20 fF on d1ah and d1bh) is enough
+  (copies of spice/int1.spice, not committed).
+- Fix: open, in the pm1 deck; the row pm_int1 cannot be measured at ss until then.
