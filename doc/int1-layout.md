@@ -1,9 +1,9 @@
 # emejit: layout of the first integrator
 
 The first integrator (int1: OTA1, its CMFB, R1, C1, the four d1 dump gates with their two gate
-boosters, and the two reset gates) is drawn by `layout/int1.tcl`, a Magic script run in batch by `make layout`. Every
-device comes from Magic's generators for the kit (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`,
-`cap_cmim`); the script draws the wires. Magic writes rppd without the EXTBlock layer, so
+boosters, and the two reset gates) is drawn by `layout/int1.tcl`, a Magic script run in batch
+by `make layout`. Every device comes from Magic's generators for the kit (`sg13_lv_nmos`,
+`sg13_lv_pmos`, `rppd`, `cap_cmim`); the script draws the wires. Magic writes rppd without the EXTBlock layer, so
 `layout/extblock.py` copies each resistor's pSD shape to EXTBlock, as the kit's PCell draws it.
 
 ![int1 layout](int1-layout.png)
