@@ -311,3 +311,72 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   dump (design review F2, F6).
 - Fix: the boosted d1 and track gates, the bottom plates at vss and OTA1's faster settling; the
   row's figure at every corner comes from the `.ci/run` named in the README.
+
+## First DRC runs of the drawn OTA1 and its gates
+- Seen: `signoff run` of OTA1 alone (its own configuration, not committed), `--only drc`:
+  V1.c (76), V1.c1 (38) and M2.c1 (8) at the gate contacts and at the start of each drain bus,
+  NW.d, NW.e and LU.b at the left end of the PMOS rails, M2.b (2) where the input pair's two
+  drain buses reach their tracks. The first run of the gates gave NW.d on the small gates,
+  and the first int1 run NW.b between neighbouring gates and M3.b at each gate's vss pin.
+- Cause: the via1 pads on the generator's 0.16 um gate bar were drawn 0.2 um tall, which
+  leaves 0.005 um round the 0.19 um cut against 0.01; the buses began at the centre of their
+  first via; the supply rails ran out of the n-well, with their taps; the via2 pads (0.4 um) of
+  the drain buses came within 0.11 um of the other bus; the n-well of a 1 um gate came within
+  0.17 um of its NMOS, neighbouring wells were 0.6 um apart (0.62), and the vss pin had a 0.1 um
+  gap between its via pad and its wire.
+- Fix: gate vias get 0.3 x 0.22 um metal1 pads, raised 0.03 um so they keep 0.18 um from the
+  strips; buses start 0.25 um before their first via; the well covers the supply columns and
+  starts 0.4 um below the first tap; the pair's buses sit 0.43 um apart with 0.21 um via pads;
+  the gate's well starts 0.2 um below its PMOS rail and gates are 1.5 um apart. Every later run
+  of int1 had no DRC error.
+
+## The resistors did not match in LVS
+- Seen: the first LVS of OTA1: "the resistor ... has no EXTBlock (111/0), so it is no device",
+  rppd 0 in the layout against 4 in the schematic.
+- Cause: Magic writes rppd without the EXTBlock layer, which the kit's LVS deck needs to
+  recognise the device (a known trap of Magic on this kit).
+- Fix: `make layout` runs layout/extblock.py after Magic, which copies each resistor cell's pSD
+  shape to EXTBlock, as the kit's rppd PCell draws it. OTA1 and then int1 matched.
+
+## The int1 configuration could not judge a row from the pm1 deck
+- Seen: `signoff run signoff/int1.toml` on the extracted int1 with the pm1 deck as its bench:
+  "pm_int1_extracted: bias has no layout yet; met on the schematic", SIGNOFF FAIL, although
+  every corner met 60 degrees.
+- Cause: a row of a configuration of kind analog is judged only on drawn cells, and the pm1
+  deck takes int1's bias from the bias cell, which is not drawn.
+- Fix: bench/int1_gain.sp biases int1 from the bench alone (10 uA into ib and an NMOS replica
+  of one sink unit for vb, as the bias cell makes them), and the configuration's rows are
+  OTA1's DC gain and the settled bias from it. The configuration then ended SIGNOFF PASS. The
+  pm1 figures on the extracted int1 stay in the layout note as the loop's margins.
+
+## The gate boosters lengthened the summing-node lines
+- Seen: the first int1 layout with the two gboost cells (LVS match) had 170 and 150 fF of
+  wiring on g1p and g1n and 150 and 175 fF on v1p and v1n, against 145, 123, 126 and 152 fF
+  before the boosters (`make pex`).
+- Cause: the boosters took the left end of the upper row, but R1 and C1 still began at the left
+  of the lower row, so the g1 and v1 lines of the channel ran from there past both boosters to
+  the d1 gates and OTA1.
+- Fix: the lower row starts past the two boosters, under the d1 gates: 145, 123, 126 and 152 fF
+  (commit 0022b6f).
+
+## The boosted lines carried more wiring than estimated
+- Seen: with the boosters drawn, d1ah and d1bh carried 52 and 57 fF of wiring, 11 fF of it
+  from d1ah to d1ab, where the schematic estimated 20 fF a line.
+- Cause: inside the booster h ran beside inb, and in int1's channel d1ah ran beside d1bb. The
+  inverse enable falls while h rises, so its coupling loads CB about twice over. The lines
+  themselves are long, because bank b's line passes bank a's booster.
+- Fix: h is the lowest line inside the booster, with vss beside it, and d1bh and d1ah are the
+  top lines of int1's channel: 42 and 50 fF, of which 3.5 and 3.7 fF to the enables (commit
+  0022b6f). That is still above the estimate. The dump bench on the extracted int1 at ss leaves
+  -0.94 % on Co, against -0.46 % on the schematic without wire loads (row dump_residue_block,
+  within 2 %).
+
+## pm1 stalls at ss once the wire loads are dropped (open)
+- Seen: with the four estimated wire loads removed from spice/int1.spice (commit 21e4b71),
+  `signoff sim signoff/emejit.toml pm1 --corner ss` stops with 'timestep too small' within
+  the first 6 ps of its first transient (node vb1), and so does the same bench on the
+  extracted int1. reltol=1e-4 only moved the stop to 5.1 ns. tt and ff run.
+- Cause: numerical, not traced further. With the loads back the schematic gives 81.4 degrees
+  at ss, and either pair alone (50 fF on g1p and g1n, or 20 fF on d1ah and d1bh) is enough
+  (copies of spice/int1.spice, not committed).
+- Fix: open, in the pm1 deck; the row pm_int1 cannot be measured at ss until then.
