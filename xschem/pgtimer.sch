@@ -49,7 +49,8 @@ C {lab_pin.sym} 220 -270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 220 -300 0 1 {name=l22 lab=vdd}
 T {Trip stage: the NMOS against a weak PMOS load trips near its threshold, which tracks the
 corners against the ramp (Ds 10.51, 10.50 and 10.74 ns at tt, ss and ff, phasegen bench at ec1c71c);
-an inverter near vdd/2 spread Ds over 4 ns. MNf pulls vt down as det rises, so the trip regenerates.} -250 -50 0 0 0.2 0.2 {}
+an inverter near vdd/2 spread Ds over 4 ns. No regenerative pull-down on vt: with one, the whole loop
+stopped in ngspice at the trip in 5 of 17 whole-loop runs, and the two inverters after det square the edge.} -250 -50 0 0 0.2 0.2 {}
 C {nfet.sym} 0 150 0 0 {name=MNt w=1u l=0.13u ng=1}
 C {lab_pin.sym} 20 120 0 1 {name=l23 lab=det}
 C {lab_pin.sym} -20 150 0 0 {name=l24 lab=vt}
@@ -60,11 +61,6 @@ C {lab_pin.sym} 20 -30 0 1 {name=l27 lab=det}
 C {lab_pin.sym} -20 0 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 20 30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l30 lab=vdd}
-C {nfet.sym} 200 150 0 0 {name=MNf w=0.5u l=0.13u ng=1}
-C {lab_pin.sym} 220 120 0 1 {name=l31 lab=vt}
-C {lab_pin.sym} 180 150 0 0 {name=l32 lab=det}
-C {lab_pin.sym} 220 180 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 220 150 0 1 {name=l34 lab=vss}
 C {pfet.sym} 400 0 0 0 {name=MP1 w=1u l=0.13u ng=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l35 lab=detb}
 C {lab_pin.sym} 380 0 0 0 {name=l36 lab=det}

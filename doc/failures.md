@@ -380,3 +380,15 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   at ss, and either pair alone (50 fF on g1p and g1n, or 20 fF on d1ah and d1bh) is enough
   (copies of spice/int1.spice, not committed).
 - Fix: open, in the pm1 deck; the row pm_int1 cannot be measured at ss until then.
+
+## The regenerative Ds trip stopped the whole loop in ngspice
+- Seen: a `.ci/run` on a clean clone of 6dbf9fa (stopped early): 5 of the 17 whole-loop runs that
+  had got that far (sndr at tt and ss, offset samples 1, 6 and 8) stopped with "Timestep too
+  small", each 8.3 to 9.2 ns after a rising edge, at the onset of the Ds trip, naming iref, the
+  clock buffer's inner node or a logic node. The mirror-gate capacitor above had not removed it.
+- Cause: the trip stage's feedback NMOS (MNf), which pulled the ramp down as soon as the trip
+  began. The decks of offset samples 8, 6 and 1 and of sndr at ss, rerun by hand with MNf's gate
+  tied off (the same devices, so the same mismatch draws), ran past the times at which they had
+  stopped.
+- Fix: MNf removed. The two inverters after det square the edge, and the phasegen bench gives Ds
+  of 10.48, 10.43 and 10.81 ns at tt, ss and ff with every phase row met.
