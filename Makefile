@@ -2,7 +2,7 @@
 #   make netlist            leaf cells (xschem) and the logic (Yosys) into build/
 #   make sim CORNER=tt      the sndr bench through signoff sim (tt, ss or ff)
 #   make mc                 the offset bench over its 30 mismatch samples
-#   make test               pytest, then the whole sign-off run
+#   make test               pytest, then the sign-off runs of int1 and of the whole emejit
 #   make accuracy           sndr at CORNER with the project's tolerances and ten times tighter (outside CI)
 #   make crossings          the blocks' short benches at the crossing corners, the loop at 0 dBFS (outside CI)
 #   make layout             int1 drawn by Magic into build/layout/int1.gds
@@ -51,10 +51,11 @@ sim: netlist
 mc: netlist
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
 
-# The README's test command: the measurement code's tests, then the whole sign-off run.
+# The README's test command: the measurement code's tests, then the sign-off runs of int1 and emejit.
 # SIGNOFF OPEN exits 0 (all that fails is listed in signoff/pending, printed after it).
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
+	$(SIGNOFF) run $(INT1_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open rows and unbuilt parts ----"
 	@cat signoff/pending

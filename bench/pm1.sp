@@ -26,9 +26,9 @@
 * frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band
 .option rshunt=1e9
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
-Vrs vrs 0 {vdd}
+Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iref vrs iref 10u
 Vipg ipg 0 {vdd/2}
 Xbias iref ib1 ib2 ipg vb1 vb2 vdd 0 bias
@@ -42,9 +42,9 @@ Vp1b p1b 0 dc 0 pulse(0 {vdd} {tper/2} 100p 100p {tper/2-1.1n} {tper})
 Vp2 p2 0 dc 0 pulse(0 {vdd} {tper/2+0.5n} 100p 100p {tper/2-1.1n} {tper})
 Vp2b p2b 0 dc {vdd} pulse({vdd} 0 {tper/2+0.5n} 100p 100p {tper/2-1.1n} {tper})
 * bank a's dump gates: set per phase in the control block; bank b's open; reset open
-Vd1a d1a 0 dc 0 pulse(0 0 5n 100p 100p 10u 20u)
-Vd1ab d1ab 0 dc {vdd} pulse({vdd} {vdd} 5n 100p 100p 10u 20u)
-* bank a's boosted d1 line (gboost): in the dump phase the transient raises d1a at 5 ns and
+Vd1a d1a 0 dc 0 pulse(0 0 30n 100p 100p 10u 20u)
+Vd1ab d1ab 0 dc {vdd} pulse({vdd} {vdd} 30n 100p 100p 10u 20u)
+* bank a's boosted d1 line (gboost): in the dump phase the transient raises d1a at 30 ns and
 * reads the level. A hold then keeps it, or 0 V, in the frozen runs: 1 ohm to a source, altered
 * to 1e15 ohm during each transient. An inductor hold made the transient stall here.
 Rhd1 xint1.d1ah vhd1 1e15
@@ -88,14 +88,14 @@ foreach ph 0 1
     set phname = dump
     alter vd1a dc = $vdd_s
     alter vd1ab dc = 0
-    alter @vd1a[pulse] = [ 0 $vdd_s 5n 100p 100p 10u 20u ]
-    alter @vd1ab[pulse] = [ $vdd_s 0 5n 100p 100p 10u 20u ]
+    alter @vd1a[pulse] = [ 0 $vdd_s 30n 100p 100p 10u 20u ]
+    alter @vd1ab[pulse] = [ $vdd_s 0 30n 100p 100p 10u 20u ]
   else
     set phname = track
     alter vd1a dc = 0
     alter vd1ab dc = $vdd_s
-    alter @vd1a[pulse] = [ 0 0 5n 100p 100p 10u 20u ]
-    alter @vd1ab[pulse] = [ $vdd_s $vdd_s 5n 100p 100p 10u 20u ]
+    alter @vd1a[pulse] = [ 0 0 30n 100p 100p 10u 20u ]
+    alter @vd1ab[pulse] = [ $vdd_s $vdd_s 30n 100p 100p 10u 20u ]
     alter vhd1 dc = 0
   end
   alter @vxp[acmag] = 0
@@ -110,12 +110,14 @@ foreach ph 0 1
   let vbv = v(vb1)
   alter vhold dc = vbv
   alter rhd1 = 1e15
-  tran 0.25n 2u 0
+  * The settling transient starts from zero with the supplies ramped over 20 ns (uic), as in pm2:
+  * started from the .op, it stopped within its first picoseconds at ss.
+  tran 0.25n 2u 0 uic
   let ocm = v(o1p)/2+v(o1n)/2
   meas tran vcmfb_tr avg v(xint1.vcmfb) from=1.9u to=1.95u
   meas tran ocm_tr avg ocm from=1.9u to=1.95u
   if $ph = 1
-    meas tran boost_d1 find v(xint1.d1ah) at=12n
+    meas tran boost_d1 find v(xint1.d1ah) at=37n
     set d1_s = "$&boost_d1"
     alter vhd1 dc = $d1_s
   end
