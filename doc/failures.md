@@ -371,7 +371,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   -0.94 % on Co, against -0.46 % on the schematic without wire loads (row dump_residue_block,
   within 2 %).
 
-## pm1 stalls at ss once the wire loads are dropped (open)
+## pm1 stalled at ss once the wire loads were dropped
 - Seen: with the four estimated wire loads removed from spice/int1.spice (commit 21e4b71),
   `signoff sim signoff/emejit.toml pm1 --corner ss` stops with 'timestep too small' within
   the first 6 ps of its first transient (node vb1), and so does the same bench on the
@@ -379,7 +379,9 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: numerical, not traced further. With the loads back the schematic gives 81.4 degrees
   at ss, and either pair alone (50 fF on g1p and g1n, or 20 fF on d1ah and d1bh) is enough
   (copies of spice/int1.spice, not committed).
-- Fix: open, in the pm1 deck; the row pm_int1 cannot be measured at ss until then.
+- Fix: pm1's settling transient starts from zero with the supplies ramped over 20 ns (uic), as
+  pm2's does, and bank a's dump phase rises at 30 ns, after the ramp. `signoff sim
+  signoff/emejit.toml pm1` at b981d88's bench: 81.4, 79.3 and 76.7 degrees at ss, tt and ff.
 
 ## The regenerative Ds trip stopped the whole loop in ngspice
 - Seen: a `.ci/run` on a clean clone of 6dbf9fa (stopped early): 5 of the 17 whole-loop runs that
