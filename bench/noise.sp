@@ -95,6 +95,14 @@ Vhtb vhtb 0 0
 Rhd1 xint1.d1ah vhd1 1e15
 Vhd1 vhd1 0 0
 
+* int1 is drawn, and its schematic carries no wire load: the summing nodes and the boosted d1
+* lines get the wiring of its extraction here (build/extracted/int1.spice). Without it the
+* transient from the frozen .op stopped in its first picoseconds at ff.
+Cwg1p xint1.g1p 0 145f
+Cwg1n xint1.g1n 0 123f
+Cwd1a xint1.d1ah 0 42f
+Cwd1b xint1.d1bh 0 50f
+
 * CMFB holds for the frozen runs (R7), set from the transient in the control block
 Lh1 xint1.vcmfb vh1 1e6
 Vh1 vh1 0 0.4

@@ -394,3 +394,15 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   stopped.
 - Fix: MNf removed. The two inverters after det square the edge, and the phasegen bench gives Ds
   of 10.48, 10.43 and 10.81 ns at tt, ss and ff with every phase row met.
+
+## The noise bench stopped at ff once int1 lost its wire-load estimates
+- Seen: `.ci/run` on a clean clone of b981d88: the noise bench at ff stopped 2.5 ps into its
+  settling transient ("Timestep too small", node vb1). Started from zero with a supply ramp, as
+  pm1 now is, it ran but its frozen .op sat 219 mV from the transient at ff (row
+  noise_bias_settled) and the continuous term read 50.7 mV.
+- Cause: the same fragility as pm1's at ss: int1 is drawn, so its schematic carries no wire load,
+  and the summing nodes and boosted lines hold too little capacitance for the frozen benches'
+  start.
+- Fix: the bench puts int1's extracted wiring on those four nets (145, 123, 42 and 50 fF, from
+  build/extracted/int1.spice), since the sign-off still simulates int1's schematic. `signoff sim
+  signoff/emejit.toml noise`: 98.6, 106.1 and 92.2 uVrms at tt, ss and ff, every noise row met.
