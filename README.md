@@ -34,6 +34,7 @@ its reason.
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
 | sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.7 dB | 60.6 dB | 79.2 dB | sndr | met on the schematic; extraction is step 2 |
+| sndr_typical (>= 58 dB at tt, locked since 2026-12-21) | 79.7 dB | | | sndr | met (the sndr figure at tt) |
 | sndr stretch (62 dB at tt) | 79.7 dB | | | sndr | met on the schematic |
 | power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
 | full-band THD / SFDR (printed, design review R3) | -54.7 / 55.2 dB | -41.7 / 42.5 dB | -54.4 / 55.1 dB | sndr | no row; two-tone bench open |
@@ -60,6 +61,13 @@ open as sndr-accuracy). Run times in that `.ci/run` (`run_seconds`): sndr 1280 s
 1444 and 1472 s at ss and ff (beside other runs), an offset sample 1026 to 1308 s, noise 36 to
 43 s, pm1 and pm2 25 to 42 s, switches and phasegen 100 to 125 s a corner; signoff's spec check
 took 5155 s.
+
+The corners step (boosted switches, a phase generator of small cells, faithful benches, the noise
+re-budget, the two-tone bench and int1 drawn in Magic Tcl) was built on 2026-12-21 and is kept in
+the history from 01df30d to 11cf3df, but reverted in this tree: in its `.ci/run` on a clean clone
+of b981d88 the whole loop stopped in ngspice at the Ds trip in sndr at tt and ss, so the sndr rows
+could not be judged (docs/failures.md, last note; signoff/pending, row corners-step). The figures
+above are the first cut's.
 
 ![held output spectrum at tt](docs/sndr-spectrum.png)
 ![switch Ron against signal](docs/switch-ron.png)
