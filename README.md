@@ -34,7 +34,7 @@ its reason.
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
 | sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.7 dB | 60.6 dB | 79.2 dB | sndr | met on the schematic; extraction is step 2 |
-| sndr_typical (>= 58 dB at tt, locked since 2026-12-21) | 79.7 dB | | | sndr | met (the sndr figure at tt) |
+| sndr_typical (>= 58 dB at tt, a new locked row) | 79.7 dB | | | sndr | met (the sndr figure at tt) |
 | sndr stretch (62 dB at tt) | 79.7 dB | | | sndr | met on the schematic |
 | power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
 | full-band THD / SFDR (printed, design review R3) | -54.7 / 55.2 dB | -41.7 / 42.5 dB | -54.4 / 55.1 dB | sndr | no row; two-tone bench open |
