@@ -152,9 +152,9 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 ## The corners step's whole loop stopped at the Ds trip (work reverted)
 - Seen: `.ci/run` on a clean clone of b981d88 (the corners step: a phase generator of small cells
   with an NMOS-against-PMOS Ds trip, boosted switches, the bench fixture with a kit clock buffer):
-  sndr at tt and ss stopped with "Timestep too small" at 7.66 and 7.51 us, and offset samples 11,
-  20 and 24 of 30 at other times, each 8.3 to 9.3 ns after a rising edge, at the Ds trip; sndr at
-  ff ran (88.9 dB, d1 residue 1.87 %, 2310 s). The named node differed from stop to stop (iref,
+  sndr at tt and ss stopped with "Timestep too small" at 7.66 and 7.51 us, and offset samples 11
+  and 20 of 30 at other times, each 8.4 to 9.3 ns after a rising edge, at the Ds trip (sample 24
+  stopped at 83 ns, during reset, 2.7 ns after a falling edge); sndr at ff ran (88.9 dB, d1 residue 1.87 %, 2310 s). The named node differed from stop to stop (iref,
   the clock buffer's inner node, a logic node). Removing the trip's regenerative pull-down and
   a capacitor on the timer's mirror gate each let the hand-rerun decks pass their own stops, but
   not the next run's draws; reltol 1e-4 passed the two stops it was tried on, at a run time that
