@@ -159,6 +159,15 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   a capacitor on the timer's mirror gate each let the hand-rerun decks pass their own stops, but
   not the next run's draws; reltol 1e-4 passed the two stops it was tried on, at a run time that
   CI cannot take.
+- What the runs show: offset sample 24's deck of that run (the trip without its pull-down)
+  stops at 82.7 ns after 19 s, so it is a short reproducer. With every node saved up to 82.5 ns,
+  the only nodes moving are the trip's: the ramp vt at 0.567 V falling at 0.047 V/ns, det at
+  0.64 V rising at 0.36 V/ns, detb at 1.02 V falling at 0.92 V/ns, so the stop falls inside the
+  first inverter's transition. The same deck runs to its end (1.81 us) with method = trap (273 s,
+  12,703 time points, offset 0.58 mV, gain 0.855, drift 0.079 mV) and with vntol = 1e-7 and
+  abstol = 1e-13 at reltol 1e-3 (380 s, 17,648 points); with reltol 1e-4 it ran past the stop
+  and had not finished after 11 minutes; without the PSP NQS module it stops at the same time.
+  These runs were made by hand on the deck's copy, on a machine running other jobs.
 - Cause: not found. Newton fails at every step size at the trip, which points at a model
   discontinuity met by some trajectories rather than at the step control.
 - Fix: open. The corners step is kept in the history (01df30d to 11cf3df) and reverted in the
