@@ -153,12 +153,15 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Seen: `.ci/run` on a clean clone of b981d88 (the corners step: a phase generator of small cells
   with an NMOS-against-PMOS Ds trip, boosted switches, the bench fixture with a kit clock buffer):
   sndr at tt and ss stopped with "Timestep too small" at 7.66 and 7.51 us, and offset samples 11
-  and 20 of 30 at other times, each 8.4 to 9.3 ns after a rising edge, at the Ds trip (sample 24
-  stopped at 83 ns, during reset, 2.7 ns after a falling edge); sndr at ff ran (88.9 dB, d1 residue 1.87 %, 2310 s). The named node differed from stop to stop (iref,
-  the clock buffer's inner node, a logic node). Removing the trip's regenerative pull-down and
-  a capacitor on the timer's mirror gate each let the hand-rerun decks pass their own stops, but
-  not the next run's draws; reltol 1e-4 passed the two stops it was tried on, at a run time that
-  CI cannot take.
+  and 20 of 30 at other times, each 8.4 to 9.3 ns after a rising edge, at the Ds trip; sample 24
+  stopped at 83 ns, during reset, in the trip's transition as well (below). sndr at ff ran
+  (88.9 dB, d1 residue 1.87 %, 2310 s). The named node differed from stop to stop (iref, the
+  clock buffer's inner node, a logic node). A capacitor on the timer's mirror gate (offset sample 7
+  of an earlier run) and the trip without its regenerative pull-down (offset samples 8, 6 and 1 of
+  the 6dbf9fa run) let those decks, rerun by hand, run to their ends, but the next `.ci/run` stopped
+  at the trip again; the sndr deck at ss was stopped by hand before it showed either way. With
+  reltol 1e-4, three decks had not stopped after several times the time their stops had taken at
+  1e-3, and were stopped by hand before their ends; that run time is more than CI can take.
 - What the runs show: offset sample 24's deck of that run (the trip without its pull-down)
   stops at 82.7 ns after 19 s, so it is a short reproducer. With every node saved up to 82.5 ns,
   the only nodes moving are the trip's: the ramp vt at 0.567 V falling at 0.047 V/ns, det at
