@@ -2,17 +2,21 @@
 #   make netlist            leaf cells (xschem) and the logic (Yosys) into build/
 #   make sim CORNER=tt      the sndr bench through signoff sim (tt, ss or ff)
 #   make mc                 the offset bench over its 30 mismatch samples
-#   make test               pytest, then the whole sign-off run
+#   make test               pytest, then the sign-off runs of int1 and of the whole emejit
+#   make accuracy           sndr at CORNER with the project's tolerances and ten times tighter (outside CI)
+#   make crossings          the blocks' short benches at the crossing corners, the loop at 0 dBFS (outside CI)
+#   make layout             int1 drawn by Magic into build/layout/int1.gds
+#   make drc lvs pex        int1's checks through signoff/int1.toml
 CORNER ?= tt
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
 export PDK := ihp-sg13g2
 SIGNOFF ?= signoff
 CONFIG  := signoff/emejit.toml
-CELLS   := ota cmfb tgate phasegen bias
+CELLS   := ota cmfb tgate gboost nswitch phasegen pginv pgnand2 pgnor2 pgdly pgdrv pgtimer bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST    := build/rtl/emejit_ctrl.spice
 
-.PHONY: netlist sim mc test plots layout drc lvs pex model sjnr datasheet clean
+.PHONY: netlist sim mc test accuracy crossings plots layout drc lvs pex model sjnr datasheet clean
 
 netlist: $(XSCHEM_NETLISTS) $(CTRL_NETLIST)
 
@@ -47,21 +51,65 @@ sim: netlist
 mc: netlist
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
 
-# The README's test command: the measurement code's tests, then the whole sign-off run.
+# The README's test command: the measurement code's tests, then the sign-off runs of int1 and emejit.
 # SIGNOFF OPEN exits 0 (all that fails is listed in signoff/pending, printed after it).
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
+	$(SIGNOFF) run $(INT1_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending: open rows and unbuilt parts ----"
 	@cat signoff/pending
 
-# The PNG plots of docs/, from the run folders that signoff sim or signoff run left in build/signoff.
+# Design review R4: the two sndr runs side by side, each in its own run folder.
+accuracy: netlist
+	python3 bench/variants.py accuracy
+	$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) > build/accuracy/sndr.$(CORNER).log 2>&1 & \
+	$(SIGNOFF) sim build/accuracy/accuracy.toml sndr --corner $(CORNER) > build/accuracy/tight.$(CORNER).log 2>&1; \
+	wait $$!; grep -h "^sndr $(CORNER):" build/accuracy/sndr.$(CORNER).log build/accuracy/tight.$(CORNER).log
+
+# Crossings of the corner ranges, and the whole loop at full scale (design review P5).
+CROSS_CORNERS := slow_fastpass fast_slowpass fast_hot_lowvdd slow_hot
+CROSS_BENCHES := pm1 pm2 switches phasegen
+# A bench's corners run one after another: a run empties its bench's folder.
+crossings: netlist
+	python3 bench/variants.py crossings
+	{ for b in $(CROSS_BENCHES); do echo $$b $(CROSS_CORNERS); done; echo fullscale ss ff; } | \
+	  xargs -P 5 -L 1 sh -c 'b=$$0; for c in "$$@"; do \
+	    $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; done'
+	grep -h "^row\|^[a-z0-9]* [a-z_]*:" build/crossings/*.log
+
+# The PNG plots of doc/, from the run folders that signoff sim or signoff run left in build/signoff.
 plots:
-	python3 docs/plots.py build/signoff
+	python3 doc/plots.py build/signoff
+
+# The first integrator's layout: Magic draws it from layout/int1.tcl, then the rppd
+# resistors get the EXTBlock layer that Magic leaves out of its GDS.
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+INT1_GDS   := build/layout/int1.gds
+INT1_CONFIG := signoff/int1.toml
+
+layout: $(INT1_GDS)
+
+$(INT1_GDS): layout/int1.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >$(@D)/int1.magic.log 2>&1
+	@! grep -n "^Error" $(@D)/int1.magic.log || { rm -f $@; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/int1.magic.log; echo "magic wrote no $@"; exit 1; }
+	python3 layout/extblock.py $@
+
+drc: $(INT1_GDS)
+	$(SIGNOFF) run $(INT1_CONFIG) --only drc
+
+lvs: $(INT1_GDS) netlist
+	$(SIGNOFF) run $(INT1_CONFIG) --only lvs
+
+# Capacitance-only extraction: int1.wiring_fF, and the netlist in build/extracted/int1.spice
+pex: $(INT1_GDS) netlist
+	$(SIGNOFF) run $(INT1_CONFIG) --only pex -v
+	$(SIGNOFF) extract $(INT1_CONFIG) int1
 
 # Not built yet: each exits non-zero naming its row in signoff/pending.
-layout drc lvs pex:
-	@echo "make $@: not built yet, see signoff/pending row int1-layout (the drawn first integrator, step 2)"; exit 1
 model:
 	@echo "make model: not built yet, see signoff/pending row model (the real-number model, step 3)"; exit 1
 sjnr:

@@ -41,6 +41,14 @@ xint2 v1p v1n v2p v2n v2p v2n cfap cfan cfbp cfbn d2a d2ab d2b d2bb
 + ri rib p1 p1b p2 p2b vcm ib2 vb2 vdd 0 int2
 xsmp v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
 + smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd 0 sampler
+* the voltage across each bank-a capacitor, top plate less its shared bottom plate, differential:
+* the charge that a dump leaves on Co or Cf. The bottom plates' own noise moves both plates of a
+* capacitor together and leaves its charge alone, so the top plates alone would overstate it.
+Eqo1 qo1 0 coap xsmp.bap 1
+Eqo qo qo1 xsmp.ban coan 1
+Eqf1 qf1 0 cfap xsmp.bap 1
+Eqf qf qf1 xsmp.ban cfan 1
+
 * next stage: 0.5 pF per side, not reset while frozen
 XCLp voutp 0 cap_cmim w=18.2u l=18.2u
 XCLn voutn 0 cap_cmim w=18.2u l=18.2u
@@ -50,14 +58,14 @@ XCLn voutn 0 cap_cmim w=18.2u l=18.2u
 .param st_smpb=1 st_trkb=0 st_outb=1 st_d2b=0 st_d1b=0
 Vsmpa smpa 0 {st_smpa*vdd}
 Vsmpab smpab 0 {(1-st_smpa)*vdd}
-Vtrka trka 0 {st_trka*vdd}
-Vtrkab trkab 0 {(1-st_trka)*vdd}
+Vtrka trka 0 dc {st_trka*vdd} pulse(0 {vdd} 20n 100p 100p 10u 20u)
+Vtrkab trkab 0 dc {(1-st_trka)*vdd} pulse({vdd} 0 20n 100p 100p 10u 20u)
 Vouta outa 0 {st_outa*vdd}
 Voutab outab 0 {(1-st_outa)*vdd}
 Vd2a d2a 0 {st_d2a*vdd}
 Vd2ab d2ab 0 {(1-st_d2a)*vdd}
-Vd1a d1a 0 {st_d1a*vdd}
-Vd1ab d1ab 0 {(1-st_d1a)*vdd}
+Vd1a d1a 0 dc {st_d1a*vdd} pulse(0 {vdd} 5n 100p 100p 8n 20u)
+Vd1ab d1ab 0 dc {(1-st_d1a)*vdd} pulse({vdd} 0 5n 100p 100p 8n 20u)
 Vsmpb smpb 0 {st_smpb*vdd}
 Vsmpbb smpbb 0 {(1-st_smpb)*vdd}
 Vtrkb trkb 0 {st_trkb*vdd}
@@ -75,6 +83,25 @@ Vp1 p1 0 dc {vdd} pulse(0 {vdd} 0.5n 100p 100p 23.8n 50n)
 Vp1b p1b 0 dc 0 pulse({vdd} 0 0.5n 100p 100p 23.8n 50n)
 Vp2 p2 0 dc 0 pulse(0 {vdd} 25.5n 100p 100p 23.8n 50n)
 Vp2b p2b 0 dc {vdd} pulse({vdd} 0 25.5n 100p 100p 23.8n 50n)
+
+* Boosted gate lines (gboost) for the frozen runs: a boosted level exists only after a clock
+* edge, so the transient raises d1a at 5 ns and trka at 20 ns and reads the level each gboost
+* reaches. These holds then keep it, or 0 V, in each frozen phase: 1 ohm to a source, 1e15 ohm
+* during the transient.
+Rhta xsmp.trkah vhta 1e15
+Vhta vhta 0 0
+Rhtb xsmp.trkbh vhtb 1e15
+Vhtb vhtb 0 0
+Rhd1 xint1.d1ah vhd1 1e15
+Vhd1 vhd1 0 0
+
+* int1 is drawn, and its schematic carries no wire load: the summing nodes and the boosted d1
+* lines get the wiring of its extraction here (build/extracted/int1.spice). Without it the
+* transient from the frozen .op stopped in its first picoseconds at ff.
+Cwg1p xint1.g1p 0 145f
+Cwg1n xint1.g1n 0 123f
+Cwd1a xint1.d1ah 0 42f
+Cwd1b xint1.d1bh 0 50f
 
 * CMFB holds for the frozen runs (R7), set from the transient in the control block
 Lh1 xint1.vcmfb vh1 1e6
@@ -112,6 +139,16 @@ meas tran vcmfb1_tr avg v(xint1.vcmfb) from=1.9u to=2u
 meas tran vcmfb2_tr avg v(xint2.vcmfb) from=1.9u to=2u
 meas tran ocm1_tr avg ocm1 from=1.9u to=2u
 meas tran ocm2_tr avg ocm2 from=1.9u to=2u
+meas tran boost_trk find v(xsmp.trkah) at=30n
+meas tran boost_d1 find v(xint1.d1ah) at=12.5n
+echo "boost_trk_v = $&boost_trk"
+echo "boost_d1_v = $&boost_d1"
+set trk_s = "$&boost_trk"
+set d1_s = "$&boost_d1"
+alter vhta dc = $trk_s
+alter rhta = 1
+alter rhtb = 1
+alter rhd1 = 1
 set vcmfb1_s = "$&vcmfb1_tr"
 set vcmfb2_s = "$&vcmfb2_tr"
 set ocm1_s = "$&ocm1_tr"
@@ -153,21 +190,25 @@ alter vtrka dc = 0
 alter vtrkab dc = $vdd_s
 alter vd1a dc = $vdd_s
 alter vd1ab dc = 0
+alter vhta dc = 0
+alter vhd1 dc = $d1_s
+alter vhtb dc = $trk_s
 alter voutb dc = 0
 alter voutbb dc = $vdd_s
 alter vtrkb dc = $vdd_s
 alter vtrkbb dc = 0
-noise v(coap,coan) vd dec 40 1k 20g
+noise v(qo) vd dec 40 1k 20g
 setplot previous
 wrdata noise_d1.dat onoise_spectrum
 * 5. hold phase: bank a holds (Co on the load, Cf into int2), bank b tracks
 alter vd1a dc = 0
 alter vd1ab dc = $vdd_s
+alter vhd1 dc = 0
 alter vouta dc = $vdd_s
 alter voutab dc = 0
 alter vd2a dc = $vdd_s
 alter vd2ab dc = 0
-noise v(cfap,cfan) vd dec 40 1k 20g
+noise v(qf) vd dec 40 1k 20g
 setplot previous
 wrdata noise_d2.dat onoise_spectrum
 noise v(voutp,voutn) vd dec 40 1k 20g

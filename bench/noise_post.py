@@ -3,8 +3,8 @@
 Continuous part: the track-phase .noise run's input-referred density, integrated over the band.
 Sampled parts (each white from period to period, referred to the input by the loop's transfer for
 its injection point, model/loop.py, with the capacitances printed by the run):
-  d1      the noise voltage left on Co when its dump into int1 ends (switches, OTA1 wideband
-          noise folded in: the .noise output across Co integrated from 0.1 MHz up)        -> q1
+  d1      the noise voltage left across Co when its dump into int1 ends (switches, OTA1 wideband
+          noise folded in: the .noise output across Co integrated from 0.1 MHz up)       -> q1
   d2      the same on Cf at the end of its dump into int2                                -> q2
   out     the output gate's noise on the load, and its opposite charge left on Co         -> out, q1
   reset   the next stage's reset noise kT/CL carried on the held charge                  -> e_co

@@ -1,8 +1,10 @@
 phasegen bench: phase generator and emejit_ctrl logic at 20 MHz, every window, Ds, non-overlap, glitches, power
-* The logic (emejit_ctrl, sg13g2 standard cells) makes bank and irst_n from clk and rst_n;
-* the phase generator makes every phase and its complement, each loaded by 0.3 pF (a switch
-* gate). iref (10 uA) comes from an ideal source on its own supply, as the bias block would
-* source it, so pg_power_uw is the phase generator's and the logic's supply power only.
+* The logic (emejit_ctrl, sg13g2 standard cells) makes bank and irst_n from clk and rst_n; the
+* phase generator makes every phase and its complement. Its reference current comes from the bias
+* cell, fed as in the whole sampler (10 uA from the bench into iref); the bias cell and the clock
+* buffer have supplies of their own, so pg_power_uw is the phase generator's and the logic's.
+* Each phase line is loaded by the gate capacitance of the switches it drives in the sampler, int1,
+* int2 and the CMFB (1.5 fF per um of gate width at l = 0.3u) plus 50 fF of estimated wire.
 * Figures (at the 50 % point of vdd, over a window of 7 clock periods in steady state):
 *   ds_a_ns, ds_b_ns, ds_ns  rising clk edge to the sampling instant (smp opening), per bank, and the mean
 *   smp_a_ns, smp_b_ns       how long smp is open at the sample (the designed gap, about tn)
@@ -18,50 +20,61 @@ phasegen bench: phase generator and emejit_ctrl logic at 20 MHz, every window, D
 *                            closing only after trk has opened (trk vs smp order)
 *   glitches                 active pulses shorter than 1 ns, or inactive gaps shorter than 0.3 ns,
 *                            on every phase and complement from the first clock edge on
-*   edge_max_ns              slowest 10-90 % edge on any phase or complement output
+*   edge_min_ns, edge_max_ns fastest and slowest 10-90 % edge on any phase or complement output
 *   pg_power_uw              phase generator + logic supply power over 6 periods
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ---- circuit
 xlog clk rst_n bank irst_n vdd vss emejit_ctrl
-xpg clk bank irst_n iref smpa smpab trka trkab outa outab d2a d2ab d1a d1ab
+xbias iref ib1 ib2 ipg vb1 vb2 vbs vss bias
+xpg clk bank irst_n ipg smpa smpab trka trkab outa outab d2a d2ab d1a d1ab
 + smpb smpbb trkb trkbb outb outbb d2b d2bb d1b d1bb p1 p1b p2 p2b ri rib vdd vss phasegen
 
-* ---- sources: 20 MHz, 50 % duty, 100 ps edges (rising edges at 25 ns + k*50 ns)
+* ---- sources: 20 MHz, 50 % duty, 100 ps edges (rising edges at 25 ns + k*50 ns) through a kit buffer
 vdd vdd 0 {vdd}
 vss vss 0 0
+vbs vbs 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref 10u
-vclk clk 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+vck vck 0 {vdd}
+vclk clkin 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
+xclk clk clkin vck vss sg13g2_buf_2
 * rst_n low for the first two clock periods
 vrst rst_n 0 pwl(0 0 110n 0 110.1n {vdd})
 
-* ---- loads: about 0.3 pF of switch gate on each phase and complement
-cl1 smpa 0 0.3p
-cl2 smpab 0 0.3p
-cl3 trka 0 0.3p
-cl4 trkab 0 0.3p
-cl5 outa 0 0.3p
-cl6 outab 0 0.3p
-cl7 d2a 0 0.3p
-cl8 d2ab 0 0.3p
-cl9 d1a 0 0.3p
-cl10 d1ab 0 0.3p
-cl11 smpb 0 0.3p
-cl12 smpbb 0 0.3p
-cl13 trkb 0 0.3p
-cl14 trkbb 0 0.3p
-cl15 outb 0 0.3p
-cl16 outbb 0 0.3p
-cl17 d2b 0 0.3p
-cl18 d2bb 0 0.3p
-cl19 d1b 0 0.3p
-cl20 d1bb 0 0.3p
-cl21 p1 0 0.3p
-cl22 p1b 0 0.3p
-cl23 p2 0 0.3p
-cl24 p2b 0 0.3p
-cl25 ri 0 0.3p
-cl26 rib 0 0.3p
+* ---- OTA bias loads: the OTAs' input diodes, as the bias cell sees them in the sampler
+xl1 ib1 ib1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xl2 ib2 ib2 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* ---- loads: switch gates plus 50 fF of wire on each phase and complement
+* smp 2 x 60u, trk 4 x 16.5u / 4 x 50u, out 2 x 1.5u / 2 x 4.5u, d2 2 x 6.6u / 2 x 20u,
+* d1 2 x 25u / 2 x 50u, p1 and p2 8 x 1u / 8 x 2.5u, ri 4 x 1.5u / 4 x 4.5u
+cl1 smpa 0 0.23p
+cl2 smpab 0 0.23p
+cl3 trka 0 0.15p
+cl4 trkab 0 0.35p
+cl5 outa 0 0.055p
+cl6 outab 0 0.065p
+cl7 d2a 0 0.07p
+cl8 d2ab 0 0.11p
+cl9 d1a 0 0.125p
+cl10 d1ab 0 0.2p
+cl11 smpb 0 0.23p
+cl12 smpbb 0 0.23p
+cl13 trkb 0 0.15p
+cl14 trkbb 0 0.35p
+cl15 outb 0 0.055p
+cl16 outbb 0 0.065p
+cl17 d2b 0 0.07p
+cl18 d2bb 0 0.11p
+cl19 d1b 0 0.125p
+cl20 d1bb 0 0.2p
+cl21 p1 0 0.062p
+cl22 p1b 0 0.08p
+cl23 p2 0 0.062p
+cl24 p2b 0 0.08p
+cl25 ri 0 0.06p
+cl26 rib 0 0.077p
 
 .control
 save clk bank irst_n vdd vdd#branch smpa smpab trka trkab outa outab d2a d2ab d1a d1ab
@@ -73,7 +86,8 @@ let half = vsup[0] / 2
 let v10 = vsup[0] * 0.1
 let v90 = vsup[0] * 0.9
 let tper = 50n
-let tclk0 = 25.05n
+* the rising edge at the cell's clk pin, after the bench's buffer
+meas tran tclk0 when v(clk)=$&half rise=1 > /dev/null
 * steady-state window: bank toggles from 225 ns (irst_n released at 175 ns)
 let tw = 295n
 let tend = 650n
@@ -93,6 +107,7 @@ set lo = ( smpab trkab outab d2ab d1ab smpbb trkbb outbb d2bb d1bb p1b p2b rib )
 * names and copied: ngspice would read "name_$s[i]" as an index into the variable s.)
 let glitches = 0
 let edge_max = 0
+let edge_min = 1
 foreach pol 1 0
   let pv = $pol
   if pv gt 0
@@ -162,6 +177,9 @@ foreach pol 1 0
       if e gt edge_max
         let edge_max = e
       end
+      if e lt edge_min
+        let edge_min = e
+      end
     end
     if nfall ge 1
       meas tran e1 when v($s)=$&v90 fall=1 from=$&tw > /dev/null
@@ -169,6 +187,9 @@ foreach pol 1 0
       let e = e2 - e1
       if e gt edge_max
         let edge_max = e
+      end
+      if e lt edge_min
+        let edge_min = e
       end
     end
     * glitches from the first clock edge on: active pulses < 1 ns, inactive gaps < 0.3 ns
@@ -374,6 +395,7 @@ let p2_ns = w_p2 * 1e9
 let tn_min_ns = tn_min * 1e9
 let trk_after_smp_ns = trk_after_smp * 1e9
 let edge_max_ns = edge_max * 1e9
+let edge_min_ns = edge_min * 1e9
 let tn_out_d1_ns = tn_cat[1] * 1e9
 let tn_trk_ns = tn_cat[2] * 1e9
 let tn_out_ab_ns = tn_cat[3] * 1e9
@@ -404,6 +426,7 @@ echo "tn_p12_ns = $&tn_p12_ns"
 echo "d1_to_smp_ns = $&d1_to_smp_ns"
 echo "trk_after_smp_ns = $&trk_after_smp_ns"
 echo "glitches = $&glitches"
+echo "edge_min_ns = $&edge_min_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "pg_power_uw = $&pg_power_uw"
 .endc

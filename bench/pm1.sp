@@ -2,7 +2,7 @@
 *
 * int1 with its own R1, C1, switches and CMFB, fed by the bias cell (iref = 10 uA from vdd).
 * Loads: v1 drives int2's R2 (an equal rppd) into int2's virtual ground (vcm); in the dump
-* phase bank a's d1 gates are closed and hang a 4 pF Co (bottom plate at vcm) on each summing
+* phase bank a's d1 gates are closed and hang a 4 pF Co (bottom plate at vss) on each summing
 * node. The inputs sit at vcm (the input source is an AC ground).
 * Method: Middlebrook's double injection at the join of the OTA output (o1) and the C1 net (v1),
 * which int1 brings out as two ports: a series voltage source and a shunt current source on each
@@ -26,9 +26,9 @@
 * frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band
 .option rshunt=1e9
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
-Vrs vrs 0 {vdd}
+Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iref vrs iref 10u
 Vipg ipg 0 {vdd/2}
 Xbias iref ib1 ib2 ipg vb1 vb2 vdd 0 bias
@@ -42,8 +42,13 @@ Vp1b p1b 0 dc 0 pulse(0 {vdd} {tper/2} 100p 100p {tper/2-1.1n} {tper})
 Vp2 p2 0 dc 0 pulse(0 {vdd} {tper/2+0.5n} 100p 100p {tper/2-1.1n} {tper})
 Vp2b p2b 0 dc {vdd} pulse({vdd} 0 {tper/2+0.5n} 100p 100p {tper/2-1.1n} {tper})
 * bank a's dump gates: set per phase in the control block; bank b's open; reset open
-Vd1a d1a 0 0
-Vd1ab d1ab 0 {vdd}
+Vd1a d1a 0 dc 0 pulse(0 0 30n 100p 100p 10u 20u)
+Vd1ab d1ab 0 dc {vdd} pulse({vdd} {vdd} 30n 100p 100p 10u 20u)
+* bank a's boosted d1 line (gboost): in the dump phase the transient raises d1a at 30 ns and
+* reads the level. A hold then keeps it, or 0 V, in the frozen runs: 1 ohm to a source, altered
+* to 1e15 ohm during each transient. An inductor hold made the transient stall here.
+Rhd1 xint1.d1ah vhd1 1e15
+Vhd1 vhd1 0 0
 Vd1b d1b 0 0
 Vd1bb d1bb 0 {vdd}
 Vri ri 0 0
@@ -52,11 +57,11 @@ Vrib rib 0 {vdd}
 Xint1 vcm vcm o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb ri rib p1 p1b p2 p2b
 + vcm ib1 vb1 vdd 0 int1
 
-* Co of both banks (sampler geometry, 4 pF), bottom plates at vcm through the closed smp gates
-XCoap coap vcm cap_cmim w=51.58u l=51.58u
-XCoan coan vcm cap_cmim w=51.58u l=51.58u
-XCobp cobp vcm cap_cmim w=51.58u l=51.58u
-XCobn cobn vcm cap_cmim w=51.58u l=51.58u
+* Co of both banks (sampler geometry, 4 pF), bottom plates at vss through the closed smp gates
+XCoap coap 0 cap_cmim w=51.58u l=51.58u
+XCoan coan 0 cap_cmim w=51.58u l=51.58u
+XCobp cobp 0 cap_cmim w=51.58u l=51.58u
+XCobn cobn 0 cap_cmim w=51.58u l=51.58u
 * int2's R2 into its virtual ground
 XR2p v1p vcm 0 rppd w=1u l=38.2u m=1 b=0
 XR2n v1n vcm 0 rppd w=1u l=38.2u m=1 b=0
@@ -83,10 +88,15 @@ foreach ph 0 1
     set phname = dump
     alter vd1a dc = $vdd_s
     alter vd1ab dc = 0
+    alter @vd1a[pulse] = [ 0 $vdd_s 30n 100p 100p 10u 20u ]
+    alter @vd1ab[pulse] = [ $vdd_s 0 30n 100p 100p 10u 20u ]
   else
     set phname = track
     alter vd1a dc = 0
     alter vd1ab dc = $vdd_s
+    alter @vd1a[pulse] = [ 0 0 30n 100p 100p 10u 20u ]
+    alter @vd1ab[pulse] = [ $vdd_s $vdd_s 30n 100p 100p 10u 20u ]
+    alter vhd1 dc = 0
   end
   alter @vxp[acmag] = 0
   alter @vxn[acmag] = 0
@@ -95,17 +105,26 @@ foreach ph 0 1
   alter @vxn[acphase] = 180
   alter @ixn[acphase] = 180
   * ---- 1. start the hold at the bias cell's reference, then let the CMFB settle
-  save v(o1p) v(o1n) v(xint1.vcmfb) v(vb1)
+  save v(o1p) v(o1n) v(xint1.vcmfb) v(vb1) v(xint1.d1ah)
   op
   let vbv = v(vb1)
   alter vhold dc = vbv
-  tran 0.25n 2u 0
+  alter rhd1 = 1e15
+  * The settling transient starts from zero with the supplies ramped over 20 ns (uic), as in pm2:
+  * started from the .op, it stopped within its first picoseconds at ss.
+  tran 0.25n 2u 0 uic
   let ocm = v(o1p)/2+v(o1n)/2
   meas tran vcmfb_tr avg v(xint1.vcmfb) from=1.9u to=1.95u
   meas tran ocm_tr avg ocm from=1.9u to=1.95u
+  if $ph = 1
+    meas tran boost_d1 find v(xint1.d1ah) at=37n
+    set d1_s = "$&boost_d1"
+    alter vhd1 dc = $d1_s
+  end
   set vcmfb_s = "$&vcmfb_tr"
   set ocm_s = "$&ocm_tr"
   * ---- 2. frozen .op from the settled CMFB node
+  alter rhd1 = 1
   alter vhold dc = $vcmfb_s
   op
   let vcmfb_v = v(xint1.vcmfb)

@@ -3,7 +3,7 @@
 * int2 with its own R2, C2, switches and CMFB, fed by the bias cell (iref = 10 uA from vdd), and
 * its real load: the sampler (spice/sampler.spice) with bank b tracking v2 (trkb and smpb closed:
 * Co_b + Cf_b = 8 pF a side through the track gates) and the next stage's 0.5 pF on vout. In the
-* dump phase bank a's d2 and out gates are closed with smpa: Cf_a (4 pF, bottom plate at vcm) hangs
+* dump phase bank a's d2 and out gates are closed with smpa: Cf_a (4 pF, bottom plate at vss) hangs
 * on each summing node and Co_a drives vout. In the track phase bank a's d2 and out are open.
 * int1's output drives R2 from a low impedance: here a source at vcm.
 * Method: Middlebrook's double injection at the join of the OTA output (o2) and the C2 net (v2),
@@ -27,9 +27,9 @@
 * top plates and the frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band
 .option rshunt=1e9
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
-Vrs vrs 0 {vdd}
+Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iref vrs iref 10u
 Vipg ipg 0 {vdd/2}
 Xbias iref ib1 ib2 ipg vb1 vb2 vdd 0 bias
@@ -60,6 +60,11 @@ Vsmpb smpb 0 {vdd}
 Vsmpbb smpbb 0 0
 Vtrkb trkb 0 {vdd}
 Vtrkbb trkbb 0 0
+* Bank b's boosted track line (gboost) is held through 1 ohm at 1.15 x vdd, about the level its
+* gboost reaches on this load (switches bench boost_trk_v), because a boosted level exists only
+* after a rising edge.
+Rhtb xsmp.trkbh vhtb 1
+Vhtb vhtb 0 dc {1.15*vdd} pwl(0 0 20n {1.15*vdd})
 Vri ri 0 0
 Vrib rib 0 {vdd}
 
@@ -113,7 +118,9 @@ foreach ph 0 1
   op
   let vbv = v(vb2)
   alter vhold dc = vbv
-  tran 0.25n 2u 0
+  * The settling transient starts from zero with the supplies ramped over 20 ns (uic), as in the
+  * sndr bench. Started from the .op, it stopped within its first picosecond at ss and ff.
+  tran 0.25n 2u 0 uic
   let ocm = v(o2p)/2+v(o2n)/2
   meas tran vcmfb_tr avg v(xint2.vcmfb) from=1.9u to=1.95u
   meas tran ocm_tr avg ocm from=1.9u to=1.95u

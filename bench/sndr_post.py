@@ -1,4 +1,5 @@
-"""sndr bench post-processing: SNDR, THD, SFDR, power and swings from sndr.dat.
+"""sndr bench post-processing: SNDR, THD, SFDR, power and swings from sndr.dat, and the timing of
+the running loop from phases.dat.
 
 128 samples of edges 36..163 (32 settling cycles after the integrators' release at edge 4);
 power: mean over those 128 periods of the power drawn from vdd, plus the reference-current
@@ -12,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
 import samples  # noqa: E402
+import timing  # noqa: E402
 
 FIRST_EDGE, N, SIG, BAND = 36, 128, 7, 12
 
@@ -21,7 +23,8 @@ def main():
     t, vout, v1, v2, idd, iref = samples.load("sndr.dat")
     y = samples.held(t, vout, FIRST_EDGE, N)
     reads = samples.read_times(FIRST_EDGE, N)
-    w = (t >= reads[0] + samples.READ_BEFORE - samples.TPER) & (t <= reads[-1] + samples.READ_BEFORE)
+    t0, t1 = reads[0] + samples.READ_BEFORE - samples.TPER, reads[-1] + samples.READ_BEFORE
+    w = (t >= t0) & (t <= t1)
     tw = t[w]
 
     def mean(x):
@@ -30,6 +33,17 @@ def main():
 
     p_vdd, p_ref = -vdd * mean(idd), -vdd * mean(iref)
     np.savetxt(samples.run_dir() / "sndr_samples.txt", y, header="held differential output (V), one a period")
+
+    # timing of the phase lines inside the loop, over the recorded periods
+    cols = samples.load("phases.dat")
+    tp, clk, lines = cols[0], cols[1], dict(zip(timing.PHASES, cols[2:2 + len(timing.PHASES)]))
+    vco_a, vco_b = cols[2 + len(timing.PHASES):]
+    if len(vco_b) != len(tp):
+        sys.exit("phases.dat does not hold every phase line and both Co voltages")
+    fig = timing.windows(tp, lines, clk, vdd, t0, t1)
+    res_a, fit_a = timing.residue(tp, lines["d1a"], vco_a, vdd, t0, t1)
+    res_b, fit_b = timing.residue(tp, lines["d1b"], vco_b, vdd, t0, t1)
+
     samples.report({
         "sndr_db": measure.sndr_db(y, SIG, BAND),
         "thd_db": measure.thd_db(y, SIG),
@@ -40,6 +54,10 @@ def main():
         "vout_pp_v": y.max() - y.min(),
         "v1_swing_vpp": v1[w].max() - v1[w].min(),
         "v2_swing_vpp": v2[w].max() - v2[w].min(),
+        **fig,
+        "d1_residue_pct": max(res_a, res_b),
+        "d1_residue_fit_pct": fit_a if abs(fit_a) > abs(fit_b) else fit_b,
+        "points_per_period": np.count_nonzero(w) / N,
     })
 
 

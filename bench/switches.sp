@@ -1,38 +1,24 @@
 emejit switches: Ron against signal of every gate use, and the sampler's held output
 
-* Part 1. Ron of each transmission-gate use against signal, 0.3 to 0.9 V
-* (0.6 V +- 0.3 V; index 6 is 0.6 V, the virtual-ground and vcm level), from the
-* current through a 1 mV source across a fully-on gate. Sizes as in
-* spice/sampler.spice (smp, trk, out) and the switch sizes note (d1, d2, reset,
-* cmfb, used by int1, int2 and the CMFB).
+* Part 1. Ron of each switch use against signal, 0.3 to 0.9 V (0.6 V +- 0.3 V; index 6 is
+* 0.6 V, the virtual-ground and common-mode level), from the current through a 1 mV source
+* across a fully-on switch, each sized and fingered as in its cell. The boosted NMOS gates
+* (trk, d1) sit at the level that their gboost reached in part 2 at this corner; smp is the
+* NMOS to vss at 0 V.
 vrs rs 0 0.6
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
-* trk: 5 x (3.3u/10u); smp: 6 x (10u/10u); d1: 5 x (5u/10u); d2: 2 x (3.3u/10u);
-* out and reset: 1.5u/4.5u; cmfb: 1u/3u. No device wider than 10 um (switch sizes note, section "Sizes").
-xrtrk1 rs ntrk vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xrtrk2 rs ntrk vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xrtrk3 rs ntrk vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xrtrk4 rs ntrk vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xrtrk5 rs ntrk vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xrsmp1 rs nsmp vdd 0 vdd 0 tgate wn=10u wp=10u l=0.3u
-xrsmp2 rs nsmp vdd 0 vdd 0 tgate wn=10u wp=10u l=0.3u
-xrsmp3 rs nsmp vdd 0 vdd 0 tgate wn=10u wp=10u l=0.3u
-xrsmp4 rs nsmp vdd 0 vdd 0 tgate wn=10u wp=10u l=0.3u
-xrsmp5 rs nsmp vdd 0 vdd 0 tgate wn=10u wp=10u l=0.3u
-xrsmp6 rs nsmp vdd 0 vdd 0 tgate wn=10u wp=10u l=0.3u
+venk enk 0 {vdd}
+vend end 0 {vdd}
+xrtrk rs ntrk enk 0 vdd 0 tgate wn=16.5u wp=50u l=0.3u nf=5
+xrsmp nsmp 0 vdd 0 nswitch wn=60u l=0.13u nf=6
 xrout rs nout vdd 0 vdd 0 tgate wn=1.5u wp=4.5u l=0.3u
-xrd11 rs nd1 vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u
-xrd12 rs nd1 vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u
-xrd13 rs nd1 vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u
-xrd14 rs nd1 vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u
-xrd15 rs nd1 vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u
-xrd21 rs nd2 vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xrd22 rs nd2 vdd 0 vdd 0 tgate wn=3.3u wp=10u l=0.3u
+xrd1 rs nd1 end 0 vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
+xrd2 rs nd2 vdd 0 vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
 xrrst rs nrst vdd 0 vdd 0 tgate wn=1.5u wp=4.5u l=0.3u
 xrcm rs ncm vdd 0 vdd 0 tgate wn=1u wp=3u l=0.3u
 vmtrk ntrk rs 1m
-vmsmp nsmp rs 1m
+vmsmp nsmp 0 1m
 vmout nout rs 1m
 vmd1 nd1 rs 1m
 vmd2 nd2 rs 1m
@@ -75,34 +61,18 @@ xdut v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
 * with ideal sources the crossing does not matter here)
 vg1 g1 0 0.6
 vg2 g2 0 0.6
-xd1ap1 coap g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1ap2 coap g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1ap3 coap g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1ap4 coap g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1ap5 coap g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1an1 coan g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1an2 coan g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1an3 coan g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1an4 coan g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1an5 coan g1 d1a d1ab vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bp1 cobp g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bp2 cobp g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bp3 cobp g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bp4 cobp g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bp5 cobp g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bn1 cobn g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bn2 cobn g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bn3 cobn g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bn4 cobn g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd1bn5 cobn g1 d1b d1bb vdd 0 tgate wn=5u wp=10u l=0.3u
-xd2ap1 cfap g2 outa outab vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2ap2 cfap g2 outa outab vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2an1 cfan g2 outa outab vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2an2 cfan g2 outa outab vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2bp1 cfbp g2 outb outbb vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2bp2 cfbp g2 outb outbb vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2bn1 cfbn g2 outb outbb vdd 0 tgate wn=3.3u wp=10u l=0.3u
-xd2bn2 cfbn g2 outb outbb vdd 0 tgate wn=3.3u wp=10u l=0.3u
+xbd1a d1a d1ab d1ah vdd 0 gboost cb=9u
+xbd1b d1b d1bb d1bh vdd 0 gboost cb=9u
+cwd1a d1ah 0 20f
+cwd1b d1bh 0 20f
+xd1ap coap g1 d1ah d1ab vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
+xd1an coan g1 d1ah d1ab vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
+xd1bp cobp g1 d1bh d1bb vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
+xd1bn cobn g1 d1bh d1bb vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
+xd2ap cfap g2 outa outab vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2an cfan g2 outa outab vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2bp cfbp g2 outb outbb vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2bn cfbn g2 outb outbb vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
 
 * 1 Gohm from each top plate to vcm gives the DC sweep of part 1 a defined
 * operating point (tops float while their gates are off); over a 40 ns hold it
@@ -129,7 +99,83 @@ srstn voutn vcm rst 0 swrst
 .model swrst sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
 .control
+* ---- part 2: held output against v2
+save vdd voutp voutn vcm xdut.trkah xdut.trkbh d1ah d1bh xdut.xbta.pg xdut.xbtb.pg xbd1a.pg xbd1b.pg
+tran 0.05n 2.15u 0 0.1n
+meas tran vcmv find v(vcm) at=10n
+* samples k = 2 .. 41 (two whole periods): taken at kT + Ds, read at (k+1)T - 0.1 ns
+let n = 40
+let sy = 0
+let ss = 0
+let sc = 0
+let scm = 0
+let k = 2
+while k < n + 2
+  let ts = k*50n + 10.05n
+  let tr = (k+1)*50n - 0.1n
+  meas tran yp find v(voutp) at=$&tr
+  meas tran yn find v(voutn) at=$&tr
+  let y = yp - yn
+  let th = 2*pi*1meg*ts
+  let sy = sy + y
+  let ss = ss + y*sin(th)
+  let sc = sc + y*cos(th)
+  let scm = scm + (yp + yn)/2 - vcmv
+  let k = k + 1
+end
+let a = 2*ss/n
+let b = 2*sc/n
+let c = sy/n
+let amp = sqrt(a*a + b*b)
+let held_gain = amp/0.5
+let held_gain_err_pct = (held_gain/(4/4.5) - 1)*100
+let held_delay_ns = -atan(b/a)/(2*pi*1meg)/1n
+let held_offset_mv = c*1000
+let held_cm_mv = scm/n*1000
+* largest deviation of the held samples from the fitted sine (a straight line
+* against v2 taken held_delay_ns earlier): the sampler's non-linearity
+let emax = 0
+let k = 2
+while k < n + 2
+  let ts = k*50n + 10.05n
+  let tr = (k+1)*50n - 0.1n
+  meas tran yp find v(voutp) at=$&tr
+  meas tran yn find v(voutn) at=$&tr
+  let th = 2*pi*1meg*ts
+  let e = abs(yp - yn - a*sin(th) - b*cos(th) - c)
+  if e > emax
+    let emax = e
+  end
+  let k = k + 1
+end
+let held_err_mv = emax*1000
+echo "held_gain = $&held_gain"
+echo "held_gain_err_pct = $&held_gain_err_pct"
+echo "held_delay_ns = $&held_delay_ns"
+echo "held_offset_mv = $&held_offset_mv"
+echo "held_cm_mv = $&held_cm_mv"
+echo "held_err_mv = $&held_err_mv"
+
+* boosted gate levels, in the second period (steady state): trk a is high from 160.75 to
+* 210.3 ns, d1 a from 150.75 to 159.25 ns
+meas tran vtrk_h find v(xdut.trkah) at=205n
+meas tran vd1_h find v(d1ah) at=158.5n
+echo "boost_trk_v = $&vtrk_h"
+echo "boost_d1_v = $&vd1_h"
+* largest voltage across any gate oxide of the boosted switches and their gboost cells: a
+* boosted line or the gate of its precharge device against vss (the switch NMOS bulk, the
+* pull-down's gate), and vdd against a line's undershoot
+let ox = 0
+foreach node xdut.trkah xdut.trkbh d1ah d1bh xdut.xbta.pg xdut.xbtb.pg xbd1a.pg xbd1b.pg
+  let ox = max(ox, vecmax(v($node)))
+  let ox = max(ox, v(vdd)[0] - vecmin(v($node)))
+end
+echo "gate_oxide_max_v = $&ox"
+
 * ---- part 1: Ron against signal
+save all
+alter venk dc = vtrk_h
+alter vend dc = vd1_h
 dc vrs 0.3 0.9 0.05
 let r_trk = 1m/abs(i(vmtrk))
 let r_smp = 1m/abs(i(vmsmp))
@@ -186,8 +232,8 @@ echo "ron_cm_max_ohm = $&rmax"
 echo "ron_cm_min_ohm = $&rmin"
 echo "ron_cm_vcm_ohm = $&rmid"
 echo "ron_cm_ratio = $&rratio"
-let rsmp = r_smp[6]
-* the curves, for the plot that docs/plots.py draws (switch-ron.png)
+let rsmp = r_smp[0]
+* the curves, for the plot that doc/plots.py draws (switch-ron.png)
 set wr_singlescale
 wrdata ron.txt r_trk r_smp r_out r_d1 r_d2 r_rst r_cm
 echo "ron_smp_ohm = $&rsmp"
@@ -211,61 +257,5 @@ echo "tau_out_ns = $&tau_out"
 echo "tau_rst1_ns = $&tau_rst1"
 echo "tau_cmfb_ns = $&tau_cm"
 
-* ---- part 2: held output against v2
-save voutp voutn vcm
-tran 0.05n 2.15u 0 0.1n
-meas tran vcmv find v(vcm) at=10n
-* samples k = 2 .. 41 (two whole periods): taken at kT + Ds, read at (k+1)T - 0.1 ns
-let n = 40
-let sy = 0
-let ss = 0
-let sc = 0
-let scm = 0
-let k = 2
-while k < n + 2
-  let ts = k*50n + 10.05n
-  let tr = (k+1)*50n - 0.1n
-  meas tran yp find v(voutp) at=$&tr
-  meas tran yn find v(voutn) at=$&tr
-  let y = yp - yn
-  let th = 2*pi*1meg*ts
-  let sy = sy + y
-  let ss = ss + y*sin(th)
-  let sc = sc + y*cos(th)
-  let scm = scm + (yp + yn)/2 - vcmv
-  let k = k + 1
-end
-let a = 2*ss/n
-let b = 2*sc/n
-let c = sy/n
-let amp = sqrt(a*a + b*b)
-let held_gain = amp/0.5
-let held_gain_err_pct = (held_gain/(4/4.5) - 1)*100
-let held_delay_ns = -atan(b/a)/(2*pi*1meg)/1n
-let held_offset_mv = c*1000
-let held_cm_mv = scm/n*1000
-* largest deviation of the held samples from the fitted sine (a straight line
-* against v2 taken held_delay_ns earlier): the sampler's non-linearity
-let emax = 0
-let k = 2
-while k < n + 2
-  let ts = k*50n + 10.05n
-  let tr = (k+1)*50n - 0.1n
-  meas tran yp find v(voutp) at=$&tr
-  meas tran yn find v(voutn) at=$&tr
-  let th = 2*pi*1meg*ts
-  let e = abs(yp - yn - a*sin(th) - b*cos(th) - c)
-  if e > emax
-    let emax = e
-  end
-  let k = k + 1
-end
-let held_err_mv = emax*1000
-echo "held_gain = $&held_gain"
-echo "held_gain_err_pct = $&held_gain_err_pct"
-echo "held_delay_ns = $&held_delay_ns"
-echo "held_offset_mv = $&held_offset_mv"
-echo "held_cm_mv = $&held_cm_mv"
-echo "held_err_mv = $&held_err_mv"
 .endc
 .end

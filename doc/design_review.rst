@@ -1,91 +1,199 @@
-==========================================
-emejit: second review of the plan
-==========================================
+==========================
+emejit: design review table
+==========================
 
-The second review of the plan (an issue filed by a person) found four cases by reading the plan
-and the specification; nothing was simulated for it. Each case below held for the plan. For each:
-what held, what the design and its benches now do, the run that shows it, and its outcome. The
-review of the first design review (R1 to R12) is the table in ``docs/review.md``; the figures
-named here are those of the README's results table, which names the run behind each.
+Every review of emejit's plan and of its landed circuit, one row a finding: the failing case, its
+severity, the fix or the reason for none, and the test, bench figure or run that covers it. The
+reviews are the plan's design review (R1 to R12), its second review (cases 1 to 4), the review of
+the landed first cut (F1 to F9, J1) and the review of the plan for the last two steps (P1 to P5).
+Severity: high breaks a binding row or hides a failure, medium costs margin or time, low is record
+keeping. A row marked open has its item in ``signoff/pending``. Figures name the run that printed
+them; where none is named, the README's results table gives it.
 
-Case 1: the jitter row is predicted to miss, and would be tested only after layout
-=====================================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 34 28
 
-What held
-   The plan's own analysis gives this loop 2 to 3 dB of jitter advantage with every clock edge
-   jittered, and 7 to 8 dB with only the sampling edges jittered, against the 12 dB row.
-   Retiming or splitting the int1 dump cannot close that gap; only a stronger noise transfer
-   function can, and that moves the coefficients, the capacitor ratios, the swings and the noise.
-
-What is done
-   Nothing simulated yet: the real-number model is a later step. Its pending row carries the rule
-   the case asks for: the model runs with every clock edge jittered, and a loop and phase timing
-   must reach 12 dB there at every corner, with each attempt recorded, before the loop's
-   coefficients are frozen and before int1 is drawn.
-
-Outcome
-   Not built yet (listed: ``model`` and ``emejit:spec:jitter_advantage`` in signoff/pending).
-
-Case 2: OTA noise sampled by the dumps was left out of the budget and the bench
-=================================================================================
-
-What held
-   Each dump leaves the OTA's virtual-ground noise, in band and folded from its whole bandwidth,
-   on Co (int1) and Cf (int2). A frozen tracking-phase .noise run cannot see it.
-
-What is done
-   The noise bench runs .noise in the d1 dump and hold phases as well, integrates the noise left
-   across Co and Cf from 0.1 MHz up, and refers each term to the input through the loop's
-   transfer for its injection point (``model/loop.py``). The int1 dump term has its own row,
-   ``noise_int1_dump`` (budget 60 uVrms).
-
-Shown by
-   The noise bench: the int1 dump term is the largest, 80 uVrms at tt and 105 at ss; the total is
-   125 uVrms at tt against 120.
-
-Outcome
-   Still open (and listed): the bench now counts the term, and the noise row and
-   ``noise_int1_dump`` are open in signoff/pending until OTA1's noise bandwidth in the dump, the
-   d1 gate and Co are re-budgeted.
-
-Case 3: the output gate's thermal noise on the 0.5 pF load was not counted
-=============================================================================
-
-What held
-   After the out gate closes, Co drives the load through that gate alone; its noise, kT/CL times
-   Co/(Co + CL) per side, is not shaped by the loop. Through the plan's held gain of 0.36 it alone
-   came to about 160 uVrms in band.
-
-What is done
-   Before any transistor was sized, the second integrator's feedback coefficient was set to
-   k2 = 1 (held gain 0.89, design notes, section "Loop values"), which divides the term by about
-   2.5. The noise bench integrates the noise on the load in the hold phase; the term has its own
-   row, ``noise_output_gate`` (budget 70 uVrms).
-
-Shown by
-   The noise bench: 66 uVrms at tt, 74 at ss, 60 at ff.
-
-Outcome
-   Fixed: the term is counted, and is well under the limit on its own; its budget row misses at
-   ss by 4 uVrms (the slow corner's lower held gain) and is listed in signoff/pending.
-
-Case 4: one bottom-plate switch does not make Co's and Cf's sampled noise one draw
-====================================================================================
-
-What held
-   When the shared bottom-plate switch opens, only the sum of Co's and Cf's charges is frozen;
-   the top gates still move charge between them until the track gate opens. The difference,
-   kT(1/Co + 1/Cf) per side in voltage, is seen as Co's error by the output and a1 and as Cf's by
-   a2, so the loop shapes it to first order only.
-
-What is done
-   The noise bench counts that difference through the loop's transfer for each capacitor, and
-   prints the truly common part, kT/(Co + Cf), apart. The term has its own row, ``noise_co_cf``
-   (budget 25 uVrms).
-
-Shown by
-   The noise bench: 20 uVrms at tt, 25.4 at ss, 16 at ff; the common part 2 to 3 uVrms.
-
-Outcome
-   Fixed: the term is counted in the noise sum; its budget row misses at ss by 0.4 uVrms and is
-   listed in signoff/pending.
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Jitter row out of reach: every edge jittered, 100 ps, bin 389 of 4096; the loop gives 2 to
+       3 dB against 12
+     - high
+     - The row stands as written; the model measures the built loop and records three attempts
+     - Model bench, not built (step 3); open: ``model``, ``emejit:spec:jitter_advantage``
+   * - R2
+     - Raw error powers would count the held output's low gain as advantage
+     - high
+     - Each error referred to its own output's signal
+     - ``tests/test_measure.py::test_sjnr_is_unchanged_by_output_scale``
+   * - R3
+     - Tone in bin 7 of 128: harmonics fold out of band, so HD3 of -40 dBc passes 58 dB
+     - high
+     - sndr prints full-band THD and SFDR; a two-tone bench (bins 5 and 7 at -12 dBFS) holds
+       in-band SNDR >= 58 dB as the project's own row
+     - ``sndr`` bench (thd_db, sfdr_db); ``twotone`` bench, row ``twotone_sndr``;
+       ``test_thd_and_sfdr_find_a_folded_third_harmonic``
+   * - R4
+     - A linear model cannot come within 2 dB; the transient's own error may set sndr
+     - high
+     - Non-linear block transfers feed the model (step 3); a tenfold-tighter rerun of sndr moves it
+       by under 0.5 dB
+     - ``make accuracy`` (outside CI); not run on the present circuit, open: ``sndr-accuracy``;
+       model open
+   * - R5
+     - Sampled noise larger than budgeted, separate bottom-plate switches make independent draws
+     - high
+     - Co and Cf of a bank share one bottom-plate node and switch; every sampled term printed
+     - ``noise`` bench terms; the noise row's status is in its own row (F7)
+   * - R6
+     - Transmission gates near threshold at ss (1.08 V, -20 C, 0.6 V common mode)
+     - high
+     - Switch bench first, then gate drive at ss (F6)
+     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity, switch_gate_oxide
+   * - R7
+     - Frozen-switch benches have no defined bias (CMFB node on capacitors only)
+     - medium
+     - pm1, pm2 and noise settle the CMFB in a transient, then hold its node through an inductor
+     - Rows pm1_bias_settled, pm2_bias_settled, noise_bias_settled (op_dev_mv <= 10 mV)
+   * - R8
+     - Transistor-delay Ds moves from 10 ns to 16 to 18 ns at ss
+     - high
+     - Ds from the reference current charging a cap_cmim; d2 and out end at the next rising edge
+     - ``phasegen`` bench rows phase_ds, phase_nonoverlap, phase_d1_window, phase_glitches; the
+       same figures from the whole loop (F1)
+   * - R9
+     - A flat extraction of int1 leaves pm1 no place to break the loop; Co drawn in int1 fails LVS
+     - high
+     - Co lives in the sampler; int1 brings o1 and v1 out as separate ports, joined above
+     - pm1 breaks the loop at that join; int1.wiring_fF with the drawn int1
+   * - R10
+     - Offset budget without margin (14.4 mV at 3 sigma)
+     - medium
+     - OTA1 input pair 35 um^2 each (NMOS, L = 1u), design 3 sigma <= 11 mV
+     - ``offset`` bench over 30 mismatch samples
+   * - R11
+     - OTA2 power short for 150 MHz into 9 to 10 pF
+     - medium
+     - OTA2 budgeted 2.6 to 2.8 mW
+     - ``sndr`` bench power_mw (row power)
+   * - R12
+     - CI time had no budget; 30 whole-loop mismatch samples dominate
+     - medium
+     - Each bench prints run_seconds; ``.ci/run`` prints its own time; a short offset bench
+     - ``.ci/run`` output; open: ``ci-time`` until it fits its budget
+   * - case 1
+     - Jitter row predicted to miss and tested only after layout
+     - high
+     - As R1 and J1: the model step measures the built design and records attempts
+     - Not built (step 3); open: ``model``
+   * - case 2
+     - OTA noise sampled by the dumps left out of budget and bench
+     - high
+     - The noise bench runs .noise in the d1 and hold phases and counts the noise left on Co and
+       Cf; own row noise_int1_dump
+     - ``noise`` bench term_d1_uvrms, term_d2_uvrms
+   * - case 3
+     - Output gate's noise on the 0.5 pF load not counted (160 uVrms through a held gain of 0.36)
+     - high
+     - k2 = 1 (held gain 0.89) chosen before sizing; the term counted, own row noise_output_gate
+     - ``noise`` bench term_out_uvrms
+   * - case 4
+     - One bottom-plate switch does not make Co's and Cf's noise one draw: the top gates move
+       charge between them after it opens
+     - medium
+     - The difference is counted through each capacitor's transfer; own row noise_co_cf
+     - ``noise`` bench term_co_cf_uvrms, term_common_uvrms
+   * - F1
+     - Timing rows checked with an ideal reference current: the whole loop gives Ds of 8.86 ns and
+       a 6.64 ns d1 window at tt
+     - high
+     - The phasegen bench drives the phase generator from the bias cell; the sndr run prints Ds and
+       every window at each corner against the same rows
+     - ``phasegen`` bench; ``sndr`` bench's timing figures and rows
+   * - F2
+     - The int1 dump does not complete: 12 % of the held value left on Co at ss, -4 % at tt and ff
+     - high
+     - Boosted d1 gates and OTA1's stage 2 at 1.5 times the current (its output pole up, its zero
+       lower); the residue printed at every corner
+     - ``dump`` bench rows dump_residue_block, dump_residue_block_large (int1 alone); ``sndr``
+       bench row d1_residue (whole loop, max 2 %), open while its worst single dump exceeds it
+   * - F3
+     - sndr cannot see distortion, and its margin at ss moved with two unseparated changes
+     - high
+     - A two-tone row at every corner (R3); a tighter-tolerance rerun at tt and ss (R4); no
+       single low-tone bench, for CI time (P3)
+     - ``twotone`` bench, row twotone_sndr; ``make accuracy`` not run yet (``sndr-accuracy``)
+   * - F4
+     - Benches break the rules for benches: ideal input sources, ideal clock into the logic, ideal
+       reset switch, no wire loads
+     - high
+     - A source impedance on the inputs, the clock through a kit buffer, the next stage's reset by a
+       kit transistor, estimated wire loads until a block is drawn
+     - bench/fixture.spice, spice/emejit.spice, spice/int1.spice, spice/int2.spice,
+       spice/sampler.spice
+   * - F5
+     - CI takes 91 minutes: 87 % in the 30 offset samples, 280 to 300 time points a period
+     - high
+     - A phase generator of small cells, CMFB clocks on edges that already cost points, a 36-period
+       offset bench that prints its own settling; the time points a period did not fall (design
+       failures), so the time budget is open
+     - ``.ci/run`` time; ``offset`` bench row offset_settled; each bench's run_seconds and
+       points_per_period; open: ``ci-time``
+   * - F6
+     - Transmission gates near threshold at ss: d1, track and d2 time constants 3.0, 4.5, 7.5 ns
+     - high
+     - NMOS gates of the d1 and track gates boosted to about 1.15 to 1.2 times vdd (gboost), the
+       shared bottom plates switched to vss by an NMOS (nswitch); the largest oxide voltage printed
+     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity, switch_gate_oxide
+   * - F7
+     - Noise misses at tt and ss (125 and 161 uVrms), int1 dump's OTA1 noise largest
+     - high
+     - The bench reads the noise across Co and Cf (top less bottom plate), which the first cut
+       overstated; a new budget (output gate 78, Co to Cf 28, int2 dump 35 uVrms, total 119.6)
+     - ``noise`` bench, rows noise, noise_int1_dump, noise_output_gate, noise_co_cf
+   * - F8
+     - No failing-input tests; worst-picking figures not tested in both orders
+     - medium
+     - Tests with a missing and a garbled input for every post script and measurement, and
+       unequal values in both orders for each worst-picking figure
+     - ``tests/test_measure.py``, ``tests/test_post.py``
+   * - F9
+     - Two review tables, two document folders, a file naming an issue and a person
+     - low
+     - This one table in doc/, wording in the project's terms
+     - This file
+   * - J1
+     - Jitter bound: built timing 2.1 dB, 7.4 to 8.8 dB cap for charge-packet feedback on one clock
+     - high
+     - The transistor timing stays as built; the model measures it and three attempts are recorded
+     - Model bench (step 3); open: ``emejit:spec:jitter_advantage``
+   * - P1
+     - The model's agreement row would measure the simulator's own error
+     - high
+     - Converge the sndr bench's tolerances or record why not; a two-tone agreement row (step 3)
+     - ``make accuracy``
+   * - P2
+     - A fault on the model could not be caught (the jitter row fails by design)
+     - medium
+     - The model step aims its fault at a model row that passes with margin
+     - Step 3
+   * - P3
+     - CI would not fit 30 minutes once the model lands
+     - medium
+     - Whole-loop runs of at most 8 minutes on one thread, CI at most 20 minutes after this step,
+       one two-tone bench, no extra single-tone bench
+     - ``.ci/run`` time; each bench's run_seconds
+   * - P4
+     - The logic flow's rows would judge what signoff checks
+     - low
+     - Not taken: the logic's bench and flow are command benches whose figures signoff holds
+     - Step 3
+   * - P5
+     - Full scale is never run: at 0 dBFS v2 reaches 1.1 to 1.5 Vppd
+     - medium
+     - A 0 dBFS whole-loop run at ss and ff outside CI, with the swings against each OTA's range
+     - ``make crossings``; not run yet, open: ``crossings``

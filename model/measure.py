@@ -8,9 +8,25 @@ Definitions follow the specification, section "How each row is checked":
 import numpy as np
 
 
+def record(y, least=8):
+    """A record as a 1-D float array; an empty, short or non-finite record is an error, never a figure."""
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or len(y) < least:
+        raise ValueError(f"a record of at least {least} values is needed, got shape {y.shape}")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("the record holds values that are not finite")
+    return y
+
+
+def tone_bin(sig, n):
+    if not 0 < sig < n // 2:
+        raise ValueError(f"bin {sig} is outside 1..{n // 2 - 1} of a {n}-point record")
+    return sig
+
+
 def bin_powers(y):
     """Power of each FFT bin 0..N/2 of a real record (rectangular window), bins 1..N/2-1 one-sided."""
-    y = np.asarray(y, dtype=float)
+    y = record(y)
     n = len(y)
     spec = np.fft.rfft(y) / n
     p = np.abs(spec) ** 2
@@ -19,10 +35,14 @@ def bin_powers(y):
 
 
 def sndr_db(y, sig, band):
-    """In-band SNDR: power of bin `sig` over the sum of bins 1..band less `sig`."""
+    """In-band SNDR: power of the tone bins `sig` (one bin or several) over the sum of the other
+    bins from 1 to band."""
     p = bin_powers(y)
-    rest = np.delete(p[1:band + 1], sig - 1).sum()
-    return 10 * np.log10(p[sig] / rest)
+    tones = [tone_bin(k, len(y)) for k in np.atleast_1d(sig)]
+    if not max(tones) <= band < len(y) // 2:
+        raise ValueError(f"band edge bin {band} must lie between the tones' bins {tones} and {len(y) // 2 - 1}")
+    rest = np.delete(p[1:band + 1], [k - 1 for k in tones]).sum()
+    return 10 * np.log10(p[tones].sum() / rest)
 
 
 def folded_bin(k, n):
@@ -36,6 +56,7 @@ def thd_db(y, sig, harmonics=None):
     Harmonics that fold onto DC or onto the tone itself are left out (they are not separable)."""
     p = bin_powers(y)
     n = len(y)
+    tone_bin(sig, n)
     harmonics = harmonics or range(2, n // (2 * sig) * 2 + 2)
     total = 0.0
     for h in harmonics:
@@ -48,14 +69,27 @@ def thd_db(y, sig, harmonics=None):
 def sfdr_db(y, sig):
     """Full-band SFDR: the tone over the largest other bin from 1 to N/2."""
     p = bin_powers(y)
+    tone_bin(sig, len(y))
     others = np.delete(p[1:], sig - 1)
     return 10 * np.log10(p[sig] / others.max())
+
+
+def worst_spur_dbc(y, tones, spurs):
+    """The largest of the spur bins against the largest tone bin, in dBc."""
+    p = bin_powers(y)
+    for k in (*tones, *spurs):
+        tone_bin(k, len(y))
+    return 10 * np.log10(max(p[k] for k in spurs) / max(p[k] for k in tones))
 
 
 def sjnr_db(y_clean, y_jitter, sig, band=None):
     """SJNR: the tone's bin power of the jitter-free output over the power of the jitter error
     (output with jitter minus output without) in bins 1..band (default: the whole Nyquist band)."""
-    err = np.asarray(y_jitter, float) - np.asarray(y_clean, float)
+    y_clean, y_jitter = record(y_clean), record(y_jitter)
+    if len(y_clean) != len(y_jitter):
+        raise ValueError("the records with and without jitter differ in length")
+    err = y_jitter - y_clean
+    tone_bin(sig, len(err))
     p_sig = bin_powers(y_clean)[sig]
     p_err = bin_powers(err)
     band = len(err) // 2 if band is None else band
@@ -71,8 +105,11 @@ def impulse_sjnr_db(fin, sigma_j):
 def integrate_psd(f, psd, f1, f2):
     """Integral of a power spectral density psd(f) (V^2/Hz) from f1 to f2, trapezoidal on the
     given points, with the band edges interpolated in log-frequency."""
-    f = np.asarray(f, float)
-    psd = np.asarray(psd, float)
+    f, psd = record(f, 2), record(psd, 2)
+    if len(f) != len(psd) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("frequencies must be positive and rising, one for each density value")
+    if not f[0] <= f1 < f2 <= f[-1]:
+        raise ValueError(f"band {f1:g} to {f2:g} Hz is not inside the data's {f[0]:g} to {f[-1]:g} Hz")
     inside = (f > f1) & (f < f2)
     lf = np.log(f)
     edge = np.interp(np.log([f1, f2]), lf, psd)

@@ -39,4 +39,47 @@ xint2 v1p v1n v2p v2n v2p v2n cfap cfan cfbp cfbn d2a d2ab d2b d2bb
 * both banks of Co and Cf with their bottom-plate, top-plate and output gates
 xsmp v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
 + smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd vss sampler
+* estimated wire loads (ideal capacitors until the blocks are drawn): every phase line crosses the
+* sampler (about 300 um at 0.17 fF/um), v2 reaches the eight track gates, the Co plates run to the
+* d1 gates in int1 and the Cf plates to the d2 gates in int2
+cw1 smpa vss 50f
+cw2 smpab vss 50f
+cw3 trka vss 50f
+cw4 trkab vss 50f
+cw5 outa vss 50f
+cw6 outab vss 50f
+cw7 d2a vss 50f
+cw8 d2ab vss 50f
+cw9 d1a vss 50f
+cw10 d1ab vss 50f
+cw11 smpb vss 50f
+cw12 smpbb vss 50f
+cw13 trkb vss 50f
+cw14 trkbb vss 50f
+cw15 outb vss 50f
+cw16 outbb vss 50f
+cw17 d2b vss 50f
+cw18 d2bb vss 50f
+cw19 d1b vss 50f
+cw20 d1bb vss 50f
+cw21 p1 vss 50f
+cw22 p1b vss 50f
+cw23 p2 vss 50f
+cw24 p2b vss 50f
+cw25 ri vss 50f
+cw26 rib vss 50f
+cw27 v1p vss 30f
+cw28 v1n vss 30f
+cw29 v2p vss 50f
+cw30 v2n vss 50f
+cw31 coap vss 40f
+cw32 coan vss 40f
+cw33 cobp vss 40f
+cw34 cobn vss 40f
+cw35 cfap vss 40f
+cw36 cfan vss 40f
+cw37 cfbp vss 40f
+cw38 cfbn vss 40f
+cw39 voutp vss 20f
+cw40 voutn vss 20f
 .ends emejit

@@ -26,20 +26,25 @@ xr1n vinn g1n vss rppd w=1u l=53.6u m=1 b=0
 xc1p g1p v1n cap_cmim w=77u l=77u m=1
 xc1n g1n v1p cap_cmim w=77u l=77u m=1
 
-* OTA1: 346 uA a side in stage 2 (w5 = 160u, w7 = 80u, in 32 fingers each); Cc = 1.35 pF (30u square)
-* gives about 150 MHz loop crossover while tracking and 85 MHz while Co hangs on g1;
-* Rz = 590 Ohm (2u) puts the zero in the left half plane
-xota g1p g1n o1p o1n vcmfb ib vdd vss ota w5=160u w7=80u wc=30u lz=2u
+* OTA1: 519 uA a side in stage 2 (w5 = 240u, w7 = 120u, in 32 fingers each), Cc = 1.35 pF (30u
+* square), Rz = 850 Ohm (3u). The int1 dump kicks the summing node by about 0.3 of the held value
+* and must settle within 2 % in a d1 window of about 6.2 ns. With 346 uA and Rz = 590 Ohm the
+* loop rang and left about -4 % on Co (design review F2); 1.5 times the stage-2 current raises
+* the output pole, and the lower zero damps the ring (benches dump and pm1).
+xota g1p g1n o1p o1n vcmfb ib vdd vss ota w5=240u w7=120u wc=30u lz=3u
 
 * CMFB on the C1 net, reference vb (bias cell replica of OTA1's sinks)
 xcmfb v1p v1n vcm vb vcmfb p1 p1b p2 p2b vdd vss cmfb
 
-* d1 dump gates, crossed: Co_n -> g1p, Co_p -> g1n (4 pF in 8 ns, Ron x Co << 1 ns);
-* sizes from the switch sizes note (bench/switches.sp): 25u/50u in five 5u/10u fingers, l = 0.3u
-xd1ap coan g1p d1a d1ab vdd vss tgate wn=25u wp=50u l=0.3u nf=5
-xd1an coap g1n d1a d1ab vdd vss tgate wn=25u wp=50u l=0.3u nf=5
-xd1bp cobn g1p d1b d1bb vdd vss tgate wn=25u wp=50u l=0.3u nf=5
-xd1bn cobp g1n d1b d1bb vdd vss tgate wn=25u wp=50u l=0.3u nf=5
+* d1 dump gates, crossed: Co_n -> g1p, Co_p -> g1n (4 pF in about 7 ns); 25u/50u in five
+* fingers, l = 0.3u. Their NMOS gates are boosted to about 1.2 x vdd (gboost, CB 9u for the
+* two gates of a bank), so the dump settles at ss and Ron stays flat against signal.
+xbd1a d1a d1ab d1ah vdd vss gboost cb=9u
+xbd1b d1b d1bb d1bh vdd vss gboost cb=9u
+xd1ap coan g1p d1ah d1ab vdd vss tgate wn=25u wp=50u l=0.3u nf=5
+xd1an coap g1n d1ah d1ab vdd vss tgate wn=25u wp=50u l=0.3u nf=5
+xd1bp cobn g1p d1bh d1bb vdd vss tgate wn=25u wp=50u l=0.3u nf=5
+xd1bn cobp g1n d1bh d1bb vdd vss tgate wn=25u wp=50u l=0.3u nf=5
 
 * reset gates across C1 (ri high: v1 = g1, both integrators start from zero); reset size of
 * the switch sizes note (loose: used only while rst_n holds the loop)

@@ -22,22 +22,28 @@ xr2n v1n g2n vss rppd w=1u l=38.2u m=1 b=0
 xc2p g2p v2n cap_cmim w=36.5u l=36.5u m=1
 xc2n g2n v2p cap_cmim w=36.5u l=36.5u m=1
 
-* OTA2: 692 uA a side in stage 2 (w5 = 320u, w7 = 160u, in 32 fingers each) for the 8 pF tracking bank;
-* Cc = 1.35 pF (30u square): 65 deg or more at ff with the bank on v2 (26u gave 57 deg at ff)
-xota g2p g2n o2p o2n vcmfb ib vdd vss ota w5=320u w7=160u wc=30u lz=2u
+* OTA2: 692 uA a side in stage 2 (w5 = 320u, w7 = 160u, in 32 fingers each) for the 8 pF tracking
+* bank. Cc = 1.73 pF (34u square), Rz = 850 Ohm (3u): the boosted track gates put the bank on v2
+* through less resistance than the first cut's, and with Cc = 1.35 pF and Rz = 590 Ohm pm2 fell
+* to 58.6 deg at ff (track phase)
+xota g2p g2n o2p o2n vcmfb ib vdd vss ota w5=320u w7=160u wc=34u lz=3u
 
 * CMFB on the C2 net, reference vb (bias cell replica of OTA2's sinks)
 xcmfb v2p v2n vcm vb vcmfb p1 p1b p2 p2b vdd vss cmfb
 
-* d2 dump gates, crossed: Cf_n -> g2p, Cf_p -> g2n (4 pF in about 38 ns); 6.6u/20u in two
+* d2 dump gates, crossed: Cf_n -> g2p, Cf_p -> g2n (4 pF in about 38 ns); 9.9u/30u in three
 * fingers, l = 0.3u (switch sizes note, section "Sizes")
-xd2ap cfan g2p d2a d2ab vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
-xd2an cfap g2n d2a d2ab vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
-xd2bp cfbn g2p d2b d2bb vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
-xd2bn cfbp g2n d2b d2bb vdd vss tgate wn=6.6u wp=20u l=0.3u nf=2
+xd2ap cfan g2p d2a d2ab vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2an cfap g2n d2a d2ab vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2bp cfbn g2p d2b d2bb vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
+xd2bn cfbp g2n d2b d2bb vdd vss tgate wn=9.9u wp=30u l=0.3u nf=3
 
 * reset gates across C2
 xrstp g2p v2n ri rib vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 xrstn g2n v2p ri rib vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+
+* estimated wire loads (ideal, until int2 is drawn): the summing nodes
+cwg2p g2p vss 50f
+cwg2n g2n vss 50f
 
 .ends int2

@@ -2,8 +2,8 @@
 *
 * Per bank X (a samples on even clock edges, b on odd ones) and per side s (p, n):
 *   Co (4 pF) and Cf (4 pF) share one bottom-plate node bXs. One switch (smpX)
-*   ties bXs to vcm; its opening is the sampling instant, and since bXs sits at
-*   vcm the charge it injects does not depend on the signal. A single switch for
+*   ties bXs to vss; its opening is the sampling instant, and since bXs sits at
+*   vss the charge it injects does not depend on the signal. A single switch for
 *   both capacitors makes their sampled kT/C one draw (architecture, section 1).
 *   Co's top plate (port coXs) tracks v2s through its trk switch, is read onto
 *   voutX through the out gate, and is dumped into int1 by int1's d1 gates.
@@ -18,8 +18,8 @@
 * capacitor's charge unchanged to first order.
 *
 * Switch sizes and their Ron against signal at each corner: the switch sizes note,
-* from bench/switches.sp. All gates use l = 0.3u (lowest worst-case Ron per um
-* at ss); a wide switch is one tgate in fingers of at most 10 um (nf).
+* from bench/switches.sp. The top-plate gates use l = 0.3u (lowest worst-case Ron per um
+* at ss); a wide switch is one device in fingers of at most 10 um (nf).
 *
 * Ports as in the design notes, section "Cells and ports".
 .subckt sampler v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
@@ -30,7 +30,7 @@
 * (Co+CL)/(k2*Co), sets it (architecture, section 4). cap_cmim at 1.5 fF/um^2
 * plus 40 aF/um of edge: 51.58 um square = 4.00 pF. PLUS is the MIM top plate
 * (the signal side); MINUS, the Metal5 bottom plate with the larger parasitic
-* to substrate, goes on the shared node that smp holds at vcm.
+* to substrate, goes on the shared node that smp holds at vss.
 xcoap coap bap cap_cmim w=51.58u l=51.58u m=1
 xcoan coan ban cap_cmim w=51.58u l=51.58u m=1
 xcobp cobp bbp cap_cmim w=51.58u l=51.58u m=1
@@ -43,32 +43,32 @@ xcfbp cfbp bbp cap_cmim w=51.58u l=51.58u m=1
 xcfbn cfbn bbn cap_cmim w=51.58u l=51.58u m=1
 
 * ------------------------------------------------------- bottom-plate switches
-* smp: always at vcm = 0.6 V, carries the current of both capacitors (8 pF)
-* while tracking and Co's while dumping into int1, so its Ron adds 8 pF x Ron to
-* the tracking time constant and 4 pF x Ron to the d1 one. At 0.6 V a wide NMOS
-* conducts 8x more per um than the PMOS at tt, 2x at ss; the PMOS half keeps
-* the gate working at ss. 60u/60u in six 10u fingers (no finger wider than
-* 10 um: the kit's PMOS model loses conductance per um beyond that): about
-* 60 ohm at tt (0.5 ns on 8 pF).
-xsmpap bap vcm smpa smpab vdd vss tgate wn=60u wp=60u l=0.3u nf=6
-xsmpan ban vcm smpa smpab vdd vss tgate wn=60u wp=60u l=0.3u nf=6
-xsmpbp bbp vcm smpb smpbb vdd vss tgate wn=60u wp=60u l=0.3u nf=6
-xsmpbn bbn vcm smpb smpbb vdd vss tgate wn=60u wp=60u l=0.3u nf=6
+* smp: the shared bottom plates sit at vss, not vcm, so that smp is a plain NMOS with the full
+* supply on its gate (at vcm a gate had about 0.5 V of drive at ss). A bottom plate that stays
+* at one voltage through tracking, holding and both dumps leaves every transferred charge
+* unchanged, so the loop does not see the move. smp carries the current of both capacitors
+* (8 pF) while tracking and Co's during the int1 dump. vcm stays in the port list unused.
+xsmpap bap vss smpa vss nswitch wn=60u l=0.13u nf=6
+xsmpan ban vss smpa vss nswitch wn=60u l=0.13u nf=6
+xsmpbp bbp vss smpb vss nswitch wn=60u l=0.13u nf=6
+xsmpbn bbn vss smpb vss nswitch wn=60u l=0.13u nf=6
 
 * -------------------------------------------------------- top-plate track gates
-* trk: v2 = 0.6 +- 0.3 V onto 4 pF within ~38 ns. Per capacitor 16.5u/50u in
-* five fingers of 3.3u/10u: wp = 3 x wn gives the lowest worst-case Ron per um
-* (near 0.75 V, where the NMOS fades before the PMOS is fully on); 220 ohm
-* worst case at tt, so the tracking time constant 4 pF x Rtrk + 8 pF x Rsmp is
-* at most 1.4 ns, and the constant smp part dilutes its variation with signal.
-xtcoap v2p coap trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfap v2p cfap trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcoan v2n coan trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfan v2n cfan trka trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcobp v2p cobp trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfbp v2p cfbp trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcobn v2n cobn trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfbn v2n cfbn trkb trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+* trk: v2 = 0.6 +- 0.3 V onto 4 pF within ~38 ns. The NMOS gates are driven to about
+* 1.15 x vdd by gboost (CB 10u for the four gates of a bank), which brings the worst-case Ron
+* near the common mode down and flattens it against signal; the PMOS gates stay on trkXb.
+* The boosted line floats, so it follows part of v2's swing through the gate capacitance;
+* CB keeps it below the 1.65 V oxide limit at ff with that swing (switches bench).
+xbta trka trkab trkah vdd vss gboost cb=10u
+xbtb trkb trkbb trkbh vdd vss gboost cb=10u
+xtcoap v2p coap trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfap v2p cfap trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcoan v2n coan trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfan v2n cfan trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcobp v2p cobp trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfbp v2p cfbp trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcobn v2n cobn trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+xtcfbn v2n cfbn trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
 
 * ----------------------------------------------------------------- output gates
 * out: Co onto the 0.5 pF next-stage load; the time constant is only
@@ -79,5 +79,23 @@ xoap coap voutp outa outab vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 xoan coan voutn outa outab vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 xobp cobp voutp outb outbb vdd vss tgate wn=1.5u wp=4.5u l=0.3u
 xobn cobn voutn outb outbb vdd vss tgate wn=1.5u wp=4.5u l=0.3u
+
+* ---------------------------------------------------- estimated wire loads
+* Ideal capacitors standing for the wires until the sampler is drawn: each plate runs
+* about 150 um to its gates and to the integrators (0.2 fF/um), a bottom plate about 100 um.
+cwcoap coap vss 30f
+cwcoan coan vss 30f
+cwcobp cobp vss 30f
+cwcobn cobn vss 30f
+cwcfap cfap vss 30f
+cwcfan cfan vss 30f
+cwcfbp cfbp vss 30f
+cwcfbn cfbn vss 30f
+cwbap bap vss 20f
+cwban ban vss 20f
+cwbbp bbp vss 20f
+cwbbn bbn vss 20f
+cwtrka trkah vss 20f
+cwtrkb trkbh vss 20f
 
 .ends sampler

@@ -106,3 +106,61 @@ def test_int1_charge_error_equals_an_input_error():
     got = lp.inband_input_referred({"q1": q})
     want = (q * lp.R1 / lp.T) ** 2 * 0.19
     assert got == pytest.approx(want, rel=0.10)
+
+
+# Missing and garbled inputs must fail, never give a figure.
+@pytest.mark.parametrize("bad", [[], [1.0, 2.0], np.full(128, np.nan), np.ones((2, 64))])
+def test_sndr_refuses_a_missing_or_garbled_record(bad):
+    with pytest.raises(ValueError):
+        measure.sndr_db(bad, 7, 12)
+
+
+def test_tone_and_band_bins_outside_the_record_fail():
+    y = np.sin(2 * np.pi * 7 * np.arange(128) / 128)
+    for sig, band in [(0, 12), (64, 12), (7, 5), (7, 64)]:
+        with pytest.raises(ValueError):
+            measure.sndr_db(y, sig, band)
+
+
+def test_sjnr_refuses_records_of_unequal_length():
+    with pytest.raises(ValueError):
+        measure.sjnr_db(np.ones(64), np.ones(63), 5)
+
+
+@pytest.mark.parametrize("f,psd", [([1e3, 1e3, 1e8], [1, 1, 1]), ([1e3, 1e8], [1, np.nan]),
+                                   ([1e3, 1e4, 1e8], [1, 1])])
+def test_integrate_psd_refuses_garbled_data(f, psd):
+    with pytest.raises(ValueError):
+        measure.integrate_psd(f, psd, 1e5, 2e6)
+
+
+def test_integrate_psd_refuses_a_band_outside_the_data():
+    f = np.logspace(5.5, 8, 50)
+    with pytest.raises(ValueError):
+        measure.integrate_psd(f, np.ones_like(f), 1e5, 2e6)
+
+
+# Worst-picking figures: unequal values in both orders.
+@pytest.mark.parametrize("first,second", [(1e-2, 1e-3), (1e-3, 1e-2)])
+def test_sfdr_picks_the_larger_spur_in_either_order(first, second):
+    n, k = 128, 7
+    t = np.arange(n) / n
+    y = np.sin(2 * np.pi * k * t) + first * np.sin(2 * np.pi * 3 * t) + second * np.sin(2 * np.pi * 40 * t)
+    assert measure.sfdr_db(y, k) == pytest.approx(-20 * np.log10(max(first, second)), abs=0.01)
+
+
+def test_two_tone_sndr_counts_both_tones_and_the_third_order_products():
+    n, band = 128, 12
+    t = np.arange(n) / n
+    tones = 0.125 * (np.sin(2 * np.pi * 5 * t) + np.sin(2 * np.pi * 7 * t))
+    im3 = 1.25e-4 * (np.sin(2 * np.pi * 3 * t) + np.sin(2 * np.pi * 9 * t))
+    # two tones of equal power over two products each 60 dB below one tone: 60 dB
+    assert measure.sndr_db(tones + im3, [5, 7], band) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("low,high", [(1e-3, 1e-4), (1e-4, 1e-3)])
+def test_worst_product_is_the_larger_in_either_order(low, high):
+    n = 128
+    t = np.arange(n) / n
+    y = sum(np.sin(2 * np.pi * k * t) for k in (5, 7)) + low * np.sin(2 * np.pi * 3 * t) + high * np.sin(2 * np.pi * 9 * t)
+    assert measure.worst_spur_dbc(y, (5, 7), (3, 9)) == pytest.approx(-60.0, abs=0.01)

@@ -8,6 +8,7 @@ V {}
 S {}
 E {}
 T {tgate: CMOS transmission gate, conducts while en = vdd and enb = vss.
+The track and d1 uses drive en from gboost, to about 1.2 x vdd (switch sizes note).
 Parameters wn, wp, l are set per use (sizes and reasons: the switch sizes note).
 The NMOS passes the low half of the swing, the PMOS the high half. Near the 0.6 V
 common mode both are weak; wp = 3 x wn gives the lowest worst-case Ron per um of

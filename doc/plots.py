@@ -1,9 +1,9 @@
-"""Generator of the PNG plots in docs/ (make plots), from the run folders of signoff sim.
+"""Generator of the PNG plots in doc/ (make plots), from the run folders of signoff sim.
 
   switch-ron.png     Ron against signal of each switch use at tt and ss (bench switches, ron.txt)
   sndr-spectrum.png  spectrum of the 128 held samples of the sndr bench at tt (sndr_samples.txt)
 
-Usage: python3 docs/plots.py RUNS_ROOT   (the folder holding emejit.sim.switches/ and so on)
+Usage: python3 doc/plots.py RUNS_ROOT   (the folder holding emejit.sim.switches/ and so on)
 """
 import sys
 from pathlib import Path

@@ -1,0 +1,22 @@
+"""twotone bench post-processing: in-band SNDR of two tones and their third-order products."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+import samples  # noqa: E402
+
+FIRST_EDGE, N, TONES, PRODUCTS, BAND = 36, 128, (5, 7), (3, 9), 12
+
+
+def main():
+    t, vout = samples.load("twotone.dat")
+    y = samples.held(t, vout, FIRST_EDGE, N)
+    samples.report({
+        "sndr2_db": measure.sndr_db(y, TONES, BAND),
+        "im3_dbc": measure.worst_spur_dbc(y, TONES, PRODUCTS),
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wn1=@wn1 wp1=@wp1 wn=@wn wp=@wp nf=@nf wnb=@wnb wpb=@wpb nfb=@nfb"
+template="name=x1 wn1=1u wp1=2u wn=2u wp=4u nf=1 wnb=2u wpb=4u nfb=1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 40 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=a dir=in}
+L 4 -80 0 -60 0 {}
+T {a} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=y dir=out}
+L 4 60 0 80 0 {}
+T {y} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=yb dir=out}
+L 4 60 20 80 20 {}
+T {yb} 55 14 0 1 0.15 0.15 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 4 0 -40 0 -20 {}
+T {vdd} 4 -38 0 0 0.12 0.12 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 0 40 0 60 {}
+T {vss} 4 46 0 0 0.12 0.12 {}
+T {driver} -50 -16 0 0 0.15 0.15 {}
+T {@name} -60 -36 0 0 0.15 0.15 {}

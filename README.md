@@ -19,8 +19,14 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
                          int2 VG <── Cf dump d2 (a2 = 2, right after its sample)
 
     clk, rst_n ──> emejit_ctrl (bank toggle, integrator reset; sg13g2 cells)
-                   └─> phasegen (Ds from iref charging a cap_cmim; smp, trk, out, d2, d1, CMFB clocks)
+                   └─> phasegen (small gate cells; Ds from iref discharging a cap_cmim;
+                                 smp, trk, out, d2, d1 and the CMFB clocks)
     iref ──> bias (OTA, CMFB and phase-generator currents)
+
+The track and int1-dump gates are CMOS transmission gates whose NMOS gate is boosted to about
+1.15 to 1.2 times vdd by a gboost cell (a cap_cmim kicked from the phase, clamped to vdd), and the
+shared bottom plates of Co and Cf are switched to vss by an NMOS (nswitch), so every switch keeps
+its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
 
 ## Results
 
@@ -34,7 +40,6 @@ its reason.
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
 | sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.7 dB | 60.6 dB | 79.2 dB | sndr | met on the schematic; extraction is step 2 |
-| sndr_typical (>= 58 dB at tt, a new locked row) | 79.7 dB | | | sndr | met (the sndr figure at tt) |
 | sndr stretch (62 dB at tt) | 79.7 dB | | | sndr | met on the schematic |
 | power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
 | full-band THD / SFDR (printed, design review R3) | -54.7 / 55.2 dB | -41.7 / 42.5 dB | -54.4 / 55.1 dB | sndr | no row; two-tone bench open |
@@ -62,40 +67,41 @@ open as sndr-accuracy). Run times in that `.ci/run` (`run_seconds`): sndr 1280 s
 43 s, pm1 and pm2 25 to 42 s, switches and phasegen 100 to 125 s a corner; signoff's spec check
 took 5155 s.
 
-The corners step (boosted switches, a phase generator of small cells, faithful benches, the noise
-re-budget, the two-tone bench and int1 drawn in Magic Tcl) was built on 2026-12-21 and is kept in
-the history from 01df30d to 11cf3df, but reverted in this tree: in its `.ci/run` on a clean clone
-of b981d88 the whole loop stopped in ngspice at the Ds trip in sndr at tt and ss, so the sndr rows
-could not be judged (docs/failures.md, last note; signoff/pending, row corners-step). The figures
-above are the first cut's.
+![held output spectrum at tt](doc/sndr-spectrum.png)
+![switch Ron against signal](doc/switch-ron.png)
 
-![held output spectrum at tt](docs/sndr-spectrum.png)
-![switch Ron against signal](docs/switch-ron.png)
-
-The plots are drawn by `make plots` (docs/plots.py) from the run folders of that `.ci/run` (clean
+The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run` (clean
 clone of 10bf0b3).
 
 ## Set-up
 
-The tools are those of this machine kind (ngspice 45, xschem, Yosys, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`); `.ci/run` installs the Python packages (`requirements.txt`).
+The tools are those of this machine kind (ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`); `.ci/run` installs the Python packages
+(`requirements.txt`).
 
-    make sim CORNER=tt      # the main job: the sndr bench (sndr, power, THD, SFDR, swings) at a corner
-    make test               # the tests: pytest, then signoff run signoff/emejit.toml
+    make sim CORNER=tt      # the main job: the sndr bench (sndr, power, THD, SFDR, swings, timing) at a corner
+    make test               # the tests: pytest, then signoff run on signoff/int1.toml and signoff/emejit.toml
 
 The project needs the sign-off command `signoff`: only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that fails is listed, with its reason, in `signoff/pending`,
 which `make test` prints after the run.
 
 Other commands of the specification: `make netlist`, `make mc` (the offset bench over 30 mismatch
-samples). `make layout drc lvs pex model sjnr datasheet` are not built yet: each stops with a line
-naming its row in `signoff/pending`.
+samples), `make layout` (int1 drawn by Magic into build/layout/int1.gds, about 5 s), then
+`make drc lvs pex` (int1's checks through signoff/int1.toml, under a minute each). Outside CI:
+`make accuracy CORNER=tt` (the sndr bench at the project's tolerances and ten times tighter) and
+`make crossings` (the blocks' short benches at the crossing corners, the whole loop at 0 dBFS at ss
+and ff); neither has been run on the present circuit. `make model sjnr datasheet` are not built
+yet: each stops with a line naming its row in `signoff/pending`.
 
 ## Files
 
-`xschem/` leaf cells (ota, cmfb, tgate, phasegen, bias), `spice/` the levels above them
-(int1, int2, sampler, emejit), `rtl/` the logic, `bench/` the ngspice benches and their numpy
-post scripts, `model/` the measurement code (and the loop model used to refer sampled noise),
-`signoff/` the sign-off configuration, `docs/` the design notes, the review table, the design
-failures met, the switch sizes and the plots (`make plots` draws them from the runs' folders),
-`doc/design_review.rst` the cases of the second review of the plan with their outcomes.
+`xschem/` leaf cells (ota, cmfb, tgate, gboost, nswitch, bias, and the phase generator with its
+gate cells pginv, pgnand2, pgnor2, pgdly, pgdrv and the Ds timer pgtimer), `spice/` the levels
+above them (int1, int2, sampler, emejit), `layout/` the Magic script that draws int1, `rtl/` the
+logic, `bench/` the ngspice benches and their numpy post scripts, `model/` the measurement code
+(and the loop model used to refer sampled noise), `signoff/` the sign-off configurations (emejit,
+and int1 alone as drawn), `tests/` pytest for the measurement code and `tests/faults/` the planted
+faults, `doc/` the design notes, the review table (`doc/design_review.rst`), the design failures
+met, the switch sizes, the int1 layout note and the plots (`make plots` draws the spectrum and Ron
+plots from the runs' folders).

@@ -1,0 +1,174 @@
+# emejit: design notes of the first cut
+
+The loop values, polarity, phase table and ports that the blocks were built to. Where they
+differ from the plan (the architecture and budgets document), the reason is given here.
+
+## Loop values
+
+Changed from the plan: k2 = 1 instead of 0.4. A second review of the plan (case 3) found that
+the output gate's thermal noise on the 0.5 pF load, kT/CL per side, is not shaped by the loop
+and, referred to the input through a held gain of 0.36, alone exceeds the noise row (about
+160 uVrms in band at 85 C). Referred through a held gain of 0.89 it is about 65 uVrms. The
+second integrator then swings about 0.5 Vppd differential at the -6 dBFS test tone (the
+specification's 0.5 Vppd), about 1 Vppd at full scale.
+
+- T = 50 ns (20 MHz). k1 = 0.4 (v1 swings about 1 Vppd differential at full scale), k2 = 1.0
+  (v2 swings about 0.5 to 0.6 Vppd differential at the -6 dBFS test tone, 1.0 to 1.2 Vppd at full
+  scale, around 0.6 V).
+- Co = 4 pF per side per bank (cap_cmim), C_L = 0.5 pF next-stage load (bench), held gain
+  k2*Co/(Co+CL) = 0.89.
+- C1 = Co^2/(Co+CL)*k2/(a1*k1) = 8.9 pF per side; R1 = T/(k1*C1) = 14 kOhm (rppd) per side.
+- C2 = 2 pF per side; Cf = a2*C2 = 4 pF per side per bank; R2 = T*k1/(k2*C2) = 10 kOhm (rppd).
+- vcm = 0.6 V (from the bench) at every corner; bench reference current iref = 10 uA, sourced by the
+  bench from vdd into the bias block's iref pin.
+- Power budget at tt (limit 5 mW at 1.2 V): OTA1 with CMFB 1.7 mW (its stage 2 carries 1.5 times
+  the first cut's current, for the int1 dump's settling), OTA2 with CMFB 2.6 mW, bias 0.1 mW, phase
+  generator and logic 0.4 mW, gate boosters 0.05 mW.
+
+## Polarity (fully differential)
+- int1: R1 from vinp to OTA1 summing node g1p, C1 from g1p to v1n (and vinn->g1n, C1 g1n->v1p), so
+  v1 = v1p - v1n = +(1/(R1*C1)) * integral(vinp - vinn).
+- int2: the same with R2 from v1p to g2p, C2 from g2p to v2n: v2 = +(1/(R2*C2)) * integral(v1).
+- The dumps subtract, so they cross over: the d1 switches put Co's n-side top plate (coXn) on g1p and
+  coXp on g1n; the d2 switches put cfXn on g2p and cfXp on g2n.
+- Output vout = voutp - voutn = +0.89 * (held v2).
+
+## Phases (per bank X in {a, b}); every timing-critical edge derives from a rising clock edge
+Bank A samples on even edges, bank B on odd ones: the logic's `bank` output is 1 in the periods in
+which bank A samples, 0 when bank B samples; it toggles on each rising edge of clk. Ds = 8 to 12 ns
+(about 10 ns) after the rising edge kT, from the bias current charging a small cap_cmim; tn = 0.5 to
+1 ns non-overlap. For bank X sampling at t = kT + Ds:
+| phase | closes (high) | opens (low) | switches |
+|---|---|---|---|
+| smpX | kT + Ds + tn (after the sample) | (k+2)T + Ds (its next sample) | shared bottom plate of CoX and CfX to vss; its opening is the sampling instant; so smp is open only from the sample until out closes (about tn) |
+| trkX | (k-1)T + Ds + tn | kT + Ds + ~0.3 ns, after smpX opens | top plates of CoX and CfX (two gates) on v2 |
+| outX | kT + Ds + tn | (k+1)T + small delay, before d1X closes | CoX top on vout |
+| d2X | as outX | as outX | CfX top into int2's summing node |
+| d1X | (k+1)T + tn | (k+1)T + Ds - tn | CoX top into int1's summing node |
+(Change from the plan: its smp_X closed only for tracking, which left the shared bottom
+plate floating during out, d2 and d1, so no charge could move; here it is also closed during them.)
+CMFB clocks: p1 from kT + tn to kT + Ds - tn (the d1 window of either bank), p2 from kT + Ds + 2tn
+to (k+1)T (the out window of either bank), so they switch on edges that already move the bank
+phases. The first cut ran them from the falling clock edge, which cost about 56 time points a
+period for the CMFB alone. The CMFB settles to the same point with the short p1, since its
+equilibrium does not depend on how far Ct charges in one period. Integrator reset ri while the logic's irst_n is low. Every phase comes with its complement
+(suffix b: smpab, trkab, ..., p1b, p2b, rib), for transmission gates (en = NMOS gate, enb = PMOS gate).
+Between (k+1)T (out of the previous bank opens) and (k+1)T + Ds + tn no bank drives vout; the bench
+resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just before each rising edge.
+
+## Cells and ports (order matters)
+- tgate: a b en enb vdd vss, with subcircuit parameters wn wp l nf (nf fingers of wn/nf, wp/nf).
+- gboost: in inb h vdd vss, parameter cb (width of its 5 um tall cap_cmim). h follows in, boosted to
+  about 1.2 x vdd while in is high; it drives the en of the track and d1 gates (switch sizes note).
+- nswitch: a b en vss, parameters wn l nf. The NMOS that ties each shared bottom plate to vss.
+- ota: inp inn outp outn vcmfb ibias vdd vss. outp - outn = A*(inp - inn).
+- cmfb: outp outn vcm vbias vcmfb p1 p1b p2 p2b vdd vss.
+- bias: iref ib1 ib2 ipg vb1 vb2 vdd vss: iref = 10 uA from the bench into an NMOS diode;
+  ib1, ib2 bias currents for OTA1/OTA2 (10 uA each, sourced into the OTA's own diode); ipg = 10 uA sourced
+  (flowing out of bias) into phasegen's iref pin; vb1, vb2 the CMFB reference voltages (vbias).
+- phasegen: clk bank irst_n iref smpa smpab trka trkab outa outab d2a d2ab d1a d1ab smpb smpbb trkb
+  trkbb outb outbb d2b d2bb d1b d1bb p1 p1b p2 p2b ri rib vdd vss. iref takes the 10 uA
+  that bias sources into it.
+- emejit_ctrl (logic, SystemVerilog, Yosys to sg13g2 cells): clk rst_n bank irst_n (and in
+  SPICE the cells' VDD VSS: the subcircuit ports are clk rst_n bank irst_n vdd vss).
+- int1 (spice/int1.spice): vinp vinn o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb
+  ri rib p1 p1b p2 p2b vcm ib vb vdd vss. Holds OTA1, its CMFB, R1, C1, the d1 dump switches (tgates)
+  and the reset switch across each C1. o1 is the OTA output (CMFB senses it), v1 is the C1 net; the
+  level above joins them (pm1 breaks the loop there).
+- int2 (spice/int2.spice): v1p v1n o2p o2n v2p v2n cfap cfan cfbp cfbn d2a d2ab d2b d2bb
+  ri rib p1 p1b p2 p2b vcm ib vb vdd vss. OTA2, CMFB, R2, C2, d2 switches, reset switch.
+- sampler (spice/sampler.spice): v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
+  smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd vss (vcm and the smp
+  complements are no longer used inside, since the bottom plates moved to vss). Both banks: Co and
+  Cf per side per bank sharing one bottom-plate node and one bottom-plate switch (smp), separate top
+  gates for Co and Cf (trk), output gates (out).
+- emejit top (spice/emejit.spice): vinp vinn voutp voutn vcm iref clk rst_n vdd vss.
+
+## Noise budget
+
+Input-referred, 0.1 to 2 MHz, limit 120 uVrms at every corner. The noise bench prints each term:
+the continuous part from a frozen .noise run, and each sampled term from the noise left across its
+capacitor (top plate less its shared bottom plate), referred to the input through the loop's
+transfer for its injection point. The second review's cases 2 to 4 are held as the project's own
+rows. The budget below sums to 119.6 uVrms, and every term of the bench's runs on 132b308 stays
+within it:
+
+    signoff sim signoff/emejit.toml noise --corner tt   (and ss, ff)
+
+| term | budget | row | tt | ss | ff |
+|---|---|---|---|---|---|
+| continuous: R1, OTA1, R2 and OTA2 through int1 | 50 | (in the total) | 44.0 | 45.3 | 43.7 |
+| int1 dump: kT/C of the d1 and smp gates with Co, OTA1's noise while Co hangs on g1 (case 2) | 60 | noise_int1_dump | 52.0 | 52.5 | 49.8 |
+| int2 dump: the same on Cf, first-order shaped | 35 | (in the total) | 19.4 | 24.4 | 15.4 |
+| output gate on the load, unshaped (case 3) | 78 | noise_output_gate | 65.6 | 72.2 | 60.3 |
+| Co to Cf charge after the bottom plate opens, first order (case 4) | 28 | noise_co_cf | 20.1 | 25.4 | 15.5 |
+| next stage's reset noise on the held charge | 10 | (in the total) | 5.0 | 6.3 | 3.9 |
+| total | 119.6 | noise | 98.8 | 106.3 | 92.3 |
+
+The output gate gets the largest share. Its noise is kT over the series capacitance of Co and the
+0.5 pF load, so it is set by the load and the held gain rather than by any size of ours, and at
+ss the held gain falls as R1 and Co grow with the worst-case passives (sndr bench vout_pp 0.374 V
+at ss against 0.416 V at tt in the first cut). The Co to Cf term grows at ss for the same reason.
+
+The int1 dump term is about 45 uVrms of Co's own kT/C and OTA1's wideband noise on top. The
+boosted d1 gate widens the band over which Co sees the summing node (its time constant falls from
+3.0 to 0.75 ns at ss), and with it and the faster OTA1 the term rose from 45 to 52 uVrms at tt.
+The first cut's 80 and 105 uVrms at tt and ss counted the bottom plates' own noise, which moves both
+plates together (design failures, "The noise bench counted the bottom plates' noise").
+
+## Phase generator
+
+The phase generator (xschem/phasegen.sch) is built from six small cells: an inverter, NAND and
+NOR gates (pginv, pgnand2, pgnor2), a delay stage (pgdly), a phase driver (pgdrv) and the Ds timer
+(pgtimer). Everything it does hangs on one latch, done, which is set by the timer's trip and reset
+by a 0.5 ns pulse at each rising clock edge. While done is low, the reference current discharges
+a 0.16 pF cap_cmim from vdd; the trip stage is an NMOS against a weak PMOS load, so it fires near
+the NMOS threshold, and a feedback NMOS pulls the ramp down once it starts, so the trip
+regenerates. Once set, done precharges the capacitor again, so the falling clock edge moves only
+the clock's own gates.
+
+Two delay stages give dd (done late by tn) and ddd (a further 1.2 ns). From them:
+
+| signal | high from | to | used for |
+|---|---|---|---|
+| ed | rising edge + tn | trip | d1 (with the bank latch), p1 |
+| lb low | ddd | next rising edge | out, d2 (with the delayed bank latch), p2 |
+| en | dd | ddd | opens the bank latch, which takes bank at the sample |
+| ha, hb | the bank's sample | the other bank's sample | smp, trk, out, d2, d1 |
+
+The bank latch is open only from dd to ddd, far from the logic's clock-to-Q, so a bank phase never
+follows bank itself. ha is delayed twice (0.2 ns for trk after smp, a further 0.5 ns for the end of
+the smp gap); the inverted taps of the same delay stages serve bank b.
+
+Each delay stage is a long-channel inverter loading a cap_cmim, followed by two restoring
+inverters, so its delay rests on the MIM capacitor and its rising and falling delays match. The
+drivers take each phase to its switches' gates in 0.1 to 0.3 ns; the complement comes one stage
+later.
+
+The trip's threshold tracks the corners against the ramp. The ramp is slowest at ss (the bias
+cell's current is about 10 % low and the capacitor 10 % high), and there the NMOS threshold is
+highest against vdd, so the ramp has less to fall. An inverter near vdd/2 as the trip stage gave
+Ds of 9.9, 12.6 and 8.5 ns at tt, ss and ff (phasegen bench on a hand-written draft of this
+generator, Ct 10 um). The phasegen bench of commit ec1c71c gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Ds (ns) | 10.51 | 10.50 | 10.74 |
+| d1 window (ns) | 8.43 | 7.52 | 9.09 |
+| smallest non-overlap (ns) | 0.51 | 0.67 | 0.43 |
+| trk after smp (ns) | 0.31 | 0.41 | 0.26 |
+| p1, p2 windows (ns) | 8.4, 38.8 | 7.5, 39.0 | 9.1, 38.4 |
+| 10-90 % edges (ns) | 0.11 to 0.18 | 0.16 to 0.25 | 0.09 to 0.13 |
+| supply power with the logic (uW) | 127 | 99 | 164 |
+
+The d1 window at ss is 7.5 ns, not the plan's 8 ns: the window is Ds less the path from the clock
+edge to the out gates' opening (about 1.2 ns at ss), tn before d1 and the gap from d1's end to
+the sample, and a longer Ds would leave less margin to the 12 ns bound. The rows hold it at 7 ns.
+
+Inside the running loop (sndr bench at tt, commit 48649ab, the 128 recorded periods) Ds moves
+from sample to sample between 10.45 and 10.59 ns, the d1 window is at least 8.37 ns and the
+smallest non-overlap is 0.47 ns (smp closing after trk opens). The spread of Ds follows the loop's
+activity, most likely through the bias cell's shared mirror gate. It acts as jitter on the
+sampling edge does, and its share of the in-band error is not measured yet. The same run leaves
+3.7 % of the held value on Co when d1 opens (worst dump; -2.4 % as a fit over all dumps), against
+the 2 % row.
