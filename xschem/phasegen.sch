@@ -205,7 +205,13 @@ C {lab_pin.sym} 720 690 0 0 {name=l129 lab=edn}
 C {lab_pin.sym} 880 670 0 1 {name=l130 lab=gdb}
 C {lab_pin.sym} 800 630 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 800 730 0 0 {name=l132 lab=vss}
-T {Drivers, sized for each line's switch gates plus about 50 fF of wire} 1200 -760 0 0 0.25 0.25 {}
+T {Drivers, sized for each line's switch gates plus about 50 fF of wire. The d1 lines' complement (yb,
+the PMOS gates of four 50 um dump gates) has a 20u/40u stage so that it falls within about 0.1 ns of
+d1 rising: gboost precharges its line only while in is high and inb already low, and with a 5u/10u
+stage d1b lagged 0.24 ns at ss in the whole loop, the boost never started and the dump left 9 to 27 %
+on Co (short sndr deck at ss by hand; doc/failures.md). The track lines' y stage is only 1u/2u (it
+drives gboost's input alone), so that trk rises late enough for trkb's heavier line (eight 50 um
+PMOS gates): skew 0.04 ns at ss, boosted line 1.31 V, where a 4u/8u stage left it at 0.7 V} 1200 -860 0 0 0.2 0.2 {}
 C {pgdrv.sym} 1200 -700 0 0 {name=xdsa wn1=1.5u wp1=3u wn=6u wp=12u nf=2 wnb=6u wpb=12u nfb=2}
 C {lab_pin.sym} 1120 -700 0 0 {name=l133 lab=gsa}
 C {lab_pin.sym} 1280 -700 0 1 {name=l134 lab=smpa}
@@ -218,13 +224,13 @@ C {lab_pin.sym} 1280 -550 0 1 {name=l139 lab=smpb}
 C {lab_pin.sym} 1280 -530 0 1 {name=l140 lab=smpbb}
 C {lab_pin.sym} 1200 -590 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 1200 -490 0 0 {name=l142 lab=vss}
-C {pgdrv.sym} 1200 -400 0 0 {name=xdta wn1=2u wp1=4u wn=4u wp=8u nf=1 wnb=8u wpb=16u nfb=2}
+C {pgdrv.sym} 1200 -400 0 0 {name=xdta wn1=2u wp1=4u wn=1u wp=2u nf=1 wnb=8u wpb=16u nfb=2}
 C {lab_pin.sym} 1120 -400 0 0 {name=l143 lab=gta}
 C {lab_pin.sym} 1280 -400 0 1 {name=l144 lab=trka}
 C {lab_pin.sym} 1280 -380 0 1 {name=l145 lab=trkab}
 C {lab_pin.sym} 1200 -440 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 1200 -340 0 0 {name=l147 lab=vss}
-C {pgdrv.sym} 1200 -250 0 0 {name=xdtb wn1=2u wp1=4u wn=4u wp=8u nf=1 wnb=8u wpb=16u nfb=2}
+C {pgdrv.sym} 1200 -250 0 0 {name=xdtb wn1=2u wp1=4u wn=1u wp=2u nf=1 wnb=8u wpb=16u nfb=2}
 C {lab_pin.sym} 1120 -250 0 0 {name=l148 lab=gtb}
 C {lab_pin.sym} 1280 -250 0 1 {name=l149 lab=trkb}
 C {lab_pin.sym} 1280 -230 0 1 {name=l150 lab=trkbb}
@@ -254,13 +260,13 @@ C {lab_pin.sym} 1280 350 0 1 {name=l169 lab=d2b}
 C {lab_pin.sym} 1280 370 0 1 {name=l170 lab=d2bb}
 C {lab_pin.sym} 1200 310 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 1200 410 0 0 {name=l172 lab=vss}
-C {pgdrv.sym} 1200 500 0 0 {name=xd1a wn1=1u wp1=2u wn=3u wp=6u nf=1 wnb=5u wpb=10u nfb=1}
+C {pgdrv.sym} 1200 500 0 0 {name=xd1a wn1=4u wp1=8u wn=3u wp=6u nf=1 wnb=20u wpb=40u nfb=4}
 C {lab_pin.sym} 1120 500 0 0 {name=l173 lab=gda}
 C {lab_pin.sym} 1280 500 0 1 {name=l174 lab=d1a}
 C {lab_pin.sym} 1280 520 0 1 {name=l175 lab=d1ab}
 C {lab_pin.sym} 1200 460 0 0 {name=l176 lab=vdd}
 C {lab_pin.sym} 1200 560 0 0 {name=l177 lab=vss}
-C {pgdrv.sym} 1200 650 0 0 {name=xd1b wn1=1u wp1=2u wn=3u wp=6u nf=1 wnb=5u wpb=10u nfb=1}
+C {pgdrv.sym} 1200 650 0 0 {name=xd1b wn1=4u wp1=8u wn=3u wp=6u nf=1 wnb=20u wpb=40u nfb=4}
 C {lab_pin.sym} 1120 650 0 0 {name=l178 lab=gdb}
 C {lab_pin.sym} 1280 650 0 1 {name=l179 lab=d1b}
 C {lab_pin.sym} 1280 670 0 1 {name=l180 lab=d1bb}
