@@ -2,12 +2,11 @@
 * The supplies ramp over the first 20 ns because the transient starts from zero (uic): the
 * switched-capacitor CMFB has no DC operating point. The deck adds the input sources vsp, vsn.
 .include spice/emejit.spice
-* Trapezoidal integration for the whole-loop runs (it comes after signoff's method=gear line, and
-* the later .option wins). With gear, ngspice stopped ("timestep too small", Newton failing at
-* every step down to 4e-22 s) inside the Ds timer's trip in 2 of 3 sndr runs and 3 of 30 offset
-* samples of a .ci/run, at points that move with any change of the run; tighter tolerances and
-* solver settings moved the stops without removing them, and the decks tried with trap ran to
-* their ends (doc/failures.md, "The whole loop stopped at the Ds trip with gear").
+* Trapezoidal integration for the whole-loop runs (this line comes after signoff's method=gear
+* line, and the later .option wins): the offset deck that ran to its end both ways took 12,703
+* time points with trap against 17,648 with gear at tighter tolerances (doc/failures.md, "The whole
+* loop stopped at the Ds trip"). Neither method removes ngspice's rare stop at the trip; the decks
+* run a stopped transient again (bench/sndr.sp).
 .option method=trap
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -118,7 +118,8 @@ them; where none is named, the README's results table gives it.
      - The int1 dump does not complete: 12 % of the held value left on Co at ss, -4 % at tt and ff
      - high
      - Boosted d1 gates and OTA1's stage 2 at 1.5 times the current (its output pole up, its zero
-       lower); the residue printed at every corner
+       lower); the residue printed at every corner. In the whole loop at ss the booster never
+       started until the d1 drivers' complement was made to fall with d1 (design failures)
      - ``dump`` bench rows dump_residue_block, dump_residue_block_large (int1 alone); ``sndr``
        bench row d1_residue (whole loop, max 2 %), open while its worst single dump exceeds it
    * - F3
@@ -140,7 +141,8 @@ them; where none is named, the README's results table gives it.
      - high
      - A phase generator of small cells, CMFB clocks on edges that already cost points, a 36-period
        offset bench that prints its own settling; the time points a period did not fall (design
-       failures), so the time budget is open
+       failures), so the time budget is open. The whole-loop decks integrate with trap, since gear
+       stopped at the Ds trip in 5 of 34 whole-loop runs
      - ``.ci/run`` time; ``offset`` bench row offset_settled; each bench's run_seconds and
        points_per_period; open: ``ci-time``
    * - F6
@@ -153,8 +155,11 @@ them; where none is named, the README's results table gives it.
      - Noise misses at tt and ss (125 and 161 uVrms), int1 dump's OTA1 noise largest
      - high
      - The bench reads the noise across Co and Cf (top less bottom plate), which the first cut
-       overstated; a new budget (output gate 78, Co to Cf 28, int2 dump 35 uVrms, total 119.6)
-     - ``noise`` bench, rows noise, noise_int1_dump, noise_output_gate, noise_co_cf
+       overstated; total met at every corner. The rows keep the second review's shares (output
+       gate 70, Co to Cf 25 uVrms): both miss at ss by 2.2 and 0.4 uVrms, and a budget that
+       would raise them (78 and 28, total 119.6) is proposed in the design notes, not adopted
+     - ``noise`` bench, rows noise, noise_int1_dump, noise_output_gate, noise_co_cf; open:
+       ``emejit:spec:noise_output_gate``, ``emejit:spec:noise_co_cf``
    * - F8
      - No failing-input tests; worst-picking figures not tested in both orders
      - medium

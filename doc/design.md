@@ -90,20 +90,25 @@ Input-referred, 0.1 to 2 MHz, limit 120 uVrms at every corner. The noise bench p
 the continuous part from a frozen .noise run, and each sampled term from the noise left across its
 capacitor (top plate less its shared bottom plate), referred to the input through the loop's
 transfer for its injection point. The second review's cases 2 to 4 are held as the project's own
-rows. The budget below sums to 119.6 uVrms, and every term of the bench's runs on 132b308 stays
-within it:
+rows, at the shares that review gave them (int1 dump 60, output gate 70, Co to Cf 25 uVrms).
+Figures: `signoff sim signoff/emejit.toml noise --corner tt,ss,ff` on 2026-12-21 (the tree of
+318a6ba; the noise bench does not include the phase generator, so later driver changes do not
+move it):
 
-    signoff sim signoff/emejit.toml noise --corner tt   (and ss, ff)
+| term | row's share | proposed share | row | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| continuous: R1, OTA1, R2 and OTA2 through int1 | (in the total) | 50 | | 44.1 | 45.3 | 43.7 |
+| int1 dump: kT/C of the d1 and smp gates with Co, OTA1's noise while Co hangs on g1 (case 2) | 60 | 60 | noise_int1_dump | 51.8 | 52.1 | 49.6 |
+| int2 dump: the same on Cf, first-order shaped | (in the total) | 35 | | 19.4 | 24.4 | 15.4 |
+| output gate on the load, unshaped (case 3) | 70 | 78 | noise_output_gate | 65.6 | 72.2 | 60.3 |
+| Co to Cf charge after the bottom plate opens, first order (case 4) | 25 | 28 | noise_co_cf | 20.1 | 25.4 | 15.5 |
+| next stage's reset noise on the held charge | (in the total) | 10 | | 5.0 | 6.3 | 3.9 |
+| total | 120 | 119.6 | noise | 98.6 | 106.1 | 92.2 |
 
-| term | budget | row | tt | ss | ff |
-|---|---|---|---|---|---|
-| continuous: R1, OTA1, R2 and OTA2 through int1 | 50 | (in the total) | 44.0 | 45.3 | 43.7 |
-| int1 dump: kT/C of the d1 and smp gates with Co, OTA1's noise while Co hangs on g1 (case 2) | 60 | noise_int1_dump | 52.0 | 52.5 | 49.8 |
-| int2 dump: the same on Cf, first-order shaped | 35 | (in the total) | 19.4 | 24.4 | 15.4 |
-| output gate on the load, unshaped (case 3) | 78 | noise_output_gate | 65.6 | 72.2 | 60.3 |
-| Co to Cf charge after the bottom plate opens, first order (case 4) | 28 | noise_co_cf | 20.1 | 25.4 | 15.5 |
-| next stage's reset noise on the held charge | 10 | (in the total) | 5.0 | 6.3 | 3.9 |
-| total | 119.6 | noise | 98.8 | 106.3 | 92.3 |
+The total is met at every corner; the output gate and Co to Cf terms miss their shares at ss by
+2.2 and 0.4 uVrms. The proposed column is a budget that sums to 119.6 uVrms within the limit and
+that every term meets; it is not adopted, since it would raise two of the project's rows, so both
+misses stay open in signoff/pending.
 
 The output gate gets the largest share. Its noise is kT over the series capacitance of Co and the
 0.5 pF load, so it is set by the load and the held gain rather than by any size of ours, and at
@@ -123,8 +128,9 @@ NOR gates (pginv, pgnand2, pgnor2), a delay stage (pgdly), a phase driver (pgdrv
 (pgtimer). Everything it does hangs on one latch, done, which is set by the timer's trip and reset
 by a 0.5 ns pulse at each rising clock edge. While done is low, the reference current discharges
 a 0.16 pF cap_cmim from vdd; the trip stage is an NMOS against a weak PMOS load, so it fires near
-the NMOS threshold, and a feedback NMOS pulls the ramp down once it starts, so the trip
-regenerates. Once set, done precharges the capacitor again, so the falling clock edge moves only
+the NMOS threshold, and two inverters after it square the edge (a feedback NMOS that made the trip
+regenerate was removed: the whole loop stopped in ngspice there; design failures, "The regenerative
+Ds trip stopped the whole loop in ngspice"). Once set, done precharges the capacitor again, so the falling clock edge moves only
 the clock's own gates.
 
 Two delay stages give dd (done late by tn) and ddd (a further 1.2 ns). From them:
@@ -143,7 +149,15 @@ the smp gap); the inverted taps of the same delay stages serve bank b.
 Each delay stage is a long-channel inverter loading a cap_cmim, followed by two restoring
 inverters, so its delay rests on the MIM capacitor and its rising and falling delays match. The
 drivers take each phase to its switches' gates in 0.1 to 0.3 ns; the complement comes one stage
-later.
+later. For the two boosted lines that order matters: gboost precharges its line only while its in
+is high and its inb already low, so the complement must fall within about 0.1 ns of the phase
+rising. The d1 drivers' complement stage is therefore 20u/40u (it drives four 50 um PMOS gates),
+and the track drivers' true output only 1u/2u (it drives gboost's input alone), which puts the
+skew at 0.07 and 0.04 ns at ss in the whole loop (design failures, "The int1 dump's gate booster
+never started at ss in the whole loop"). The phasegen bench after that change (signoff sim,
+2026-12-21, becb0c8's schematics): Ds 10.49, 10.43 and 10.80 ns, smallest non-overlap 0.40, 0.49
+and 0.34 ns, d1 window 8.41, 7.47 and 9.16 ns, supply power with the logic 130, 100 and 168 uW,
+at tt, ss and ff; the table below is of the earlier commit ec1c71c.
 
 The trip's threshold tracks the corners against the ramp. The ramp is slowest at ss (the bias
 cell's current is about 10 % low and the capacitor 10 % high), and there the NMOS threshold is

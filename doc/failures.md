@@ -406,32 +406,37 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: the bench puts int1's extracted wiring on those four nets (145, 123, 42 and 50 fF, from
   build/extracted/int1.spice), since the sign-off still simulates int1's schematic. `signoff sim
   signoff/emejit.toml noise`: 98.6, 106.1 and 92.2 uVrms at tt, ss and ff, every noise row met.
-## The whole loop stopped at the Ds trip with gear
+## The whole loop stopped at the Ds trip
 - Seen: `.ci/run` on a clean clone of b981d88 (the corners step: a phase generator of small cells
   with an NMOS-against-PMOS Ds trip, boosted switches, the bench fixture with a kit clock buffer):
   sndr at tt and ss stopped with "Timestep too small" at 7.66 and 7.51 us, and offset samples 11,
   20 and 24 of 30, each inside the Ds trip's transition; sndr at ff ran (88.9 dB, 2310 s). The
   step fell to 3.75e-22 s before ngspice gave up, and the node it named differed from stop to stop
   (iref, vinp, clk, the clock buffer's inner node, a logic node). The corners step was reverted in
-  41feec5's tree for it and restored in the next commit.
-- What the runs show (decks of that `.ci/run` rebuilt by `signoff sim` on 2026-12-21 and run by
-  hand with ngspice on this machine, one thread each, up to eight at once): with method = gear and
-  reltol = 1e-3, sndr at tt stopped at 7.66396 us, as in CI, and offset sample 24 at 82.7 ns, so
-  the stops are the same from machine to machine. Sample 24's stop stayed put with gmin = 1e-15;
-  offset sample 11 with vntol = 1e-7 and abstol = 1e-13 stopped at 264.3 ns (9.3 ns after a rising
-  edge), and that stop stayed put with itl4 = 100 (Newton fails with ten times the iterations),
-  with gmin = 1e-10 and with pivtol = 1e-9. Every other setting tried (vntol and abstol tighter,
-  chgtol, trtol, rshunt, pivrel, KLU) changed the run from its first nanoseconds and moved the
-  stop elsewhere or past the run's end: vntol = 1e-7 with abstol = 1e-13 let samples 20 and 24 and
-  sndr at ss run to their ends but stopped sndr at tt at 5.81 us and sample 11 at 264 ns.
-- Fix: the whole-loop decks (sndr, offset, twotone, through bench/fixture.spice) integrate with
-  method = trap. Every deck that had stopped and was run with it ran to its end: sndr at tt
-  (1766 s, 59,431 points, 80.8 dB) and ss (1561 s, 64.8 dB, the same figures as the gear run with
-  tighter tolerances to within 0.4 dB), offset samples 11, 20 and 24 (348 and 372 s for 11 and 24);
-  an offset sample that ran with gear took 495 s. The cause inside ngspice or the PSP model is not
-  found: Newton fails at every step size, which points at a discontinuity met by some
-  trajectories rather than at the step control. The whole `.ci/run` is the test of the fix over
-  all 34 whole-loop runs (README, results).
+  41feec5's tree for it and restored in the next commit. With method = trap (becb0c8's `.ci/run`
+  on a clean clone), offset samples 12 and 25 of 30 stopped the same way.
+- What the runs show (decks rebuilt by `signoff sim` on 2026-12-21 and run by hand with ngspice on
+  this machine, one thread each): the stops are the same from machine to machine (sndr at tt
+  stopped at 7.66396 us, as in CI). Offset sample 11 with vntol = 1e-7 and abstol = 1e-13 stopped
+  at 264.3 ns, and that stop stayed put with itl4 = 100, gmin = 1e-10 and pivtol = 1e-9; every
+  other setting tried (vntol and abstol tighter, chgtol, trtol, rshunt, pivrel, KLU, trap) changed
+  the run from its first nanoseconds and moved its stops elsewhere or past the run's end. With
+  `set ngdebug`, offset sample 12's deck (trap) prints "non-convergence, node iref is nan" at its
+  stop: a Newton iterate turned to NaN, every node with it, and ngspice started each smaller step
+  from that iterate, so no step size could converge; the node named is only the first in ngspice's
+  order. At the last accepted point every node was within -0.14 to 1.41 V, the step was at its
+  0.3 ns cap and the trip's first inverter output (detb) had moved 0.6 V in that step; in the trips
+  before it detb moved 0.5 to 0.8 V in one step. Smaller steps there (a dummy source's
+  breakpoints every 0.1 ns around the trip: 51 ps steps, 75 % more time points) still left 0.5 V a
+  step, since the trip's inverter switches within about 50 ps. Which device model returns the NaN
+  is not found.
+- Fix: the whole-loop decks (sndr, offset, twotone) run a transient that stops once more from the
+  start with the step cap at 0.25 ns, which moves every time point, and print tran_retries; a run
+  that stops twice has no record and its row fails. Offset samples 12 and 25 of becb0c8's run, so
+  rerun by hand, ran to their ends on the second try (below). They integrate with method = trap,
+  which takes fewer time points (offset sample 24: 12,703 with trap, 17,648 with gear at vntol =
+  1e-7 and abstol = 1e-13; sndr at tt: 59,431 with trap, 1766 s) with the same figures (sndr at ss
+  64.8 dB with trap, 64.4 dB with gear at those tolerances).
 
 ## The int1 dump's gate booster never started at ss in the whole loop
 - Seen: sndr at ss (the deck of the corners step with method = trap, run by hand): 64.8 dB in
@@ -447,7 +452,8 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: the d1 drivers' complement stage is 20u/40u (four fingers) and their first stages 4u/8u;
   the skew falls to 0.07 ns at ss, the line reaches 1.36 V and the dump residue is -2.7 to
   +0.7 % over the same periods (the same short deck with the new sizes). The phasegen bench
-  still meets every row at tt, ss and ff (Ds 10.44 to 10.80 ns, non-overlap at least 0.43 ns,
-  d1 window at least 7.48 ns, 101 to 170 uW). The track gates' booster reaches only about
-  0.7 V at ss in the loop as well (skew 0.13 ns, eight gates on its line); the track window is
-  38 ns and the PMOS halves carry it, so it is listed in signoff/pending rather than mended here.
+  still meets every row at tt, ss and ff with both driver changes (Ds 10.43 to 10.80 ns,
+  non-overlap at least 0.34 ns at ff against 0.3, d1 window at least 7.47 ns, 100 to 168 uW). The track gates' booster reaches only about
+  0.7 V at ss in the loop as well (skew 0.13 ns; its complement drives eight 50 um PMOS gates);
+  with the track drivers' true output cut from 4u/8u to 1u/2u (it drives gboost's input alone)
+  the skew is 0.04 ns and the line 1.31 V at ss (the same short deck).
