@@ -5,8 +5,8 @@
 * Trapezoidal integration for the whole-loop runs (this line comes after signoff's method=gear
 * line, and the later .option wins): the offset deck that ran to its end both ways took 12,703
 * time points with trap against 17,648 with gear at tighter tolerances (doc/failures.md, "The whole
-* loop stopped at the Ds trip"). Neither method removes ngspice's rare stop at the trip; the decks
-* run a stopped transient again (bench/sndr.sp).
+* loop stopped at the Ds trip"). Neither method removes ngspice's rare stop at the trip (a Newton
+* iterate turns to NaN there; 2 of 30 offset samples), which stays open in signoff/pending.
 .option method=trap
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

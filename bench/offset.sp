@@ -12,21 +12,10 @@ Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 .save v(voutp) v(voutn)
 * The step is capped at 0.3 ns: with the default 1 ns cap, ngspice could step across the
 * onset of the Ds timer's trip in one step and then fail to converge at any step size.
-* A run that ngspice stops ("timestep too small": a Newton iterate turned to NaN inside the Ds
-* timer's trip, and ngspice does not recover from it; doc/failures.md) is run once more from the
-* start with the step cap at 0.25 ns, which moves every time point; tran_retries says so.
 .control
 set wr_singlescale
 set wr_vecnames
-set tran_retries = 0
 tran 1n 1810n 0 0.3n uic
-let t_last = time[length(time) - 1]
-if t_last < 1809.9n
-  set tran_retries = 1
-  echo "the transient stopped at $&t_last s: run again with the step cap at 0.25 ns"
-  tran 1n 1810n 0 0.25n uic
-end
-echo "tran_retries = $tran_retries"
 rusage time tranpoints traniter
 wrdata offset.dat v(voutp)-v(voutn)
 .endc

@@ -26,7 +26,6 @@ def main():
     step = samples.held(t, vout, *STEP)
     gain = (step.mean() - zero.mean()) / VSTEP
     samples.report({
-        "tran_retries": samples.tran_retries(),
         "offset_mv": 1e3 * zero.mean() / gain,
         "gain": gain,
         "vout_zero_mv": 1e3 * zero.mean(),

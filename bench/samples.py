@@ -40,16 +40,6 @@ def run_seconds():
     return (run / "run.log").stat().st_mtime - (run / "run.sp").stat().st_mtime
 
 
-def tran_retries():
-    """How many times the whole-loop deck ran its transient again after ngspice stopped it: the
-    deck prints `tran_retries = N` after its transient (bench/sndr.sp); a log without it fails."""
-    for line in (run_dir() / "run.log").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "tran_retries" and words[1] == "=":
-            return int(words[2])
-    sys.exit("run.log has no `tran_retries = N` line: the deck's transient did not finish")
-
-
 def report(figures):
     """Print each figure as `name = number`, and the run's ngspice time last (design review R12)."""
     for name, value in {**figures, "run_seconds": run_seconds()}.items():

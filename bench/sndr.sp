@@ -17,21 +17,10 @@ Vinn vsn 0 sin({vcm} {-apk} {fin} 0 0 0)
 + v(xdut.xsmp.bap) v(xdut.xsmp.ban) v(xdut.xsmp.bbp) v(xdut.xsmp.bbn)
 * The step is capped at 0.3 ns: with the default 1 ns cap, ngspice could step across the
 * onset of the Ds timer's trip in one step and then fail to converge at any step size.
-* A run that ngspice stops ("timestep too small": a Newton iterate turned to NaN inside the Ds
-* timer's trip, and ngspice does not recover from it; doc/failures.md) is run once more from the
-* start with the step cap at 0.25 ns, which moves every time point; tran_retries says so.
 .control
 set wr_singlescale
 set wr_vecnames
-set tran_retries = 0
 tran 1n 8210n 0 0.3n uic
-let t_last = time[length(time) - 1]
-if t_last < 8209.9n
-  set tran_retries = 1
-  echo "the transient stopped at $&t_last s: run again with the step cap at 0.25 ns"
-  tran 1n 8210n 0 0.25n uic
-end
-echo "tran_retries = $tran_retries"
 rusage time tranpoints traniter
 wrdata sndr.dat v(voutp)-v(voutn) v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) i(Vdd) i(Vrs)
 wrdata phases.dat v(clk) v(xdut.smpa) v(xdut.smpab) v(xdut.trka) v(xdut.trkab) v(xdut.outa)

@@ -45,7 +45,6 @@ def main():
     res_b, fit_b = timing.residue(tp, lines["d1b"], vco_b, vdd, t0, t1)
 
     samples.report({
-        "tran_retries": samples.tran_retries(),
         "sndr_db": measure.sndr_db(y, SIG, BAND),
         "thd_db": measure.thd_db(y, SIG),
         "sfdr_db": measure.sfdr_db(y, SIG),

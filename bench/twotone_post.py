@@ -13,7 +13,6 @@ def main():
     t, vout = samples.load("twotone.dat")
     y = samples.held(t, vout, FIRST_EDGE, N)
     samples.report({
-        "tran_retries": samples.tran_retries(),
         "sndr2_db": measure.sndr_db(y, TONES, BAND),
         "im3_dbc": measure.worst_spur_dbc(y, TONES, PRODUCTS),
     })

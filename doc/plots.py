@@ -29,7 +29,7 @@ def switch_ron(root, out):
         data = np.loadtxt(path)
         for i, use in enumerate(USES):
             if use in ("reset", "smp"):
-                continue            # reset is the out gate's size; smp sits at vcm only
+                continue            # reset is the out gate's size; smp sits at vss only
             ax.semilogy(data[:, 0], data[:, i + 1], style, color=f"C{i}", label=f"{use} {corner}")
     ax.set_xlabel("signal (V)")
     ax.set_ylabel("Ron (ohm)")

@@ -45,23 +45,3 @@ def test_garbled_data_fails(script, tmp_path):
     result = run_post(script, folder)
     assert result.returncode != 0
     assert " = " not in result.stdout
-
-
-def test_tran_retries_read_from_the_log(tmp_path, monkeypatch):
-    sys.path.insert(0, str(ROOT / "bench"))
-    import samples
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for log, count in (("x\ntran_retries = 1\nTotal analysis time\n", 1), ("tran_retries = 0\n", 0)):
-        (tmp_path / "run.log").write_text(log)
-        assert samples.tran_retries() == count
-
-
-@pytest.mark.parametrize("log", ["", "tran_retries =\n", "tran_retries = one\n",
-                                 "doAnalyses: TRAN:  Timestep too small\n"])
-def test_log_without_a_readable_retry_count_fails(tmp_path, monkeypatch, log):
-    sys.path.insert(0, str(ROOT / "bench"))
-    import samples
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text(log)
-    with pytest.raises((SystemExit, ValueError)):
-        samples.tran_retries()

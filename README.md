@@ -30,48 +30,60 @@ its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
 
 ## Results
 
-Figures of the first cut, on the schematic (the first integrator is not drawn yet), each printed
-by the `signoff run` of `.ci/run` on a clean clone of commit 10bf0b3 (2026-12-20, empty HOME;
-every bench at every corner that its row names); the `.ci/run` of 298389e (clean clone, 2026-12-21,
-docs, a schematic comment and the pending list changed only) printed the same figures to every digit, ended SIGNOFF
-OPEN and took 5457 s. A row marked open is in `signoff/pending` with
-its reason.
+Every figure below is printed by the `signoff run` of `.ci/run` on a clean clone of commit
+3839471 (2026-12-21, empty HOME; every bench at every corner its row names), unless the row
+says otherwise. All come from the schematics: the first integrator is drawn and signed off alone
+(below), but the whole loop still simulates its schematic (signoff/pending, int1-extracted). A
+row marked open is in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
-| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.7 dB | 60.6 dB | 79.2 dB | sndr | met on the schematic; extraction is step 2 |
-| sndr stretch (62 dB at tt) | 79.7 dB | | | sndr | met on the schematic |
-| power (<= 5 mW at tt) | 3.69 mW | (2.67 mW) | (4.83 mW) | sndr | met |
-| full-band THD / SFDR (printed, design review R3) | -54.7 / 55.2 dB | -41.7 / 42.5 dB | -54.4 / 55.1 dB | sndr | no row; two-tone bench open |
-| v1 / v2 swing, differential pp at -6 dBFS | 0.68 / 0.58 V | 0.57 / 0.56 V | 0.80 / 0.73 V | sndr | |
-| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 125 uVrms | 161 uVrms | 108 uVrms | noise | open |
-| noise terms: continuous / int1 dump / int2 dump / output gate / Co-Cf / reset / common (printed, not summed) | 44 / 80 / 50 / 66 / 20 / 5 / 2.5 | 45 / 105 / 80 / 74 / 25 / 6 / 3 | 44 / 69 / 34 / 60 / 16 / 4 / 2 | noise | int1 dump over its budget |
-| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 71.1 deg | 86.0 deg | 66.2 deg | pm1 | met on the schematic |
-| pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.5 deg | 92.5 deg | 64.1 deg | pm2 | met |
-| common-mode loop margin, int1 / int2 (printed) | 61.9 / 69.5 deg | 64.8 / 72.7 deg | 59.6 / 70.6 deg | pm1, pm2 | no row |
-| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | mean -0.36 mV, sigma 2.83 mV over 27 samples: -8.85 to +8.13 mV (mean - 3 sigma to mean + 3 sigma); samples 19, 26 and 27 stop in ngspice | | | offset | open: a sample that does not run fails the row |
-| jitter_advantage (>= 12 dB, model) | not built | | | model | open (step 3) |
-| model_sndr_error (<= 2 dB, model) | not built | | | model | open (step 3) |
-| Ds, rising edge to sample (8 to 12 ns, project's own) | 10.08 ns | 10.58 ns | 9.85 ns | phasegen | met |
-| int1 dump time constant (<= 1.6 ns, project's own) | 1.02 ns | 3.04 ns | 0.65 ns | switches | open at ss |
-| phase generator and logic power | 188 uW | 150 uW | 236 uW | phasegen | met (400 uW budget) |
+| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.2 dB | 85.4 dB | 94.9 dB | sndr | met on the schematic; extracted int1 open |
+| sndr_typical (>= 58 dB at tt) and stretch (62 dB at tt) | 79.2 dB | | | sndr | met on the schematic |
+| power (<= 5 mW at tt) | 4.19 mW | (3.03 mW) | (5.48 mW) | sndr | met |
+| full-band THD / SFDR (printed) | -54.6 / 49.1 dB | -58.1 / 41.7 dB | -59.3 / 58.7 dB | sndr | no row |
+| twotone_sndr: two tones in band, IM3 in band (>= 58 dB, project's own) | | 71.9 dB (IM3 -72.5 dBc) | | twotone | met at ss; tt and ff open (twotone-corners) |
+| v1 / v2 swing, differential pp at -6 dBFS | 0.68 / 0.57 V | 0.54 / 0.44 V | 0.81 / 0.73 V | sndr | |
+| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 98.6 uVrms | 106.1 uVrms | 92.2 uVrms | noise | met |
+| noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 51.8 / 65.6 / 20.1 | 52.1 / 72.2 / 25.4 | 49.6 / 60.3 / 15.5 | noise | output gate and Co-Cf open at ss |
+| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 79.3 deg | 81.4 deg | 76.7 deg | pm1 | met on the schematic |
+| pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 74.2 deg | 83.5 deg | 70.8 deg | pm2 | met |
+| common-mode loop margin, int1 / int2 (printed) | 61.5 / 75.2 deg | 64.4 / 75.7 deg | 59.2 / 76.9 deg | pm1, pm2 | no row; cm-margin-ff open |
+| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | 28 samples run: mean 0.10 mV, sigma 2.50 mV, -7.41 to +7.60 mV; samples 12 and 25 stop in ngspice | | | offset | open: a sample that stops fails the row |
+| offset_settled: drift of the held output over its averaging window (<= 0.5 mV) | at most 0.18 mV over the 28 that run | | | offset | open (the same two samples) |
+| d1_residue: worst single int1 dump, left on Co (<= 2 %, project's own) | 2.09 % | 2.51 % | 1.78 % | sndr | open at tt and ss |
+| dump residue, int1 alone, held value small / large (within -2 to +2 %) | -0.24 / -0.22 % | -0.46 / -0.34 % | -0.29 / -0.30 % | dump | met |
+| Ds in the loop (8 to 12 ns), smallest non-overlap (>= 0.3 ns), d1 window (>= 7 ns) | 10.34 to 10.59 / 0.48 / 8.27 ns | 10.40 to 10.58 / 0.62 / 7.48 ns | 10.79 to 10.87 / 0.41 / 9.11 ns | sndr | met |
+| phasegen bench: Ds / non-overlap / d1 window / power with the logic | 10.49 / 0.40 / 8.41 ns / 130 uW | 10.43 / 0.49 / 7.47 ns / 100 uW | 10.80 / 0.34 / 9.16 ns / 168 uW | phasegen | met (400 uW at tt) |
+| switch time constants d1 / trk / d2 (<= 1.6 / 2.0 / 5.0 ns) | 0.51 / 0.62 / 1.51 ns | 0.76 / 0.91 / 4.42 ns | 0.39 / 0.51 / 0.95 ns | switches | met |
+| held-value error (<= 1 mV), largest gate-oxide voltage (<= 1.65 V) | 0.89 mV, 1.43 V | 0.79 mV, 1.34 V | 0.71 mV, 1.50 V | switches | met |
+| jitter_advantage (>= 12 dB), model_sndr_error (<= 2 dB) | not built | | | model | open |
+| logic rows (bench, reset, setup and hold slack, route) | not built | | | ctrl_bench, ctrl_flow | open |
 
-The sndr figure at ss is 60.6 dB here against 66.3 dB in a `signoff sim` run at ss before two
-changes: the logic's bank toggle (an XOR cell replaced by a flop cleared by the integrator
-reset) and the bias cell's reference capacitor; the run that would tell which moved it has not
-been made, and the next step (corners) starts from it. At tt the in-band error is close to what
-the transient's tolerances resolve (84.4 dB in that earlier run, 79.7 here, with THD, SFDR and
-power the same to within 0.2 dB and 0.01 mW; design review R4, the tighter-tolerance rerun is
-open as sndr-accuracy). Run times in that `.ci/run` (`run_seconds`): sndr 1280 s at tt and
-1444 and 1472 s at ss and ff (beside other runs), an offset sample 1026 to 1308 s, noise 36 to
-43 s, pm1 and pm2 25 to 42 s, switches and phasegen 100 to 125 s a corner; signoff's spec check
-took 5155 s.
+int1 alone (`signoff run signoff/int1.toml` in the same `.ci/run`): SIGNOFF PASS, DRC 0 errors with
+the kit's rules, LVS match, capacitance-only extraction, area 112,730 um^2, OTA1's open-loop gain
+65.7, 64.6 and 65.9 dB at tt, ss and ff (bench int1_gain). The layout is drawn by layout/int1.tcl (doc/int1-layout.md):
+
+![int1 layout](doc/int1-layout.png)
+
+How the figures came about, and what is not yet shown:
+
+- The whole-loop decks integrate with method = trap. ngspice still stops now and then inside
+  the Ds timer's trip, where a Newton iterate turns to NaN (design failures, "The whole loop
+  stopped at the Ds trip"): in this run, offset samples 12 and 25 of 30, so the offset rows are
+  not judged; the figures of the 28 that ran come from their post scripts.
+- The sndr figure at tt is close to what the transient's tolerances resolve (R4, F3): the
+  tighter-tolerance rerun (`make accuracy`) has not been run on this circuit (sndr-accuracy).
+  Nor have the crossing corners (`make crossings`).
+- The gate boosters of the d1 and track lines now start at ss in the whole loop: before the
+  drivers were resized, the ss run gave THD -28 dB and a 27.7 % dump residue (design failures,
+  "The int1 dump's gate booster never started at ss in the whole loop").
+- Run times (`run_seconds`): RUNTIME_NOTE
 
 ![held output spectrum at tt](doc/sndr-spectrum.png)
 ![switch Ron against signal](doc/switch-ron.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run` (clean
-clone of 10bf0b3).
+The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run`.
 
 ## Set-up
 

@@ -430,13 +430,18 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   breakpoints every 0.1 ns around the trip: 51 ps steps, 75 % more time points) still left 0.5 V a
   step, since the trip's inverter switches within about 50 ps. Which device model returns the NaN
   is not found.
-- Fix: the whole-loop decks (sndr, offset, twotone) run a transient that stops once more from the
-  start with the step cap at 0.25 ns, which moves every time point, and print tran_retries; a run
-  that stops twice has no record and its row fails. Offset samples 12 and 25 of becb0c8's run, so
-  rerun by hand, ran to their ends on the second try (below). They integrate with method = trap,
-  which takes fewer time points (offset sample 24: 12,703 with trap, 17,648 with gear at vntol =
-  1e-7 and abstol = 1e-13; sndr at tt: 59,431 with trap, 1766 s) with the same figures (sndr at ss
-  64.8 dB with trap, 64.4 dB with gear at those tolerances).
+- Tried: the whole-loop decks ran a transient that stopped once more from the start with the
+  step cap at 0.25 ns (commit 3839471). Offset samples 12 and 25 then ran to their ends on the
+  second try (sample 12 at -4.17 mV; with the other 28, mean -0.12 mV and sigma 2.56 mV, by hand
+  from the post scripts' figures), but signoff counts a run whose log shows a stopped transient
+  as giving no value, and rightly: the stop is a failure of the run, so the rerun was taken out.
+- Kept: method = trap for the whole-loop decks, which takes fewer time points (offset sample 24:
+  12,703 with trap, 17,648 with gear at vntol = 1e-7 and abstol = 1e-13; sndr at tt: 59,431 with
+  trap, 1766 s) with the same figures (sndr at ss 64.8 dB with trap, 64.4 dB with gear at those
+  tolerances, before the driver change below).
+- Open: the offset rows stay in signoff/pending until the stop is removed; next step: find the
+  device model that returns NaN (a deck that stops within a minute, offset sample 12 of the
+  mismatch run, is at hand), or a trip stage whose transition ngspice resolves over several steps.
 
 ## The int1 dump's gate booster never started at ss in the whole loop
 - Seen: sndr at ss (the deck of the corners step with method = trap, run by hand): 64.8 dB in
