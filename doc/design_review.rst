@@ -141,10 +141,11 @@ them; where none is named, the README's results table gives it.
      - high
      - A phase generator of small cells, CMFB clocks on edges that already cost points, a 36-period
        offset bench that prints its own settling; the time points a period did not fall (design
-       failures), so the time budget is open. The whole-loop decks integrate with trap, since gear
-       stopped at the Ds trip in 5 of 34 whole-loop runs
+       failures), so the time budget is open. The whole-loop decks integrate with trap, which
+       takes fewer time points; with either method ngspice stops at the Ds trip in a few of the
+       34 whole-loop runs (a Newton iterate turns to NaN), which leaves the offset rows open
      - ``.ci/run`` time; ``offset`` bench row offset_settled; each bench's run_seconds and
-       points_per_period; open: ``ci-time``
+       points_per_period; open: ``ci-time``, ``emejit:spec:offset``
    * - F6
      - Transmission gates near threshold at ss: d1, track and d2 time constants 3.0, 4.5, 7.5 ns
      - high

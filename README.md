@@ -31,10 +31,11 @@ its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
 ## Results
 
 Every figure below is printed by the `signoff run` of `.ci/run` on a clean clone of commit
-3839471 (2026-12-21, empty HOME; every bench at every corner its row names), unless the row
+ac62eb4 (2026-12-21, empty HOME; every bench at every corner its row names), unless the row
 says otherwise. All come from the schematics: the first integrator is drawn and signed off alone
 (below), but the whole loop still simulates its schematic (signoff/pending, int1-extracted). A
-row marked open is in `signoff/pending` with its reason.
+row marked open is in `signoff/pending` with its reason. Figures at a corner that a row does not
+judge are in parentheses.
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
@@ -73,17 +74,27 @@ How the figures came about, and what is not yet shown:
   stopped at the Ds trip"): in this run, offset samples 12 and 25 of 30, so the offset rows are
   not judged; the figures of the 28 that ran come from their post scripts.
 - The sndr figure at tt is close to what the transient's tolerances resolve (R4, F3): the
-  tighter-tolerance rerun (`make accuracy`) has not been run on this circuit (sndr-accuracy).
-  Nor have the crossing corners (`make crossings`).
+  tighter-tolerance rerun (`make accuracy`) has not finished on this circuit (sndr-accuracy).
+  The crossing corners (`make crossings`, doc/crossings.md) were run for the short benches:
+  Ds 12.74 ns at fast devices with slow passives, a 6.27 ns d1 window and a 1.19 mV held-value
+  error at slow devices with fast passives miss their rows there (listed); the whole loop at
+  0 dBFS was not run.
 - The gate boosters of the d1 and track lines now start at ss in the whole loop: before the
-  drivers were resized, the ss run gave THD -28 dB and a 27.7 % dump residue (design failures,
+  drivers were resized, the sndr deck at ss (run by hand) gave THD -28 dB and a 27.7 % dump
+  residue (design failures,
   "The int1 dump's gate booster never started at ss in the whole loop").
-- Run times (`run_seconds`): RUNTIME_NOTE
+- Run times in that `.ci/run` (`run_seconds`, one thread a run; the machine also ran the
+  crossing benches and a tighter-tolerance sndr deck during part of it): sndr 1767, 1599 and
+  1797 s at tt, ss and ff, the two-tone run 1251 s, an offset sample 323 to 418 s, 285 to 315
+  time points a clock period; signoff's spec check 3429 s; the whole `.ci/run` 3618 s of wall
+  time and 294.6 CPU-minutes, against the 20 minutes and about 160 CPU-minutes of its budget
+  (ci-time, open).
 
 ![held output spectrum at tt](doc/sndr-spectrum.png)
 ![switch Ron against signal](doc/switch-ron.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run`.
+The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run` (clean
+clone of ac62eb4).
 
 ## Set-up
 
@@ -103,7 +114,7 @@ samples), `make layout` (int1 drawn by Magic into build/layout/int1.gds, about 5
 `make drc lvs pex` (int1's checks through signoff/int1.toml, under a minute each). Outside CI:
 `make accuracy CORNER=tt` (the sndr bench at the project's tolerances and ten times tighter) and
 `make crossings` (the blocks' short benches at the crossing corners, the whole loop at 0 dBFS at ss
-and ff); neither has been run on the present circuit. `make model sjnr datasheet` are not built
+and ff; its short benches' figures are in doc/crossings.md). `make model sjnr datasheet` are not built
 yet: each stops with a line naming its row in `signoff/pending`.
 
 ## Files

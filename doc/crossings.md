@@ -1,0 +1,49 @@
+# Crossings of the corner ranges
+
+The specification asks, before the corners count as closed, that each block's shortest bench run
+once, outside CI, at the crossings that the ranges allow. `make crossings` writes
+build/crossings/crossings.toml from signoff/emejit.toml with four more corners (bench/variants.py)
+and runs the short benches there, and the whole loop at 0 dBFS at ss and ff.
+
+| corner | process | vdd | temp | passives (res, cap) |
+|---|---|---|---|---|
+| slow_fastpass | ss | 1.08 V | -20 C | bcs |
+| fast_slowpass | ff | 1.32 V | 85 C | wcs |
+| fast_hot_lowvdd | ff | 1.08 V | 85 C | bcs |
+| slow_hot | ss | 1.08 V | 85 C | wcs |
+
+## Runs of 2026-12-21
+
+`signoff sim build/crossings/crossings.toml BENCH --corner slow_fastpass,fast_slowpass,fast_hot_lowvdd,slow_hot`
+for BENCH in pm1, pm2, switches and phasegen, on the schematics of commit ac62eb4, one run a
+bench (the whole-loop 0 dBFS runs at ss and ff were not made: each takes about 25 minutes, and the
+session's cores were held by the `.ci/run`). Rows as in signoff/emejit.toml.
+
+| figure (row) | slow_fastpass | fast_slowpass | fast_hot_lowvdd | slow_hot | status |
+|---|---|---|---|---|---|
+| pm_int1 (>= 60 deg) / int1 common-mode margin | 76.1 / 63.2 | 83.4 / 60.3 | 77.1 / 64.7 | 82.8 / 60.1 | met |
+| pm_int2 (>= 60 deg) / int2 common-mode margin | 77.3 / 78.5 | 75.7 / 73.5 | 73.0 / 81.3 | 81.0 / 75.0 | met |
+| switch d1 / trk / d2 time constants (<= 1.6 / 2.0 / 5.0 ns) | 0.85 / 1.06 / 4.42 | 0.36 / 0.49 / 0.95 | 0.58 / 0.71 / 1.44 | 0.78 / 0.95 / 2.96 | met |
+| held-value error (<= 1 mV) | **1.19 mV** | 0.55 mV | 0.73 mV | 0.52 mV | missed at slow_fastpass |
+| largest gate-oxide voltage (<= 1.65 V) | 1.30 V | 1.56 V | 1.25 V | 1.32 V | met |
+| Ds (8 to 12 ns) | 9.12 ns | **12.74 ns** | 9.80 ns | 11.79 ns | missed at fast_slowpass |
+| d1 window (>= 7 ns) | **6.27 ns** | 11.02 ns | 7.61 ns | 8.48 ns | missed at slow_fastpass |
+| smallest non-overlap (>= 0.3 ns) | 0.44 ns | 0.37 ns | 0.45 ns | 0.59 ns | met |
+| phase generator and logic power | 100 uW | 169 uW | 107 uW | 98 uW | met |
+
+## What the misses say
+
+- The Ds timer follows the passives as well as the devices: its ramp is the bias cell's current
+  into a cap_cmim that is about 10 % larger at wcs and smaller at bcs, discharged from vdd, and
+  its trip tracks the NMOS threshold. At the locked corners process and passives move together
+  (ss with wcs, ff with bcs), which the trip stage was sized to cancel (Ds 10.43 to 10.80 ns);
+  against each other they add: at fast_slowpass the largest capacitor, the lowest threshold and
+  the highest vdd leave the ramp furthest to fall (Ds 12.74 ns); at slow_fastpass the smallest
+  capacitor and the highest threshold give Ds 9.12 ns and, with the slow gates' delays taken out
+  of it, a d1 window of 6.27 ns. The bias cell's own share of the spread was not separated.
+- The held-value error at slow and cold with fast passives is 1.19 mV against 1 mV: the track
+  gates are at their slowest there (ss, -20 C) and the capacitors at their smallest (bcs), where
+  the gates' own charge moves a held value most; the two shares were not separated by a run. The
+  other switch rows hold.
+- Each miss is listed in signoff/pending (row `crossings`); the next step for the timer is a
+  trip that follows the ramp capacitor as well as the devices.
