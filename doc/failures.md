@@ -462,3 +462,15 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   0.7 V at ss in the loop as well (skew 0.13 ns; its complement drives eight 50 um PMOS gates);
   with the track drivers' true output cut from 4u/8u to 1u/2u (it drives gboost's input alone)
   the skew is 0.04 ns and the line 1.31 V at ss (the same short deck).
+
+## The Ds timer and the held value miss at the crossing corners
+- Seen: `make crossings`' short benches (signoff sim on ac62eb4's schematics, doc/crossings.md):
+  Ds 12.74 ns at fast devices, 1.32 V, 85 C with slow passives (limit 12 ns); a d1 window of
+  6.27 ns (limit 7) and a held-value error of 1.19 mV (limit 1 mV) at slow devices, -20 C with
+  fast passives. Every row holds at the locked corners, where process and passives move together.
+- Cause: the Ds ramp is a current into a cap_cmim, and the trip was sized so that the NMOS
+  threshold cancels the capacitor's spread when both move the same way; against each other the
+  two spreads add. The held-value miss comes where the track gates are slowest and the capacitors
+  smallest; the shares were not separated.
+- Fix: open (signoff/pending, row crossings): a trip that follows the ramp capacitor as well as
+  the devices.
