@@ -451,7 +451,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   halves with a time constant of about 4 ns; the residue grew from 9 to 27 % over the first 25
   periods. The switches bench, which drives gboost with aligned edges, had met every row at ss.
 - Cause: gboost precharges its line only while its in is high and its inb already low (about
-  0.3 ns, until its own delayed copy of in rises). In the loop, d1b (the PMOS gates of four
+  0.3 ns, until its own delayed copy of in rises). In the loop, d1ab (the PMOS gates of four
   50 um dump gates, from a 5u/10u stage one inverter after d1) fell 0.24 ns after d1 rose at ss,
   so the precharge window closed before it opened and the kick lifted the line from 0 V.
 - Fix: the d1 drivers' complement stage is 20u/40u (four fingers) and their first stages 4u/8u;
