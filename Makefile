@@ -53,7 +53,7 @@ mc: netlist
 
 # The README's test command: the measurement code's tests, then the sign-off runs of int1 and emejit.
 # SIGNOFF OPEN exits 0 (all that fails is listed in signoff/pending, printed after it).
-test: netlist layout
+test: netlist layout $(INT1_PEX)
 	python3 -m pytest -q tests
 	$(SIGNOFF) run $(INT1_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
@@ -87,6 +87,7 @@ plots:
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 INT1_GDS   := build/layout/int1.gds
 INT1_CONFIG := signoff/int1.toml
+INT1_PEX   := build/layout/int1.pex.spice
 
 layout: $(INT1_GDS)
 
@@ -104,10 +105,15 @@ drc: $(INT1_GDS)
 lvs: $(INT1_GDS) netlist
 	$(SIGNOFF) run $(INT1_CONFIG) --only lvs
 
-# Capacitance-only extraction: int1.wiring_fF, and the netlist in build/extracted/int1.spice
+# Capacitance-only extraction: int1.wiring_fF, and the netlist that the loop simulates
 pex: $(INT1_GDS) netlist
 	$(SIGNOFF) run $(INT1_CONFIG) --only pex -v
+
+# Magic's netlist of int1 with its fingers merged into multi-finger devices (layout/pexmerge.py);
+# signoff/int1.toml signs off on this netlist and signoff/emejit.toml simulates it
+$(INT1_PEX): $(INT1_GDS) layout/pexmerge.py spice/int1.spice $(XSCHEM_NETLISTS)
 	$(SIGNOFF) extract $(INT1_CONFIG) int1
+	python3 layout/pexmerge.py build/extracted/int1.spice $@
 
 # Not built yet: each exits non-zero naming its row in signoff/pending.
 model:

@@ -5,8 +5,7 @@
 * Trapezoidal integration for the whole-loop runs (this line comes after signoff's method=gear
 * line, and the later .option wins): the offset deck that ran to its end both ways took 12,703
 * time points with trap against 17,648 with gear at tighter tolerances (doc/failures.md, "The whole
-* loop stopped at the Ds trip"). Neither method removes ngspice's rare stop at the trip (a Newton
-* iterate turns to NaN there; 2 of 30 offset samples), which stays open in signoff/pending.
+* loop stopped at the Ds trip").
 .option method=trap
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -29,6 +28,15 @@ Xclk clk clkin vbd 0 sg13g2_buf_4
 
 * rst_n low for the first 2.5 periods; the logic releases the integrators two rising edges later
 Vrst rst_n 0 pwl(0 0 {tclk0+2.5*tper} 0 {tclk0+2.5*tper+100p} {vdd})
+
+* Step control only: these sources drive nothing. Their corners are breakpoints, after which
+* ngspice restarts with a short step, so the Ds trip (8 to 12 ns after a rising edge) and the
+* phase edges after the falling edge are crossed in steps of tens of ps. In one 0.3 ns step a
+* Newton iteration there could diverge until the kit's PSP model returned NaN, and ngspice
+* started every shorter retry from that iterate and stopped ("timestep too small").
+Vbk1 bk1 0 pulse(0 1 {tclk0+8n} 1n 1n 1n {tper})
+Vbk2 bk2 0 pulse(0 1 {tclk0+10.5n} 1n 1n 0.5n {tper})
+Vbk3 bk3 0 pulse(0 1 {tclk0+tper/2+1n} 1n 1n 1n {tper})
 
 * inputs through the source impedance
 Rsp vsp vinp {rsrc}

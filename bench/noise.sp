@@ -95,14 +95,6 @@ Vhtb vhtb 0 0
 Rhd1 xint1.d1ah vhd1 1e15
 Vhd1 vhd1 0 0
 
-* int1 is drawn, and its schematic carries no wire load: the summing nodes and the boosted d1
-* lines get the wiring of its extraction here (build/extracted/int1.spice). Without it the
-* transient from the frozen .op stopped in its first picoseconds at ff.
-Cwg1p xint1.g1p 0 145f
-Cwg1n xint1.g1n 0 123f
-Cwd1a xint1.d1ah 0 42f
-Cwd1b xint1.d1bh 0 50f
-
 * CMFB holds for the frozen runs (R7), set from the transient in the control block
 Lh1 xint1.vcmfb vh1 1e6
 Vh1 vh1 0 0.4
@@ -117,6 +109,9 @@ Vr1b r1b 0 0
 Vr2 r2a 0 dc 0.1
 XRr2 r2a r2b 0 rppd w=1u l=38.2u m=1 b=0
 Vr2b r2b 0 0
+* one unit of C1's drawn array (eight a side in layout/int1.tcl), to read C1 at this corner:
+* the extracted int1 names its units by Magic's numbering
+XC1u c1u 0 cap_cmim w=27.23u l=27.23u
 Vrt rt 0 dc 0 ac 1
 XRt rt rto 0 rppd w=1u l=53.6u m=1 b=0
 Crt rto 0 1f
@@ -170,7 +165,7 @@ echo "op_dev_mv = $&dev"
 let c_o_pf = 1e12*@c.xsmp.xcoap.c1[capacitance]
 let c_f_pf = 1e12*@c.xsmp.xcfap.c1[capacitance]
 let c_l_pf = 1e12*@c.xclp.c1[capacitance]
-let c_1_pf = 1e12*@c.xint1.xc1p.c1[capacitance]
+let c_1_pf = 8e12*@c.xc1u.c1[capacitance]
 let c_2_pf = 1e12*@c.xint2.xc2p.c1[capacitance]
 let r_1_k = 0.1/abs(i(vr1b))/1000
 let r_2_k = 0.1/abs(i(vr2b))/1000

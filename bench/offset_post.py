@@ -6,8 +6,8 @@ import numpy as np
 import samples
 
 VSTEP = 50e-3
-ZERO = (12, 8)    # first edge and count of the samples averaged at zero input
-STEP = (28, 8)    # and at the 50 mV step
+ZERO = (10, 4)    # first edge and count of the samples averaged at zero input
+STEP = (20, 4)    # and at the 50 mV step
 
 
 def drift(y):
@@ -30,7 +30,7 @@ def main():
         "gain": gain,
         "vout_zero_mv": 1e3 * zero.mean(),
         "offset_drift_mv": 1e3 * max(abs(drift(zero)), abs(drift(step))) / gain,
-        "points_per_period": np.count_nonzero(t > t[-1] - 32 * samples.TPER) / 32,
+        "points_per_period": np.count_nonzero(t > t[-1] - 20 * samples.TPER) / 20,
     })
 
 

@@ -474,3 +474,28 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   smallest; the shares were not separated.
 - Fix: open (signoff/pending, row crossings): a trip that follows the ramp capacitor as well as
   the devices.
+
+## The Newton iterate that stopped the loop diverged in switching latches
+- Seen: offset mismatch samples 12 and 25 (64d9f49) stopped at 314.27 ns and 1.46 us, and, with
+  the drawn int1 in the loop and the shorter offset deck, samples 9, 11 and 14 of the first 19
+  stopped at 214.2, 564.3 and 82.9 ns, each with "timestep too small".
+- What the runs show: ngspice run by hand under gdb with the floating-point invalid-operation trap
+  enabled (a preloaded library calling feenableexcept) stops at the first NaN. In every case it is
+  raised inside the PSP model's evaluation (psp103.osdi), in a device of a stage that switches in
+  that step: the d1a gate booster's kick NMOS (sample 12), a gate of the phase generator's output
+  logic (sample 25), the trip's second inverter (sample 9) and the done latch (sample 14). The
+  solution vector of that iteration, read from the model's arguments, held node voltages of
+  1e6 to 3e8 V around the d1a booster: the Newton iteration had diverged over several steps
+  within one 0.3 ns time step that held a latch's whole transition. The OSDI interface evaluates
+  the model at the last iterate, not at a prediction from the accepted points, so every shorter
+  retry started from NaN.
+- Cause: a latch or booster that regenerates within one step, where the capacitive diagonal
+  (C over a 0.3 ns step) no longer dominates its feedback gain, with a device model that has no
+  voltage limiting, and a simulator that cannot step back from a NaN iterate.
+- Fix: the bench fixture places breakpoints through the Ds trip window (8 to 13 ns after each
+  rising edge) and in the 4 ns after each falling edge, so ngspice crosses those edges in short
+  steps. Samples 9, 11 and 14, rerun by hand with them, ran to their ends (9383 to 9444 time
+  points against about 8500 for the samples that ran without them). `pivrel = 1e-2` (the sparse
+  solver's pivot threshold, default 1e-3) is set for every bench: the noise bench's first
+  transient step from its frozen .op diverged the same way with the drawn int1 and ran with it
+  (also with KLU or gmin = 1e-10); it did not by itself stop the loop's divergences.
