@@ -11,12 +11,13 @@ Vinp vsp 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm+25m})
 Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 
 .save v(voutp) v(voutn)
-* The step is capped at 0.3 ns: with the default 1 ns cap, ngspice could step across the
-* onset of the Ds timer's trip in one step and then fail to converge at any step size.
+* The step is capped at 0.2 ns: in a longer step that holds a whole latch transition (the Ds
+* trip and the edges after it) Newton could diverge until the device model returned NaN, and
+* ngspice could not step on from there (design failures; 2 of 14 mismatch samples at 0.3 ns).
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 1210n 0 0.3n uic
+tran 1n 1210n 0 0.2n uic
 rusage time tranpoints traniter
 wrdata offset.dat v(voutp)-v(voutn)
 .endc

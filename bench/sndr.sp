@@ -15,12 +15,13 @@ Vinn vsn 0 sin({vcm} {-apk} {fin} 0 0 0)
 + v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
 + v(xdut.coap) v(xdut.coan) v(xdut.cobp) v(xdut.cobn)
 + v(xdut.xsmp.bap) v(xdut.xsmp.ban) v(xdut.xsmp.bbp) v(xdut.xsmp.bbn)
-* The step is capped at 0.3 ns: with the default 1 ns cap, ngspice could step across the
-* onset of the Ds timer's trip in one step and then fail to converge at any step size.
+* The step is capped at 0.2 ns: in a longer step that holds a whole latch transition (the Ds
+* trip and the edges after it) Newton could diverge until the device model returned NaN, and
+* ngspice could not step on from there (design failures; 2 of 14 mismatch samples at 0.3 ns).
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 8210n 0 0.3n uic
+tran 1n 8210n 0 0.2n uic
 rusage time tranpoints traniter
 wrdata sndr.dat v(voutp)-v(voutn) v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) i(Vdd) i(Vrs)
 wrdata phases.dat v(clk) v(xdut.smpa) v(xdut.smpab) v(xdut.trka) v(xdut.trkab) v(xdut.outa)

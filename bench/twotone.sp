@@ -10,12 +10,12 @@ Vinn vtn 0 sin({vcm} {-apk} {f1} 0 0 0)
 Vinp2 vsp vtp sin(0 {apk} {f2} 0 0 0)
 Vinn2 vsn vtn sin(0 {-apk} {f2} 0 0 0)
 
-* The step is capped at 0.3 ns for the Ds timer's trip, as in the sndr deck.
+* The step is capped at 0.2 ns for the Ds timer's trip, as in the sndr deck.
 .save v(voutp) v(voutn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 8210n 0 0.3n uic
+tran 1n 8210n 0 0.2n uic
 rusage time tranpoints traniter
 wrdata twotone.dat v(voutp)-v(voutn)
 .endc

@@ -493,9 +493,14 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   (C over a 0.3 ns step) no longer dominates its feedback gain, with a device model that has no
   voltage limiting, and a simulator that cannot step back from a NaN iterate.
 - Fix: the bench fixture places breakpoints through the Ds trip window (8 to 13 ns after each
-  rising edge) and in the 4 ns after each falling edge, so ngspice crosses those edges in short
-  steps. Samples 9, 11 and 14, rerun by hand with them, ran to their ends (9383 to 9444 time
-  points against about 8500 for the samples that ran without them). `pivrel = 1e-2` (the sparse
+  rising edge) and in the 4 ns after each falling edge, and the whole-loop decks cap the step at
+  0.2 ns instead of 0.3 ns. The breakpoints alone were not enough: samples 9, 11 and 14, rerun by
+  hand with them, ran to their ends (about 9400 time points against 8500), but in the mismatch
+  run with them (`signoff sim ... offset --samples 30`, 0e8ef53) samples 12 and 15 stopped at
+  264.2 and 164.4 ns, sample 15 in a 0.3 ns step across the done delay stages (dd reached
+  1.5e9 V in the diverged iterate). Their decks with a 0.2 ns cap ran to their ends (11,173 and
+  10,994 time points) and with 0.15 ns as well (12,754 and 12,753). The 0.2 ns cap costs about
+  17 % more time points than 0.3 ns. `pivrel = 1e-2` (the sparse
   solver's pivot threshold, default 1e-3) is set for every bench: the noise bench's first
   transient step from its frozen .op diverged the same way with the drawn int1 and ran with it
   (also with KLU or gmin = 1e-10); it did not by itself stop the loop's divergences.
