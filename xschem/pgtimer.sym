@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname ct=@ct"
-template="name=x1 ct=10.2u"
+template="name=x1 ct=4.8u"
 }
 V {}
 S {}

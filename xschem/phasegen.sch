@@ -57,7 +57,7 @@ C {lab_pin.sym} 80 -400 0 1 {name=l12 lab=rp}
 C {lab_pin.sym} 0 -440 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 -340 0 0 {name=l14 lab=vss}
 T {Ds timer and the done latch: done is high from the trip to the next rising edge} 0 -300 0 0 0.25 0.25 {}
-C {pgtimer.sym} 0 -200 0 0 {name=xtm ct=10.2u}
+C {pgtimer.sym} 0 -200 0 0 {name=xtm ct=4.8u}
 C {lab_pin.sym} -80 -200 0 0 {name=l15 lab=iref}
 C {lab_pin.sym} -80 -180 0 0 {name=l16 lab=done}
 C {lab_pin.sym} 80 -200 0 1 {name=l17 lab=trip}
