@@ -9,9 +9,8 @@ C {ipin.sym} -600 -570 0 0 {name=p2 lab=done}
 C {opin.sym} -600 -540 0 0 {name=p3 lab=trip}
 C {iopin.sym} -600 -510 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -480 0 0 {name=p5 lab=vss}
-T {pgtimer: the reference current discharges the ramp node vt from vdd once done falls;
-trip rises when vt falls to the trip level, and done then precharges vt again} -600 -820 0 0 0.3 0.3 {}
-T {Reference mirror, 1:1, 2u/2u for matching} -250 -700 0 0 0.2 0.2 {}
+T {pgtimer: Ds timer, a reference-current ramp from vdd and a trip near the NMOS threshold} -600 -820 0 0 0.3 0.3 {}
+T {Reference mirror, 2u/2u for matching} -250 -700 0 0 0.2 0.2 {}
 C {nfet.sym} 0 -600 0 0 {name=MNd w=2u l=2u ng=1}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=iref}
@@ -22,15 +21,15 @@ C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=vt}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 220 -570 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -600 0 1 {name=l8 lab=vss}
-T {Cg on the mirror gate, 25 um square (about 0.95 pF): the ramp's fast edges kick this
-high-impedance node through the gate overlaps, and ngspice failed to converge there without it} 300 -800 0 0 0.2 0.2 {}
+T {Cg on the mirror gate, 25 um square (about 0.95 pF). The ramp's fast edges kick this
+high-impedance node through the gate overlaps, and ngspice failed to converge there without it.} 300 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -700 0 0 {name=Cg model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -730 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 400 -670 0 1 {name=l10 lab=vss}
-T {Ramp capacitance: Ct, a cap_cmim (ct = 4.8 um square, about 35 fF), beside Cn, an NMOS gate
-(2.6 um square, about 85 fF, in inversion over the whole ramp). A cap_cmim alone moves 10 % with
-the passives corner, which no trip on the devices can follow where the two corners cross; Cn
-follows the devices (4 % through the oxide), so only a third of the ramp moves with the passives.} 600 -800 0 0 0.2 0.2 {}
+T {Ramp capacitance, a third of it in Ct (cap_cmim, ct = 4.8 um square, about 35 fF) and the rest
+in Cn (NMOS gate, 2.6 um square, about 85 fF, inverted over the whole ramp). A cap_cmim moves 10 %
+with the passives, and no trip on the devices can follow that where the passives and the devices
+take opposite corners. Cn follows the devices instead (4 % through the oxide).} 600 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -600 0 0 {name=Ct model=cap_cmim w=ct l=ct m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -630 0 1 {name=l11 lab=vt}
 C {lab_pin.sym} 700 -570 0 1 {name=l12 lab=vss}
@@ -39,7 +38,7 @@ C {lab_pin.sym} 920 -630 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 880 -600 0 0 {name=l14 lab=vt}
 C {lab_pin.sym} 920 -570 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 -600 0 1 {name=l16 lab=vss}
-T {Precharge while done is high (from the trip to the next rising edge)} -250 -430 0 0 0.2 0.2 {}
+T {Precharge while done is high} -250 -430 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -350 0 0 {name=MPi w=2u l=0.13u ng=1}
 C {lab_pin.sym} 20 -380 0 1 {name=l17 lab=pre}
 C {lab_pin.sym} -20 -350 0 0 {name=l18 lab=done}
@@ -55,7 +54,7 @@ C {lab_pin.sym} 220 -380 0 1 {name=l25 lab=vt}
 C {lab_pin.sym} 180 -350 0 0 {name=l26 lab=pre}
 C {lab_pin.sym} 220 -320 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 -350 0 1 {name=l28 lab=vdd}
-T {Trip load: the reference mirrored into a PMOS source (about 11 uA at tt)} 500 -430 0 0 0.2 0.2 {}
+T {Trip load, the reference current mirrored into a PMOS source (about 11 uA at tt)} 500 -430 0 0 0.2 0.2 {}
 C {nfet.sym} 600 -200 0 0 {name=MNb w=2u l=2u ng=1}
 C {lab_pin.sym} 620 -230 0 1 {name=l29 lab=pb}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=iref}
@@ -71,20 +70,20 @@ C {lab_pin.sym} 820 -380 0 1 {name=l37 lab=det}
 C {lab_pin.sym} 780 -350 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 820 -320 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 820 -350 0 1 {name=l40 lab=vdd}
-T {Trip stage: MNt (1u/1u) sinks the load current near its zero-temperature-coefficient bias
-(about 0.5 V at tt), so the trip level holds from -20 to 85 C; the first cut's weak PMOS
-load let it fall about 80 mV when hot. It still tracks the NMOS threshold, which cancels the
-bias cell's lower current at slow corners. No regenerative pull-down on vt: with one, the whole
-loop stopped in ngspice at the trip in 5 of 17 whole-loop runs.} -250 -80 0 0 0.2 0.2 {}
+T {Trip stage. MNt (1u/1u) sinks the load current near its zero-temperature-coefficient bias, so the
+trip level holds over temperature (vt at the trip is 0.41 V at ss both cold and hot, 0.37 V at tt).
+The first cut's weak PMOS load let it fall from 0.59 to 0.52 V when hot. The level still follows
+the NMOS threshold, which cancels the bias cell's lower current at slow corners. Keep vt free of any
+regenerative pull-down, because with one the whole loop stopped in ngspice at the trip in 5 of 17 runs.} -250 -80 0 0 0.2 0.2 {}
 C {nfet.sym} 0 150 0 0 {name=MNt w=1u l=1u ng=1}
 C {lab_pin.sym} 20 120 0 1 {name=l41 lab=det}
 C {lab_pin.sym} -20 150 0 0 {name=l42 lab=vt}
 C {lab_pin.sym} 20 180 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l44 lab=vss}
-T {Cd slows det to about 0.5 ns through the first
-inverter's threshold, so that the step control sees the
-edge coming; MN1 is the stronger device, so the
-threshold sits low and moves little with vdd} 200 30 0 0 0.2 0.2 {}
+T {Cd slows det's rise through the first inverter's
+threshold, so that the step control sees the edge
+coming. MN1 is the stronger device, so that threshold
+sits low and moves little with vdd.} 200 30 0 0 0.2 0.2 {}
 C {nfet.sym} 200 150 0 0 {name=Cd w=1u l=1u ng=1}
 C {lab_pin.sym} 220 120 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 180 150 0 0 {name=l46 lab=det}

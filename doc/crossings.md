@@ -47,3 +47,38 @@ session's cores were held by the `.ci/run`). Rows as in signoff/emejit.toml.
   other switch rows hold.
 - Each miss is listed in signoff/pending (row `crossings`); the next step for the timer is a
   trip that follows the ramp capacitor as well as the devices.
+
+## Runs of 2026-12-21 on the rebuilt Ds timer
+
+The Ds timer was rebuilt for the misses above (design notes, section "Ds timer"): two thirds of
+its ramp capacitance is now an NMOS gate, which follows the devices rather than the passives, and
+its trip stage is biased where its level holds over temperature. After `make netlist` and
+`python3 bench/variants.py crossings`, the phasegen bench was run once a corner on the schematics
+of commit 2f416ce:
+
+    signoff sim signoff/emejit.toml phasegen --corner tt        (and ss, ff)
+    signoff sim build/crossings/crossings.toml phasegen --corner slow_fastpass
+                                                      (and fast_slowpass, fast_hot_lowvdd, slow_hot)
+
+| figure (row) | tt | ss | ff | slow_fastpass | fast_slowpass | fast_hot_lowvdd | slow_hot |
+|---|---|---|---|---|---|---|---|
+| Ds (8 to 12 ns) | 10.73 | 10.77 | 11.14 | 10.35 | 11.62 | 9.94 | 10.79 |
+| d1 window (>= 7 ns) | 8.66 | 7.81 | 9.49 | 7.51 | 9.90 | 7.74 | 7.47 |
+| smallest non-overlap (>= 0.3 ns) | 0.40 | 0.49 | 0.34 | 0.44 | 0.37 | 0.45 | 0.59 |
+| glitches (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| slowest 10-90 % edge (ns) | 0.52 | 0.75 | 0.39 | 0.75 | 0.39 | 0.52 | 0.79 |
+| phase generator and logic power (<= 400 uW at tt) | 139 uW | 109 uW | 177 uW | 109 uW | 178 uW | 119 uW | 110 uW |
+
+Every phase row is met at the seven corners. The least margins are Ds at fast_slowpass (0.38 ns
+below 12) and the d1 window at slow_hot (0.47 ns above 7). The ramp is longest at high vdd and
+the gate delays around it longest at the slow corners, and these two set the ends. The timer alone
+under the kit's mismatch models (tt, 12 seeds, by hand) spreads its ramp and trip time by 2.7 %
+(one sigma), against 2.5 % for the first cut.
+
+The whole loop at tt with this phase generator:
+
+LOOP
+
+pm1, pm2 and switches do not include the phase generator and were not rerun. The held-value error
+at slow_fastpass (1.19 mV against 1 mV) stays open, and so do the whole-loop 0 dBFS runs.
+

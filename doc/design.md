@@ -126,12 +126,10 @@ plates together (design failures, "The noise bench counted the bottom plates' no
 The phase generator (xschem/phasegen.sch) is built from six small cells: an inverter, NAND and
 NOR gates (pginv, pgnand2, pgnor2), a delay stage (pgdly), a phase driver (pgdrv) and the Ds timer
 (pgtimer). Everything it does hangs on one latch, done, which is set by the timer's trip and reset
-by a 0.5 ns pulse at each rising clock edge. While done is low, the reference current discharges
-a 0.16 pF cap_cmim from vdd; the trip stage is an NMOS against a weak PMOS load, so it fires near
-the NMOS threshold, and two inverters after it square the edge (a feedback NMOS that made the trip
-regenerate was removed: the whole loop stopped in ngspice there; design failures, "The regenerative
-Ds trip stopped the whole loop in ngspice"). Once set, done precharges the capacitor again, so the falling clock edge moves only
-the clock's own gates.
+by a 0.5 ns pulse at each rising clock edge. While done is low, the Ds timer discharges its ramp
+node from vdd with the reference current and trips near the NMOS threshold (section "Ds timer"
+below). Once set, done precharges the ramp node again, so the falling clock edge moves only the
+clock's own gates.
 
 Two delay stages give dd (done late by tn) and ddd (a further 1.2 ns). From them:
 
@@ -157,27 +155,54 @@ skew at 0.07 and 0.04 ns at ss in the whole loop (design failures, "The int1 dum
 never started at ss in the whole loop"). The phasegen bench after that change (signoff sim,
 2026-12-21, becb0c8's schematics): Ds 10.49, 10.43 and 10.80 ns, smallest non-overlap 0.40, 0.49
 and 0.34 ns, d1 window 8.41, 7.47 and 9.16 ns, supply power with the logic 130, 100 and 168 uW,
-at tt, ss and ff; the table below is of the earlier commit ec1c71c.
+at tt, ss and ff.
 
-The trip's threshold tracks the corners against the ramp. The ramp is slowest at ss (the bias
-cell's current is about 10 % low and the capacitor 10 % high), and there the NMOS threshold is
-highest against vdd, so the ramp has less to fall. An inverter near vdd/2 as the trip stage gave
-Ds of 9.9, 12.6 and 8.5 ns at tt, ss and ff (phasegen bench on a hand-written draft of this
-generator, Ct 10 um). The phasegen bench of commit ec1c71c gives:
+The d1 window is shortest at the slow corners, 7.5 to 7.8 ns against the plan's 8 ns. The window
+is Ds less the path from the clock edge to the out gates' opening, tn before d1 and the gap from
+d1's end to the sample, and these gate delays are longest at slow corners, where Ds also has the
+least room below its 12 ns bound. The rows hold the window at 7 ns.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| Ds (ns) | 10.51 | 10.50 | 10.74 |
-| d1 window (ns) | 8.43 | 7.52 | 9.09 |
-| smallest non-overlap (ns) | 0.51 | 0.67 | 0.43 |
-| trk after smp (ns) | 0.31 | 0.41 | 0.26 |
-| p1, p2 windows (ns) | 8.4, 38.8 | 7.5, 39.0 | 9.1, 38.4 |
-| 10-90 % edges (ns) | 0.11 to 0.18 | 0.16 to 0.25 | 0.09 to 0.13 |
-| supply power with the logic (uW) | 127 | 99 | 164 |
+### Ds timer
 
-The d1 window at ss is 7.5 ns, not the plan's 8 ns: the window is Ds less the path from the clock
-edge to the out gates' opening (about 1.2 ns at ss), tn before d1 and the gap from d1's end to
-the sample, and a longer Ds would leave less margin to the 12 ns bound. The rows hold it at 7 ns.
+While done is low, the bias cell's reference current, mirrored 1:1 (MNd and MNm, 2u/2u),
+discharges the ramp node vt from vdd. The trip stage is an NMOS (MNt, 1u/1u) against a PMOS source
+that carries the same reference current (MNb, MPb, MPl), so it fires where MNt sinks about 11 uA.
+When trip rises, vt is at 0.37 V at tt. Two inverters square the edge. Ds is then the reset path, the ramp from vdd to
+the trip level, and the gate delays from the trip to the sampling edge. We hold it within its
+rows at the three locked corners and at the four crossings of the corner ranges as follows.
+
+- The ramp capacitance is a cap_cmim of about 35 fF (Ct, 4.8 um square) beside an NMOS gate of
+  about 85 fF (Cn, 2.6 um square), which stays in inversion over the whole ramp. The passives
+  corner moves a cap_cmim by 10 %, and no trip level on the devices can follow that when the
+  passives and the devices take opposite corners. The gate follows the devices instead (4 %,
+  through the oxide), so only about a third of the ramp moves with the passives.
+- MNt is biased near its zero-temperature-coefficient point, so the trip level holds from -20 to
+  85 C (vt at the trip 0.41 V at ss and at slow_hot). The first cut's weak PMOS load let it fall
+  from 0.59 to 0.52 V when hot, and Ds grew by 1.4 ns from ss to slow_hot.
+- The trip level still follows the NMOS threshold up from vss, so the ramp has less to fall at
+  slow corners. That cancels the bias cell's current, which is lowest there (10.3 uA into the
+  timer at ss, 11.6 uA at tt and 12.7 uA at ff, from its mirrors' channel-length modulation).
+- The ramp is longer at high vdd, by about 20 % from 1.08 to 1.32 V. The gate delays around it
+  are shortest there, so Ds keeps below 12 ns, but this sets the largest Ds (fast_slowpass).
+
+Cd, a 1u/1u gate on det, slows det's rise through the first inverter's threshold to about half a
+nanosecond, so that the step control sees the edge coming. MN1 is the stronger device of that
+inverter, so its threshold sits low and moves little with vdd. A mirror of 1u/0.3u devices, whose
+channel-length modulation gives more current at the fast and high-vdd corners, nearly doubled the
+margin at the corners, but it spread Ds by 10 % (one sigma) under mismatch (design failures, "A
+short-channel reference mirror spread Ds under mismatch"), so the mirror stays at 2u/2u.
+
+The phasegen bench at the seven corners (signoff sim on the schematics of commit 2f416ce; the
+four crossings through build/crossings/crossings.toml):
+
+| figure (row) | tt | ss | ff | slow_fastpass | fast_slowpass | fast_hot_lowvdd | slow_hot |
+|---|---|---|---|---|---|---|---|
+| Ds (8 to 12 ns) | 10.73 | 10.77 | 11.14 | 10.35 | 11.62 | 9.94 | 10.79 |
+| d1 window (>= 7 ns) | 8.66 | 7.81 | 9.49 | 7.51 | 9.90 | 7.74 | 7.47 |
+| smallest non-overlap (>= 0.3 ns) | 0.40 | 0.49 | 0.34 | 0.44 | 0.37 | 0.45 | 0.59 |
+| glitches (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| slowest 10-90 % edge (ns) | 0.52 | 0.75 | 0.39 | 0.75 | 0.39 | 0.52 | 0.79 |
+| phase generator and logic power (<= 400 uW at tt) | 139 uW | 109 uW | 177 uW | 109 uW | 178 uW | 119 uW | 110 uW |
 
 Inside the running loop (sndr bench at tt, commit 48649ab, the 128 recorded periods) Ds moves
 from sample to sample between 10.45 and 10.59 ns, the d1 window is at least 8.37 ns and the

@@ -472,5 +472,30 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   threshold cancels the capacitor's spread when both move the same way; against each other the
   two spreads add. The held-value miss comes where the track gates are slowest and the capacitors
   smallest; the shares were not separated.
-- Fix: open (signoff/pending, row crossings): a trip that follows the ramp capacitor as well as
-  the devices.
+- Fix: for Ds and the d1 window, a ramp capacitance that follows the devices and a trip level that
+  holds over temperature (the note "The Ds timer followed the passives and the temperature"
+  below). The held-value miss stays open (signoff/pending, row crossings).
+
+## The Ds timer followed the passives and the temperature
+- Seen: the Ds timer alone (pgtimer and the bias cell, done from a square wave, ramp and trip
+  time from done falling; ngspice by hand on ac62eb4's cells): 8.81 ns at tt, 6.73 ns at
+  slow_fastpass, 7.98 ns at ss and 9.09 ns at slow_hot. The passives corner alone moved it by
+  19 % and temperature by 14 %, where the slow corners leave about 11 % either way once the gate
+  delays that Ds and the d1 window carry are counted.
+- Cause: the ramp capacitance was a cap_cmim alone, which moves 10 % with the passives whatever
+  the devices do; and the trip stage, a short NMOS against a weak PMOS load, sat in weak inversion,
+  so its trip level fell when hot and the ramp had further to go.
+- Fix: two thirds of the ramp capacitance is an NMOS gate (Cn), and MNt is a 1u/1u NMOS against
+  the reference current mirrored into a PMOS source, near its zero-temperature-coefficient bias.
+  The timer alone then moves by 4 % with the passives and by -3 % with temperature, and the
+  phasegen bench meets every row at the seven corners (doc/crossings.md).
+
+## A short-channel reference mirror spread Ds under mismatch
+- Seen: with the timer's mirrors at 1u/0.3u, the phasegen bench met every row at the seven
+  corners with about twice the margin of the 2u/2u mirror (by hand, Ds 9.78 to 11.14 ns, d1
+  window at least 7.58 ns), but the timer alone at tt over 12 mismatch draws of the kit's models
+  (seeds 1 to 12) gave a ramp and trip time of 9.32 ns with a sigma of 10.4 %, against 2.5 % for
+  the first cut's timer.
+- Cause: a 0.3 um^2 mirror device has about 3.5 times the threshold spread of a 4 um^2 one, and
+  the ramp current follows the difference between the two.
+- Fix: the mirrors stay at 2u/2u. The corners then fit with about 0.4 ns to spare at each end.
