@@ -75,9 +75,24 @@ the gate delays around it longest at the slow corners, and these two set the end
 under the kit's mismatch models (tt, 12 seeds, by hand) spreads its ramp and trip time by 2.7 %
 (one sigma), against 2.5 % for the first cut.
 
-The whole loop at tt with this phase generator:
+The whole loop at tt with this phase generator ran to its end without a stop
+(`signoff sim signoff/emejit.toml sndr --corner tt`, commit 2f416ce, 1831 s, 302 time points a
+clock period):
 
-LOOP
+| row (limit) | figure | in the .ci/run of ac62eb4 |
+|---|---|---|
+| loop_ds_min (>= 8 ns) | 10.65 ns | 10.34 ns |
+| loop_ds_max (<= 12 ns) | 10.79 ns | 10.59 ns |
+| loop_nonoverlap (>= 0.3 ns) | 0.48 ns | 0.48 ns |
+| loop_d1_window (>= 7 ns) | 8.51 ns | 8.27 ns |
+| d1_residue (<= 2 %) | 2.12 %, missed | 2.09 %, missed |
+| sndr (>= 58 dB) | 83.6 dB | 79.2 dB |
+| power (<= 5 mW) | 4.20 mW | 4.19 mW |
+
+The d1 residue was open before this change (signoff/pending traces it to OTA1's input error at
+the end of the window), and the longer window did not move it. An offset mismatch sample built from that bench's deck with
+seed 12 (the kit's mismatch models, ngspice by hand) ran its 1.81 us without a stop as well. Its
+draws are not those of the sample 12 that stopped before, since the timer's devices changed.
 
 pm1, pm2 and switches do not include the phase generator and were not rerun. The held-value error
 at slow_fastpass (1.19 mV against 1 mV) stays open, and so do the whole-loop 0 dBFS runs.

@@ -166,10 +166,11 @@ least room below its 12 ns bound. The rows hold the window at 7 ns.
 
 While done is low, the bias cell's reference current, mirrored 1:1 (MNd and MNm, 2u/2u),
 discharges the ramp node vt from vdd. The trip stage is an NMOS (MNt, 1u/1u) against a PMOS source
-that carries the same reference current (MNb, MPb, MPl), so it fires where MNt sinks about 11 uA.
-When trip rises, vt is at 0.37 V at tt. Two inverters square the edge. Ds is then the reset path, the ramp from vdd to
-the trip level, and the gate delays from the trip to the sampling edge. We hold it within its
-rows at the three locked corners and at the four crossings of the corner ranges as follows.
+that carries the same reference current (MNb, MPb, MPl), so it fires where MNt sinks about 11 uA
+(vt is at 0.37 V at tt when trip rises). Two inverters square the edge. Ds is then the reset path,
+the ramp from vdd to the trip level, and the gate delays from the trip to the sampling edge. We
+hold it within its rows at the three locked corners and at the four crossings of the corner
+ranges as follows.
 
 - The ramp capacitance is a cap_cmim of about 35 fF (Ct, 4.8 um square) beside an NMOS gate of
   about 85 fF (Cn, 2.6 um square), which stays in inversion over the whole ramp. The passives
@@ -181,12 +182,14 @@ rows at the three locked corners and at the four crossings of the corner ranges 
   from 0.59 to 0.52 V when hot, and Ds grew by 1.4 ns from ss to slow_hot.
 - The trip level still follows the NMOS threshold up from vss, so the ramp has less to fall at
   slow corners. That cancels the bias cell's current, which is lowest there (10.3 uA into the
-  timer at ss, 11.6 uA at tt and 12.7 uA at ff, from its mirrors' channel-length modulation).
+  timer at ss, 11.6 uA at tt and 12.7 uA at ff, most likely from its mirrors' channel-length
+  modulation).
 - The ramp is longer at high vdd, by about 20 % from 1.08 to 1.32 V. The gate delays around it
   are shortest there, so Ds keeps below 12 ns, but this sets the largest Ds (fast_slowpass).
 
-Cd, a 1u/1u gate on det, slows det's rise through the first inverter's threshold to about half a
-nanosecond, so that the step control sees the edge coming. MN1 is the stronger device of that
+Cd, a 1u/1u gate on det, slows det's rise, so that the step control sees the edge coming: det
+takes 2.3 ns at tt and 1.9 ns at ss from 10 to 50 % of vdd, against about 1 ns in the first cut
+(timer alone, by hand). MN1 is the stronger device of that
 inverter, so its threshold sits low and moves little with vdd. A mirror of 1u/0.3u devices, whose
 channel-length modulation gives more current at the fast and high-vdd corners, nearly doubled the
 margin at the corners, but it spread Ds by 10 % (one sigma) under mismatch (design failures, "A
@@ -204,10 +207,15 @@ four crossings through build/crossings/crossings.toml):
 | slowest 10-90 % edge (ns) | 0.52 | 0.75 | 0.39 | 0.75 | 0.39 | 0.52 | 0.79 |
 | phase generator and logic power (<= 400 uW at tt) | 139 uW | 109 uW | 177 uW | 109 uW | 178 uW | 119 uW | 110 uW |
 
+Ds at tt (10.73 ns) sits where the two least margins, Ds at fast_slowpass and the d1 window at
+slow_hot, are about equal. Moving every corner 0.5 ns earlier would bring tt to about 10.2 ns but
+take the d1 window at slow_hot below 7 ns.
+
 Inside the running loop (sndr bench at tt, commit 48649ab, the 128 recorded periods) Ds moves
 from sample to sample between 10.45 and 10.59 ns, the d1 window is at least 8.37 ns and the
 smallest non-overlap is 0.47 ns (smp closing after trk opens). The spread of Ds follows the loop's
 activity, most likely through the bias cell's shared mirror gate. It acts as jitter on the
 sampling edge does, and its share of the in-band error is not measured yet. The same run leaves
 3.7 % of the held value on Co when d1 opens (worst dump; -2.4 % as a fit over all dumps), against
-the 2 % row.
+the 2 % row. With the rebuilt Ds timer (sndr bench at tt, commit 2f416ce) Ds moves between 10.65 and
+10.79 ns, the d1 window is at least 8.51 ns and the smallest non-overlap is 0.48 ns.
