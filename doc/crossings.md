@@ -90,9 +90,11 @@ clock period):
 | power (<= 5 mW) | 4.20 mW | 4.19 mW |
 
 The d1 residue was open before this change (signoff/pending traces it to OTA1's input error at
-the end of the window), and the longer window did not move it. An offset mismatch sample built from that bench's deck with
-seed 12 (the kit's mismatch models, ngspice by hand) ran its 1.81 us without a stop as well. Its
-draws are not those of the sample 12 that stopped before, since the timer's devices changed.
+the end of the window), and the longer window did not move it. Offset mismatch samples built from the offset bench's deck with
+seeds 12 and 25 (the kit's mismatch models, ngspice by hand) ran their 1.81 us without a stop as
+well, but seed 11 stopped at the trip (design failures, "A mismatch sample still stopped at the
+rebuilt Ds trip"). Their draws are not those of the samples that stopped before, since the
+timer's devices changed.
 
 pm1, pm2 and switches do not include the phase generator and were not rerun. The held-value error
 at slow_fastpass (1.19 mV against 1 mV) stays open, and so do the whole-loop 0 dBFS runs.

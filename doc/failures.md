@@ -480,15 +480,17 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Seen: the Ds timer alone (pgtimer and the bias cell, done from a square wave, ramp and trip
   time from done falling; ngspice by hand on ac62eb4's cells): 8.81 ns at tt, 6.73 ns at
   slow_fastpass, 7.98 ns at ss and 9.09 ns at slow_hot. The passives corner alone moved it by
-  19 % and temperature by 14 %, where the slow corners leave about 11 % either way once the gate
+  19 % and temperature by 14 %, where the slow corners leave about 10 % either way once the gate
   delays that Ds and the d1 window carry are counted.
 - Cause: the ramp capacitance was a cap_cmim alone, which moves 10 % with the passives whatever
-  the devices do; and the trip stage, a short NMOS against a weak PMOS load, sat in weak inversion,
-  so its trip level fell when hot and the ramp had further to go.
+  the devices do; and the trip stage, a short NMOS against a weak PMOS load, sat below its
+  zero-temperature-coefficient bias, so its trip level fell when hot (0.59 to 0.52 V at ss) and
+  the ramp had further to go.
 - Fix: two thirds of the ramp capacitance is an NMOS gate (Cn), and MNt is a 1u/1u NMOS against
   the reference current mirrored into a PMOS source, near its zero-temperature-coefficient bias.
   The timer alone then moves by 4 % with the passives and by -3 % with temperature, and the
-  phasegen bench meets every row at the seven corners (doc/crossings.md).
+  phasegen bench meets every row at the seven corners (Crossings of the corner ranges, runs on the
+  rebuilt Ds timer).
 
 ## A short-channel reference mirror spread Ds under mismatch
 - Seen: with the timer's mirrors at 1u/0.3u, the phasegen bench met every row at the seven
@@ -499,3 +501,20 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: a 0.3 um^2 mirror device has about 3.5 times the threshold spread of a 4 um^2 one, and
   the ramp current follows the difference between the two.
 - Fix: the mirrors stay at 2u/2u. The corners then fit with about 0.4 ns to spare at each end.
+
+## A mismatch sample still stopped at the rebuilt Ds trip (open)
+- Seen: offset mismatch samples built by hand from the offset bench's deck of 2f416ce (the kit's
+  mismatch models, ngspice on this machine): seeds 12 and 25 ran to their end, and seed 11
+  stopped with "Timestep too small ... trouble with node iref" at 1.26456 us, 9.56 ns after a
+  rising edge. The same deck with the timer's nodes saved shows vt falling at 0.09 V/ns with the
+  step at its 0.3 ns cap, det at 0.52 V and rising, and detb leaving vdd (0.24 V in the last
+  accepted step). trip had not moved yet. In the periods before, trip rose 9.93 ns after the edge.
+- Cause: not found. As in the first cut, the stop falls where the first inverter after det starts
+  to switch. The slower det did not stop detb from swinging within one or two steps, because MN1
+  (2u/0.13u) has a high gain at that point.
+- Fix: open (the offset rows in signoff/pending). Tried by hand: the same deck with MN1 at 0.5u/1u
+  passed the stop (to 1.27 us, where the debug run ended), and detb then falls over 0.6 to 0.8 ns.
+  It also delays the trip by 0.1 to 0.6 ns, most at the fast and hot corners (timer alone), which
+  would take Ds at fast_slowpass past 12 ns. The ramp must be re-sized with it and the corners and
+  the mismatch run made again before it goes in.
+
