@@ -1,26 +1,26 @@
 # int1: the first integrator, drawn by Magic in batch (make layout)
 
 # Sizes, from spice/int1.spice and the leaf schematics
-set pair_w      1.25   ;# finger width of the input pair (35u = 14 units of 2 fingers)
-set pair_l      1.0
+set pair_w      2.5    ;# finger width of the input pair (wi = 70u = 14 units of 2 fingers)
+set pair_l      0.5
 set pair_units  14     ;# units of 2 fingers per input device, half in each row
 set tail_w      5.0    ;# M9: 24 fingers
 set tail_nf     24
 set ref_w       5.0    ;# M10
 set nl_l        1.0    ;# NMOS length of M7 to M10
-set sink_w      3.75   ;# M7, M8: w7 = 120u in 32 fingers
+set sink_w      5.0    ;# M7, M8: w7 = 160u in 32 fingers
 set sink_nf     32
 set load_w      10.0   ;# M3, M4: 50u in 5 fingers
 set load_nf     5
-set cross_w     2.6    ;# Mxa, Mxb
+set cross_w     4.4    ;# Mxa, Mxb: wx = 4.4u
 set pl_l        0.5    ;# PMOS length
-set drive_w     7.5    ;# M5, M6: w5 = 240u in 32 fingers
+set drive_w     10.0   ;# M5, M6: w5 = 320u in 32 fingers
 set drive_nf    32
 set rcm_w       0.5    ;# Ra, Rb: 190u long, in segments
 set rcm_l       190.0
 set rcm_seg     8
-set rz_w        1.0    ;# Rz: lz = 3u
-set rz_l        3.0
+set rz_w        1.0    ;# Rz: lz = 2u
+set rz_l        2.0
 set cc_side     30.0   ;# Cc: wc = 30u
 set cs_side     16.0   ;# CMFB sense and switched capacitors
 set ct_side     11.5

@@ -26,12 +26,14 @@ xr1n vinn g1n vss rppd w=1u l=53.6u m=1 b=0
 xc1p g1p v1n cap_cmim w=77u l=77u m=1
 xc1n g1n v1p cap_cmim w=77u l=77u m=1
 
-* OTA1: 519 uA a side in stage 2 (w5 = 240u, w7 = 120u, in 32 fingers each), Cc = 1.35 pF (30u
-* square), Rz = 850 Ohm (3u). The int1 dump kicks the summing node by about 0.3 of the held value
-* and must settle within 2 % in a d1 window of about 6.2 ns. With 346 uA and Rz = 590 Ohm the
-* loop rang and left about -4 % on Co (design review F2); 1.5 times the stage-2 current raises
-* the output pole, and the lower zero damps the ring (benches dump and pm1).
-xota g1p g1n o1p o1n vcmfb ib vdd vss ota w5=240u w7=120u wc=30u lz=3u
+* OTA1: the int1 dump leaves on Co the OTA's input error at the end of d1, which is v1's slope
+* over OTA1's gain-bandwidth (about 1.2 ns x 2 mV/ns at ss with 140 MHz). The pair is 70u/0.5u
+* (the same 35 um^2 as OTA2's 35u/1u) for about 1.55 times the gm and GBW at the same Cc = 1.35 pF
+* (30u square), so the loop's common-mode margin, which falls with a smaller Cc, is kept.
+* wx = 4.4u restores the stage-1 gain that the short pair costs (its output conductance is higher).
+* Stage 2 at 692 uA a side (w5 = 320u, w7 = 160u, in 32 fingers) for the faster loop's output
+* pole, and Rz = 590 Ohm (2u), which keeps the track phase's loop gain under 0 dB at high frequency.
+xota g1p g1n o1p o1n vcmfb ib vdd vss ota w5=320u w7=160u wc=30u lz=2u wi=70u li=0.5u wx=4.4u
 
 * CMFB on the C1 net, reference vb (bias cell replica of OTA1's sinks)
 xcmfb v1p v1n vcm vb vcmfb p1 p1b p2 p2b vdd vss cmfb

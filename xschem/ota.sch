@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname w5=@w5 w7=@w7 wc=@wc lz=@lz"
-template="name=x1 w5=5u w7=2.5u wc=30u lz=2u"
+format="@name @pinlist @symname w5=@w5 w7=@w7 wc=@wc lz=@lz wi=@wi li=@li wx=@wx"
+template="name=x1 w5=5u w7=2.5u wc=30u lz=2u wi=35u li=1u wx=2.6u"
 }
 V {}
 S {}
@@ -18,10 +18,12 @@ Input type: at ss (1.08 V, -20 C) a PMOS pair needs a source near 0.6 + 0.55 = 1
 pair is NMOS; with NMOS at 1 um and the PMOS loads at 0.5 um every device keeps Vds >= Vdsat + 50 mV
 (headroom sweep, datasheet). Kit trap: sg13_lv_pmos wider than about 15 um in one device gives too
 little current in the model; every device here is a unit of at most 10 um, placed as separate instances.
-One schematic serves OTA1 and OTA2: stage 1 is the same (240 uA tail from ibias = 10 uA);
-w5 (M5/M6 unit width), w7 (M7/M8 unit width), wc (Cc side) and lz (Rz length) set the output
-stage: OTA1 w5=5u w7=2.5u (346 uA a side), OTA2 w5=10u w7=5u (692 uA a side, drives 8 pF).} -400 -1000 0 0 0.25 0.25 {}
-C {code_shown.sym} -400 -620 0 0 {name=s1 only_toplevel=false value=".param w5=160u w7=80u wc=30u lz=2u"}
+One schematic serves OTA1 and OTA2, both with a 240 uA tail from ibias = 10 uA.
+w5 (M5/M6 width), w7 (M7/M8 width), wc (Cc side) and lz (Rz length) set the output stage;
+wi and li (M1/M2) and wx (Mx) default to OTA2's pair, 35u/1u with 2.6u cross-coupled devices.
+OTA1 takes a shorter, wider pair (70u/0.5u) and wx = 4.4u for the int1 dump's settling
+(spice/int1.spice).} -400 -1000 0 0 0.25 0.25 {}
+C {code_shown.sym} -400 -620 0 0 {name=s1 only_toplevel=false value=".param w5=160u w7=80u wc=30u lz=2u wi=35u li=1u wx=2.6u"}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -440 0 0 {name=p3 lab=outp}
@@ -30,8 +32,8 @@ C {ipin.sym} -400 -380 0 0 {name=p5 lab=vcmfb}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -290 0 0 {name=p8 lab=vss}
-T {M1, M2: input pair, 35u/1u each in 7 fingers = 35 um^2 (offset sigma about 0.8 mV at 3.9 mV um); L = 1u for gm/gds; 111 uA each, gm 1.36 mS, 3.7 nV/rtHz input at 10 MHz} 0 -390 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -300 0 0 {name=M1_1 w=35u ng=7 l=1u}
+T {M1, M2: input pair, wi/li each in 7 fingers; 35 um^2 either way (offset sigma about 0.8 mV at 3.9 mV um). OTA2 35u/1u: 120 uA each, gm 1.36 mS. OTA1 70u/0.5u: gm about 1.5 times, so its GBW is about 1.55 times OTA2's stage 1 with the same Cc} 0 -390 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -300 0 0 {name=M1_1 w=wi ng=7 l=li}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 lab=ap}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=tail}
@@ -60,7 +62,7 @@ C {lab_pin.sym} 500 -330 0 1 {name=l33 lab=ap}
 C {lab_pin.sym} 460 -300 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 500 -270 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 500 -300 0 1 {name=l36 lab=vss}
-C {nfet.sym} 640 -300 0 0 {name=M2_1 w=35u ng=7 l=1u}
+C {nfet.sym} 640 -300 0 0 {name=M2_1 w=wi ng=7 l=li}
 C {lab_pin.sym} 660 -330 0 1 {name=l37 lab=an}
 C {lab_pin.sym} 620 -300 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 660 -270 0 1 {name=l39 lab=tail}
@@ -192,7 +194,7 @@ C {lab_pin.sym} 2020 -130 0 1 {name=l161 lab=ibias}
 C {lab_pin.sym} 1980 -100 0 0 {name=l162 lab=ibias}
 C {lab_pin.sym} 2020 -70 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 2020 -100 0 1 {name=l164 lab=vss}
-T {M3, M4: stage-1 loads, 50u/0.5u each in 5 fingers; about 2.2 uA/um so Vsg = 0.52 V at tt (0.62 V at ss) leaves the input pair 0.2 V of Vds at ss. Mx: cross-coupled, 2.6u/0.5u, cancels about 80 % of the output conductance: 49 -> 63 dB} 0 10 0 0 0.2 0.2 {}
+T {M3, M4: stage-1 loads, 50u/0.5u each in 5 fingers; about 2.2 uA/um so Vsg = 0.52 V at tt (0.62 V at ss) leaves the input pair 0.2 V of Vds at ss. Mx: cross-coupled, wx/0.5u, cancels most of the stage-1 output conductance: 2.6u with the 1u pair (49 -> 63 dB), 4.4u with OTA1's 0.5u pair, whose own output conductance is higher} 0 10 0 0 0.2 0.2 {}
 C {pfet.sym} 0 100 0 0 {name=M3_1 w=50u ng=5 l=0.5u}
 C {lab_pin.sym} 20 70 0 1 {name=l165 lab=ap}
 C {lab_pin.sym} -20 100 0 0 {name=l166 lab=cmg}
@@ -235,12 +237,12 @@ C {lab_pin.sym} 820 70 0 1 {name=l201 lab=an}
 C {lab_pin.sym} 780 100 0 0 {name=l202 lab=cmg}
 C {lab_pin.sym} 820 130 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 820 100 0 1 {name=l204 lab=vdd}
-C {pfet.sym} 960 100 0 0 {name=Mxa w=2.6u l=0.5u}
+C {pfet.sym} 960 100 0 0 {name=Mxa w=wx l=0.5u}
 C {lab_pin.sym} 980 70 0 1 {name=l205 lab=ap}
 C {lab_pin.sym} 940 100 0 0 {name=l206 lab=an}
 C {lab_pin.sym} 980 130 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 980 100 0 1 {name=l208 lab=vdd}
-C {pfet.sym} 1040 100 0 0 {name=Mxb w=2.6u l=0.5u}
+C {pfet.sym} 1040 100 0 0 {name=Mxb w=wx l=0.5u}
 C {lab_pin.sym} 1060 70 0 1 {name=l209 lab=an}
 C {lab_pin.sym} 1020 100 0 0 {name=l210 lab=ap}
 C {lab_pin.sym} 1060 130 0 1 {name=l211 lab=vdd}

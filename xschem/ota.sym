@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname w5=@w5 w7=@w7 wc=@wc lz=@lz"
-template="name=x1 w5=5u w7=2.5u wc=30u lz=2u"
+format="@name @pinlist @symname w5=@w5 w7=@w7 wc=@wc lz=@lz wi=@wi li=@li wx=@wx"
+template="name=x1 w5=5u w7=2.5u wc=30u lz=2u wi=35u li=1u wx=2.6u"
 }
 V {}
 S {}
@@ -27,7 +27,7 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=ibias dir=inout}
 B 5 -42.5 -82.5 -37.5 -77.5 {name=vdd dir=inout}
 B 5 -42.5 77.5 -37.5 82.5 {name=vss dir=inout}
 T {@name} 20 -60 0 0 0.2 0.2 {}
-T {ota w5=@w5 w7=@w7 wc=@wc lz=@lz} -60 65 0 0 0.12 0.12 {}
+T {ota w5=@w5 w7=@w7 wc=@wc lz=@lz wi=@wi li=@li wx=@wx} -60 65 0 0 0.12 0.12 {}
 T {+} -55 -38 0 0 0.15 0.15 {}
 T {-} -55 22 0 0 0.15 0.15 {}
 T {vcmfb} -30 -95 0 0 0.1 0.1 {}
