@@ -16,9 +16,9 @@
 * convergence: 1 Gohm from every node to ground, nothing in the band
 .option rshunt=1e9
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
-Vrs vrs 0 {vdd}
+Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iib vrs ib 10u
 Ivb vrs vb 10u
 XMr vb vb 0 0 sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -70,8 +70,10 @@ op
 let vbv = v(vb)
 alter vhold dc = vbv
 
-* settle the CMFB, then hold it there
-tran 0.25n 2u 0
+* Settle the CMFB, then hold it there. The transient starts from zero with the supplies ramped
+* over 20 ns (uic), as pm1's does: started from the .op, it stopped within its first
+* picoseconds at tt on the extracted int1 with OTA1's 70u/0.5u pair.
+tran 0.25n 2u 0 uic
 let ocm = v(o1p)/2+v(o1n)/2
 meas tran vcmfb_tr avg v(xint1.vcmfb) from=1.9u to=1.95u
 meas tran ocm_tr avg ocm from=1.9u to=1.95u
