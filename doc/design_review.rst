@@ -73,7 +73,7 @@ them; where none is named, the README's results table gives it.
    * - R10
      - Offset budget without margin (14.4 mV at 3 sigma)
      - medium
-     - OTA1 input pair 35 um^2 each (NMOS, L = 1u), design 3 sigma <= 11 mV
+     - OTA1 input pair 35 um^2 each (NMOS, 70u/0.5u), design 3 sigma <= 11 mV
      - ``offset`` bench over 30 mismatch samples
    * - R11
      - OTA2 power short for 150 MHz into 9 to 10 pF
@@ -119,7 +119,9 @@ them; where none is named, the README's results table gives it.
      - high
      - Boosted d1 gates and OTA1's stage 2 at 1.5 times the current (its output pole up, its zero
        lower); the residue printed at every corner. In the whole loop at ss the booster never
-       started until the d1 drivers' complement was made to fall with d1 (design failures)
+       started until the d1 drivers' complement was made to fall with d1 (design failures). What
+       was then left followed v1's slope over OTA1's gain-bandwidth, so OTA1's pair became
+       70u/0.5u (about 1.55 times the gm at the same Cc) with stage 2 at 692 uA (design notes)
      - ``dump`` bench rows dump_residue_block, dump_residue_block_large (int1 alone); ``sndr``
        bench row d1_residue (whole loop, max 2 %), open while its worst single dump exceeds it
    * - F3

@@ -21,8 +21,8 @@ specification's 0.5 Vppd), about 1 Vppd at full scale.
 - C2 = 2 pF per side; Cf = a2*C2 = 4 pF per side per bank; R2 = T*k1/(k2*C2) = 10 kOhm (rppd).
 - vcm = 0.6 V (from the bench) at every corner; bench reference current iref = 10 uA, sourced by the
   bench from vdd into the bias block's iref pin.
-- Power budget at tt (limit 5 mW at 1.2 V): OTA1 with CMFB 1.7 mW (its stage 2 carries 1.5 times
-  the first cut's current, for the int1 dump's settling), OTA2 with CMFB 2.6 mW, bias 0.1 mW, phase
+- Power budget at tt (limit 5 mW at 1.2 V): OTA1 with CMFB 2.1 mW (its stage 2 carries twice
+  the first cut's current, for the int1 dump's residue), OTA2 with CMFB 2.6 mW, bias 0.1 mW, phase
   generator and logic 0.4 mW, gate boosters 0.05 mW.
 
 ## Polarity (fully differential)
@@ -83,6 +83,75 @@ resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just 
   Cf per side per bank sharing one bottom-plate node and one bottom-plate switch (smp), separate top
   gates for Co and Cf (trk), output gates (out).
 - emejit top (spice/emejit.spice): vinp vinn voutp voutn vcm iref clk rst_n vdd vss.
+
+## OTA1 and the int1 dump
+
+When d1 opens, Co's top plates still sit on OTA1's summing nodes, so Co keeps whatever input
+error OTA1 has at that instant. While R1 integrates the input, v1 ramps at up to about 2 mV/ns,
+and a Miller OTA needs an input error of that slope over its gain-bandwidth (in rad/s) to supply
+the current of Cc. A least-squares fit over the 128 recorded dumps of the sndr run at ss (the
+clean-clone run of ac62eb4) shows that this is nearly all of the residue:
+
+    left on Co = -1.21 ns x (v1's slope at the end of d1) + 0.29 % x held value
+
+with 5 uV rms left over (1.11 ns and 0.06 % at tt, 1.06 ns and 0.06 % at ff; the fit was made by
+hand from each run's phases.dat and sndr.dat). The second term is
+the dump's own settling, which the 7.5 ns window at ss already finishes. The first term scales
+with 1/GBW: 1.21 ns is 1/(2 pi x 132 MHz), against 140 MHz read from OTA1's gain at 5 MHz in
+pm1 at ss (a copy of the pm1 deck that also prints that gain). The worst single dump scales
+with it, so the 2 % row needs 1.26 times the GBW at ss
+(about 176 MHz) and the 1.6 % aim 1.57 times (about 220 MHz).
+
+The budget behind the sizes, at ss:
+
+| quantity | before | needed | built |
+|---|---|---|---|
+| OTA1 GBW (gain at 5 MHz x 5 MHz, pm1) | 140 MHz | 176 MHz (2 %), 220 MHz (1.6 %) | 215 MHz |
+| feedback factor during d1, C1/(C1 + Co + summing node) | 0.68 | | 0.68 |
+| loop crossover in the dump phase (pm1 ugf_mhz_dump) | 96 MHz | about 0.68 x GBW | 137 MHz |
+| stage-2 current a side | 519 uA | output pole above twice the crossover | 692 uA |
+
+We raised gm1 rather than cutting Cc. A smaller Cc moves the common-mode loop as well: with Cc at
+0.86 pF (wc = 24u) and the stage 2 of 692 uA, the pm1 deck (copies with OTA1's line changed,
+not committed) gave 200 MHz but a common-mode margin of
+51.5 degrees at ss in the track phase, and a longer Rz that restored it let the track phase's
+loop gain cross 0 dB again near 400 MHz (design failures, "A smaller OTA1 Miller capacitor cost
+the common-mode margin"). OTA1's pair is 70u/0.5u instead of 35u/1u, the same 35 um^2 for the
+offset budget, which gives about 1.55 times the gm at the same 240 uA tail. The short pair's
+output conductance cost 7.7 dB of stage-1 gain, so the cross-coupled PMOS grow from 2.6u to
+4.4u. Stage 2 runs at 692 uA a side (w5 = 320u, w7 = 160u, the density of the first OTA1),
+which keeps the dump phase's margin near 69 degrees at ff (65 degrees with 519 uA), and Rz falls
+to 590 Ohm (lz = 2u) so the track phase's loop gain stays under 0 dB above its first crossover.
+OTA2 keeps the cell's defaults (35u/1u, 2.6u).
+
+pm1 on the new OTA1 (`signoff sim signoff/emejit.toml pm1 --corner C`, commit 7dc065b):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg, lower of track and dump (row pm_int1, at least 60) | 71.6 | 69.6 | 68.9 |
+| phase margin, track and dump | 73.8, 71.6 | 69.6, 75.1 | 77.2, 68.9 |
+| loop crossover in the dump phase (MHz) | 145.6 | 136.6 | 148.4 |
+| common-mode margin, cm_pm_deg (no row) | 67.7 | 69.9 | 67.3 |
+| dc_gain_db | 64.6 | 64.2 | 65.6 |
+
+Before the change the same bench gave 79.3, 81.4 and 76.7 degrees, and common-mode margins of
+61.5, 64.4 and 59.2 degrees.
+
+In the whole loop (`signoff sim signoff/emejit.toml sndr --corner C`, commit 7dc065b) the worst
+int1 dump leaves 1.76 % on Co at ss (2.51 % before), short of the 1.6 % aim, and the fit of
+v1's slope falls from 1.21 to 0.80 ns. At tt and ff ngspice stopped inside the Ds trip (design
+failures, "The whole loop stopped at the Ds trip at tt and ff with the new OTA1"). Over the
+periods recorded before the stops the worst dump left 1.13 % at tt and 1.15 % at ff, against
+1.76 % and 1.77 % over the same periods of the clean-clone run of ac62eb4; these two figures
+are hand evaluations of the stopped runs' files with the sndr bench's own residue code, not
+signoff figures.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| d1_residue_pct (row d1_residue, at most 2 %) | stopped (1.13 over 33 periods) | 1.76 | stopped (1.15 over 22 periods) |
+| slope term of the fit (ns), before and after | 1.11, 0.73 | 1.21, 0.80 | 1.06, 0.69 |
+| sndr_db, thd_db, sfdr_db | stopped | 88.7, -58.8, 40.9 | stopped |
+| power_mw | 4.68 by hand over 32 periods (4.19 before) | 3.37 | stopped |
 
 ## Noise budget
 

@@ -474,3 +474,58 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   smallest; the shares were not separated.
 - Fix: open (signoff/pending, row crossings): a trip that follows the ramp capacitor as well as
   the devices.
+
+## The int1 dump's residue followed v1's slope
+- Seen: the clean-clone run of ac62eb4 left 2.09, 2.51 and 1.78 % of the held value on Co at
+  the end of the worst int1 dump (sndr at tt, ss and ff), against the 2 % row d1_residue.
+- Cause: at the end of d1 Co's top plates sit on OTA1's summing nodes, so Co keeps OTA1's input
+  error. A fit over the 128 recorded dumps of that run at ss (by hand, from its phases.dat and
+  sndr.dat) gives -1.21 ns times v1's slope at that instant plus 0.29 % of the held value, with
+  5 uV rms left over. The error is the ramp that R1 drives through C1 over OTA1's gain-bandwidth
+  (140 MHz at ss), not unfinished settling.
+- Fix: OTA1's gm raised about 1.55 times at the same Cc (pair 70u/0.5u, cross-coupled PMOS 4.4u),
+  stage 2 at 692 uA a side and Rz at 590 Ohm (design notes, "OTA1 and the int1 dump"). A 1.8 us
+  copy of the sndr deck at ss (not committed) fits 0.80 ns instead of 1.21 ns on the same dumps.
+
+## A smaller OTA1 Miller capacitor cost the common-mode margin
+- Seen: copies of the pm1 deck at ss with OTA1's line changed (not committed): Cc from 1.35 to
+  0.86 pF (wc = 24u) raised OTA1's gain-bandwidth from 140 to 208 MHz, but the common-mode loop's
+  margin in the track phase fell from 64.4 to 53.0 degrees (51.5 with the stage 2 of 692 uA).
+  Rz at 5u gave 55.2 degrees, and the track phase's differential loop gain then crossed 0 dB
+  again near 420 MHz with 38 degrees of margin. More capacitance on vcmfb (0.94 pF) made the
+  common-mode margin worse (43.6 degrees).
+- Cause (most likely, not traced further): for the common mode, Cc couples the output to the stage-1 node, whose common-mode
+  impedance rises above the pole of the load gates behind Ra and Rb, so a smaller Cc lowers the
+  damping of the common-mode loop near its 12 to 14 MHz crossover.
+- Fix: the gain-bandwidth comes from a wider and shorter input pair at the same Cc, which left the
+  common-mode margin at 67 to 70 degrees (pm1, every corner).
+
+## Cross-coupled Miller capacitors slowed the int1 dump
+- Seen: 0.5 pF from each OTA1 output to the opposite stage-1 node, in series with 2 kOhm (ideal
+  elements in a copy of the decks, not committed), lowered the differential Miller capacitance
+  at low frequency only: 194 MHz of gain-bandwidth at ss with a common-mode margin of 69 degrees.
+  A 1.8 us copy of the sndr deck at ss then fitted 0.92 ns on v1's slope, but -1.13 % of the held
+  value (+0.29 % before) and worst single dumps of 5.6 to 6.4 %.
+- Cause: the pair of paths forms a pole-zero doublet below the loop's crossover, whose slow
+  component is still there at the end of the 7.5 ns window.
+- Fix: not kept; the pair's gm was raised instead.
+
+## The whole loop stopped at the Ds trip at tt and ff with the new OTA1
+- Seen: `signoff sim signoff/emejit.toml sndr` on commit 7dc065b (OTA1 resized for the int1
+  dump's residue): "Timestep too small ... trouble with node iref" at 3.46396 us at tt and
+  2.91454 us at ff, 9.2 and 9.5 ns after a rising edge, at the onset of the Ds trip. The run at ss
+  went to its end. The clean-clone run of ac62eb4 had run all three corners to their ends.
+- Cause: not found; it is the stop of the note "The whole loop stopped at the Ds trip", which
+  falls where a run's trajectory happens to bring a bad Newton iterate, and any change of the
+  circuit moves it. Whether the faster OTA1 makes it more likely is not known from two runs.
+- Fix: open, with the offset rows' stop: a trip stage whose transition ngspice resolves over
+  several steps. The whole loop must then be run again at tt and ff with this OTA1.
+
+## int1_gain stopped at its start at tt with the new OTA1
+- Seen: `signoff run signoff/int1.toml` on commit 7dc065b: the int1_gain bench at tt stopped
+  2.5 ps into its settling transient ("Timestep too small", node ib), on the extracted int1;
+  ss and ff ran (62.4 and 62.7 dB).
+- Cause: the same fragility as pm1's and the noise bench's starts from the .op (notes above):
+  not traced further.
+- Fix: the transient starts from zero with the supplies ramped over 20 ns (uic), as pm1's does.
+  The stopped deck, changed only so, gave 62.5 dB at tt (by hand, commit 7dc065b's extraction).

@@ -38,9 +38,9 @@ Mxb, and the drivers M5 and M6. Metal3 tracks at both sides of the rows join the
 are eight series segments each (23.75 um), Cc is one 30 um capacitor a side, Rz sits above Cc
 and reaches its top plate through TopMetal1.
 
-The input pair is cross-coupled over two rows. Each unit is two 1.25 um fingers round a shared
-drain, and each row holds seven units of each device, alternating, with the order reversed in
-the second row, so both devices have the same centroid in x and y. A dummy unit at each end of
+The input pair is cross-coupled over two rows. Each unit is two 2.5 um fingers (L = 0.5 um)
+round a shared drain, and each row holds seven units of each device, alternating, with the order
+reversed in the second row, so both devices have the same centroid in x and y. A dummy unit at each end of
 both rows has its gate, drain and sources on the tail, so it is off and LVS drops it.
 
 **C1** is sixteen units of 27.225 um (741 um^2, eight a side), in four columns A B B A of four
@@ -79,20 +79,21 @@ times eight must stay within 1 % of the C1 area.
 
 ## Results
 
-`signoff run signoff/int1.toml` on commit 0d026bc ended SIGNOFF PASS (2 min 32 s, 6 min 31 s
-of CPU). Its figures, and those of `make pex`, are below; the extracted netlist is capacitance
-only.
+`signoff run signoff/int1.toml -j 1` on commit 858853b ended SIGNOFF PASS, with OTA1's 70u/0.5u
+pair, 4.4u cross-coupled devices, 320u/160u stage 2 and 2u Rz drawn (design notes, "OTA1 and
+the int1 dump"). Its figures, and those of `make pex`, are below; the extracted netlist is
+capacitance only.
 
 | check | figure |
 |---|---|
 | DRC, the kit's KLayout deck (`make drc`) | 0 errors |
 | LVS against spice/int1.spice with its leaf cells (`make lvs`) | match, 104 devices and 25 ports |
-| area of the bounding box (int1.area_um2), 471 by 239 um | 112735 um^2 |
-| wiring capacitance (int1.wiring_fF, `make pex`) | 1559 fF |
-| wiring on the summing nodes g1p, g1n | 145, 123 fF |
-| wiring on the C1 nets v1p, v1n and the OTA outputs o1p, o1n | 126, 152, 63, 67 fF |
+| area of the bounding box (int1.area_um2), 467 by 245 um | 114513 um^2 |
+| wiring capacitance (int1.wiring_fF, `make pex`) | 1573 fF |
+| wiring on the summing nodes g1p, g1n | 138, 118 fF |
+| wiring on the C1 nets v1p, v1n and the OTA outputs o1p, o1n | 125, 151, 72, 76 fF |
 | wiring on the boosted lines d1ah, d1bh | 42, 50 fF |
-| wiring on vcmfb | 100 fF |
+| wiring on vcmfb | 112 fF |
 | the uncrossed-dump fault (tests/faults) | caught by LVS |
 
 The wiring of single nets is the sum of the capacitors on that net in the netlist of
@@ -106,13 +107,16 @@ run above at each corner (its folders under build/signoff/int1/spec/int1_gain).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| OTA1 DC gain in int1, track phase (row int1_ota_gain: at least 60 dB) | 65.7 | 64.6 | 65.9 |
-| integrator unity-gain frequency (MHz, 1/(2 pi R1 C1) by design) | 1.24 | 1.04 | 1.51 |
-| held .op against the settled transient (row int1_bias_settled: at most 10 mV) | 0.09 | 0.12 | 0.03 |
-| run time (s) | 107 | 107 | 136 |
+| OTA1 DC gain in int1, track phase (row int1_ota_gain: at least 60 dB) | 62.5 | 62.4 | 62.8 |
+| integrator unity-gain frequency (MHz, 1/(2 pi R1 C1) by design) | 1.25 | 1.04 | 1.52 |
+| held .op against the settled transient (row int1_bias_settled: at most 10 mV) | 0.05 | 0.01 | 0.01 |
+| run time (s) | 232 | 127 | 97 |
 
-The gain is about 1 dB above that of the first OTA1 stage 2 (64.6, 63.5 and 64.7 dB on
-commit aa59db7).
+The gain is about 2 to 3 dB below that of the 35u/1u pair with 2.6u cross-coupled devices
+(65.7, 64.6 and 65.9 dB on commit 0d026bc): the short pair's output conductance is higher, and
+the wider cross-coupled devices win back most of it. The settling transient now starts from
+zero with the supplies ramped (design failures, "int1_gain stopped at its start at tt with the
+new OTA1").
 
 ## The extracted int1 in the loop
 
@@ -120,7 +124,9 @@ These runs use the project's decks with int1's layout given to signoff in a conf
 differs from signoff/emejit.toml by that one cell (not committed), through `signoff sim CONFIG
 BENCH --corner C`. The pm1 and dump decks need the bias cell, so they cannot stand in the int1
 configuration, whose cells are all drawn or are int1's own. The figures below come from the
-layout of commit 0d026bc; the schematic's are from the same commit, without wire loads.
+layout of commit 0d026bc, with the earlier OTA1 (35u/1u pair, 240u/120u stage 2, 3u Rz), and
+have not been rerun with the present one; the schematic's are from the same commit, without
+wire loads.
 
 | figure | tt | ss | ff | schematic tt, ss, ff |
 |---|---|---|---|---|
