@@ -153,6 +153,21 @@ signoff figures.
 | sndr_db, thd_db, sfdr_db | stopped | 88.7, -58.8, 40.9 | stopped |
 | power_mw | 4.68 by hand over 32 periods (4.19 before) | 3.37 | stopped |
 
+The other rows that OTA1 reaches, from `signoff sim signoff/emejit.toml BENCH --corner C` on the
+same commit (before the change in parentheses, from the clean-clone run of ac62eb4):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| noise_uvrms (row noise, at most 120) | 94.5 (98.6) | 102.1 (106.1) | 87.9 (92.2) |
+| term_d1_uvrms (row noise_int1_dump, at most 60) | 45.8 (51.8) | 45.5 (52.1) | 43.9 (49.6) |
+| dump residue_pct, residue_large_pct (rows within 2 %) | -0.02, -0.06 (-0.24, -0.22) | -0.55, -0.44 (-0.46, -0.34) | 0.14, 0.08 (-0.29, -0.30) |
+| twotone sndr2_db (row twotone_sndr at ss, at least 58) | | 73.4 (71.9) | |
+| pm2 pm_deg, cm_pm_deg (OTA2, unchanged cell defaults) | 74.2, 75.2 | 83.5, 75.7 | 70.8, 76.9 |
+
+The output-gate and Co-to-Cf noise terms do not involve OTA1 and stay at 72.2 and 25.4 uVrms at
+ss. The switches bench holds ideal sources in place of the summing nodes, so it does not see
+OTA1 and was not run.
+
 ## Noise budget
 
 Input-referred, 0.1 to 2 MHz, limit 120 uVrms at every corner. The noise bench prints each term:
