@@ -515,9 +515,14 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   dump's residue): "Timestep too small ... trouble with node iref" at 3.46396 us at tt and
   2.91454 us at ff, 9.2 and 9.5 ns after a rising edge, at the onset of the Ds trip. The run at ss
   went to its end. The clean-clone run of ac62eb4 had run all three corners to their ends.
-- Cause: not found; it is the stop of the note "The whole loop stopped at the Ds trip", which
-  falls where a run's trajectory happens to bring a bad Newton iterate, and any change of the
-  circuit moves it. Whether the faster OTA1 makes it more likely is not known from two runs.
+  A copy of the tt deck with the fixture's trap line left out (gear, run by hand, not the
+  project's deck) stopped earlier, at 1.31396 us, 9.2 ns after an edge, naming xdut.bank.
+- Cause: not found; it is the stop of the note "The whole loop stopped at the Ds trip", where a
+  Newton iterate turns to NaN at the trip's onset. Three stops in four whole-loop runs of the
+  new OTA1, against none in the three of ac62eb4's clean-clone run, suggest that the new OTA1
+  makes it likelier. One suspect, not tested: the cross-coupled PMOS now cancel more of the
+  stage-1 conductance (4.4u against 2.6u), so an iterate far from the solution can see a
+  negative conductance there.
 - Fix: open, with the offset rows' stop: a trip stage whose transition ngspice resolves over
   several steps. The whole loop must then be run again at tt and ff with this OTA1.
 
