@@ -111,8 +111,11 @@ pex: $(INT1_GDS) netlist
 
 # Magic's netlist of int1 with its fingers merged into multi-finger devices (layout/pexmerge.py);
 # signoff/int1.toml signs off on this netlist and signoff/emejit.toml simulates it
-$(INT1_PEX): $(INT1_GDS) layout/pexmerge.py spice/int1.spice $(XSCHEM_NETLISTS)
-	$(SIGNOFF) extract $(INT1_CONFIG) int1
+# (signoff extract reads a copy of int1's configuration without the extracted key, which names
+# the file that this rule writes)
+$(INT1_PEX): $(INT1_GDS) layout/pexmerge.py spice/int1.spice $(XSCHEM_NETLISTS) $(INT1_CONFIG)
+	sed '/^extracted = /d' $(INT1_CONFIG) > build/layout/int1.magic.toml
+	$(SIGNOFF) extract build/layout/int1.magic.toml int1
 	python3 layout/pexmerge.py build/extracted/int1.spice $@
 
 # Not built yet: each exits non-zero naming its row in signoff/pending.
