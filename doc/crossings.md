@@ -75,26 +75,29 @@ the gate delays around it longest at the slow corners, and these two set the end
 under the kit's mismatch models (tt, 12 seeds, by hand) spreads its ramp and trip time by 2.7 %
 (one sigma), against 2.5 % for the first cut.
 
-The whole loop at tt with this phase generator ran to its end without a stop
-(`signoff sim signoff/emejit.toml sndr --corner tt`, commit 2f416ce, 1831 s, 302 time points a
-clock period):
+The whole loop with this phase generator ran to its end without a stop at tt and at ss
+(`signoff sim signoff/emejit.toml sndr --corner tt`, then `--corner ss`, commit 2f416ce; 1831 s
+and 1531 s, 302 and 285 time points a clock period):
 
-| row (limit) | figure | in the .ci/run of ac62eb4 |
-|---|---|---|
-| loop_ds_min (>= 8 ns) | 10.65 ns | 10.34 ns |
-| loop_ds_max (<= 12 ns) | 10.79 ns | 10.59 ns |
-| loop_nonoverlap (>= 0.3 ns) | 0.48 ns | 0.48 ns |
-| loop_d1_window (>= 7 ns) | 8.51 ns | 8.27 ns |
-| d1_residue (<= 2 %) | 2.12 %, missed | 2.09 %, missed |
-| sndr (>= 58 dB) | 83.6 dB | 79.2 dB |
-| power (<= 5 mW) | 4.20 mW | 4.19 mW |
+| row (limit) | tt | ss | tt, .ci/run of ac62eb4 | ss, .ci/run of ac62eb4 |
+|---|---|---|---|---|
+| loop_ds_min (>= 8 ns) | 10.65 ns | 10.73 ns | 10.34 ns | 10.40 ns |
+| loop_ds_max (<= 12 ns) | 10.79 ns | 10.88 ns | 10.59 ns | 10.58 ns |
+| loop_nonoverlap (>= 0.3 ns) | 0.48 ns | 0.63 ns | 0.48 ns | 0.62 ns |
+| loop_d1_window (>= 7 ns) | 8.51 ns | 7.88 ns | 8.27 ns | 7.48 ns |
+| d1_residue (<= 2 %) | 2.12 %, missed | 2.45 %, missed | 2.09 %, missed | 2.51 %, missed |
+| sndr (>= 58 dB) | 83.6 dB | 96.0 dB | 79.2 dB | 85.4 dB |
+| power (<= 5 mW at tt) | 4.20 mW | 3.04 mW | 4.19 mW | 3.03 mW |
 
 The d1 residue was open before this change (signoff/pending traces it to OTA1's input error at
-the end of the window), and the longer window did not move it. Offset mismatch samples built from the offset bench's deck with
-seeds 12 and 25 (the kit's mismatch models, ngspice by hand) ran their 1.81 us without a stop as
-well, but seed 11 stopped at the trip (design failures, "A mismatch sample still stopped at the
-rebuilt Ds trip"). Their draws are not those of the samples that stopped before, since the
-timer's devices changed.
+the end of the window), and the longer window barely moved it. The sndr figures rose by 4 and
+11 dB, but they sit where the transient's own tolerances limit them (signoff/pending,
+sndr-accuracy), so that rise is not read as the timer's doing.
+
+Offset mismatch samples built by hand from the offset bench's deck (the kit's mismatch models,
+ngspice on this machine) ran their 1.81 us without a stop for seeds 12, 20, 24 and 25, and seed 11
+stopped at the trip (design failures, "A mismatch sample still stopped at the rebuilt Ds trip").
+Their draws are not those of the samples that stopped before, since the timer's devices changed.
 
 pm1, pm2 and switches do not include the phase generator and were not rerun. The held-value error
 at slow_fastpass (1.19 mV against 1 mV) stays open, and so do the whole-loop 0 dBFS runs.
