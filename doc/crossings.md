@@ -95,7 +95,7 @@ the end of the window), and the longer window barely moved it. The sndr figures 
 sndr-accuracy), so that rise is not read as the timer's doing.
 
 Offset mismatch samples built by hand from the offset bench's deck (the kit's mismatch models,
-ngspice on this machine) ran their 1.81 us without a stop for seeds 12, 20, 24 and 25, and seed 11
+ngspice on this machine) ran their 1.81 us without a stop for seeds 12, 20, 24, 25, 26 and 27, and seed 11
 stopped at the trip (design failures, "A mismatch sample still stopped at the rebuilt Ds trip").
 Their draws are not those of the samples that stopped before, since the timer's devices changed.
 
