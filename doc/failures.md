@@ -504,10 +504,9 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 
 ## A mismatch sample still stopped at the rebuilt Ds trip (open)
 - Seen: offset mismatch samples built by hand from the offset bench's deck of 2f416ce (the kit's
-  mismatch models, ngspice on this machine): seeds 12, 20, 24, 25, 26 and 27 ran to their end, and
-  seed 11
-  stopped with "Timestep too small ... trouble with node iref" at 1.26456 us, 9.56 ns after a
-  rising edge. The same deck with the timer's nodes saved shows vt falling at 0.09 V/ns with the
+  mismatch models, ngspice on this machine): seeds 12, 20, 24, 25, 26 and 27 ran to their end,
+  and seed 11 stopped with "Timestep too small ... trouble with node iref" at 1.26456 us, 9.56 ns
+  after a rising edge. The same deck with the timer's nodes saved shows vt falling at 0.09 V/ns with the
   step at its 0.3 ns cap, det at 0.52 V and rising, and detb leaving vdd (0.24 V in the last
   accepted step). trip had not moved yet. In the periods before, trip rose 9.93 ns after the edge.
 - Cause: not found. As in the first cut, the stop falls where the first inverter after det starts
