@@ -62,9 +62,10 @@ them; where none is named, the README's results table gives it.
    * - R8
      - Transistor-delay Ds moves from 10 ns to 16 to 18 ns at ss
      - high
-     - Ds from the reference current charging a cap_cmim; d2 and out end at the next rising edge
-     - ``phasegen`` bench rows phase_ds, phase_nonoverlap, phase_d1_window, phase_glitches; the
-       same figures from the whole loop (F1)
+     - Ds from the reference current charging a ramp capacitor (a cap_cmim and an NMOS gate, so
+       that it follows the passives and the devices alike); d2 and out end at the next rising edge
+     - ``phasegen`` bench rows phase_ds, phase_nonoverlap, phase_d1_window, phase_glitches, also
+       at the four crossing corners (``make crossings``); the same figures from the whole loop (F1)
    * - R9
      - A flat extraction of int1 leaves pm1 no place to break the loop; Co drawn in int1 fails LVS
      - high
