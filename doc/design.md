@@ -145,6 +145,10 @@ periods recorded before the stops the worst dump left 1.13 % at tt and 1.15 % at
 1.76 % and 1.77 % over the same periods of the clean-clone run of ac62eb4; these two figures
 are hand evaluations of the stopped runs' files with the sndr bench's own residue code, not
 signoff figures.
+A copy of the ff deck with the fixture's trap line left out (gear, run by hand, not the
+project's deck) ran to its end: bench/sndr_post.py on its files gives a d1 residue of 1.14 %,
+sndr 82.9 dB, THD -56.1 dB, SFDR 54.0 dB and 6.12 mW (94.9 dB, -59.3 dB, 58.7 dB and 5.48 mW
+in the clean-clone run, with trap). The same copy at tt stopped at the Ds trip.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
