@@ -179,3 +179,17 @@ join, as pm1 does; without the R2 load both read 67.5 dB (copies of the deck, no
 So int1_gain reads OTA1's gain with its load, while in pm1 the injected voltage also drives
 R2's current and the ratio of o1 to g1 reads high. pm1's loop gain and margins are not
 affected, as the voltage and current injections together account for the load.
+
+## In the loop
+
+Every bench of signoff/emejit.toml simulates int1 from its extraction. Magic writes each finger
+as a device of its own (337 for int1), which made the whole-loop run far slower than the
+schematic's handful of multi-finger devices, so `make` passes Magic's netlist through
+`layout/pexmerge.py`. It joins the fingers that share model, width, length, gate, bulk and the
+two channel nets into one device with ng fingers, adds their junction areas and perimeters, and
+keeps every other line (wiring capacitors, resistor segments, MIM units) as Magic wrote it. The
+result, build/layout/int1.pex.spice (89 devices), is what signoff/int1.toml signs off on (its
+extracted key: the match against the schematic and at least half of Magic's capacitance) and
+what signoff/emejit.toml gives int1. pm1 at tt on the first layout read 78.3 degrees with the
+merged netlist and 77.2 with Magic's own (common-mode margin 57.8 and 57.2), in 61 s against
+205 s (`signoff sim ... pm1 --corner tt`, by hand, 2026-12-21).
