@@ -24,7 +24,8 @@ pm1 on the drawn int1 (74fc6ae): 71.5, 69.1 and 68.3 degrees, common-mode margin
 
 At ss the drawn int1 leaves 2.09 % against the 2 % row, where the same OTA1 on the schematic left
 1.76 %. The two runs differ in the drawn int1's wiring and in the rebuilt Ds timer (its d1 window
-at ss is 7.84 ns against 7.5), and their shares were not separated by a run. The fit of the
-residue to v1's slope (-1.07 % against -0.87 % before at ss as the least-squares part) says the
-slope term is still most of it, so more GBW at ss is what the row needs. The stage-2 current
+at ss is 7.84 ns against 7.5), and their shares were not separated by a run. The part of the
+residue in proportion to the held value (the bench's least-squares figure) is -1.07 % at ss
+against -0.99 % before, and the rest of the worst dump is the scatter from dump to dump that
+follows v1's slope, which attempt 1 cut at tt and ff but not enough at ss. The stage-2 current
 cannot grow much further: power at ff is already 6.1 mW, and at tt 4.66 of the 5 mW limit.
