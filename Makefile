@@ -15,6 +15,10 @@ CONFIG  := signoff/emejit.toml
 CELLS   := ota cmfb tgate gboost nswitch phasegen pginv pgnand2 pgnor2 pgdly pgdrv pgtimer bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_NETLIST    := build/rtl/emejit_ctrl.spice
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+INT1_GDS   := build/layout/int1.gds
+INT1_CONFIG := signoff/int1.toml
+INT1_PEX   := build/layout/int1.pex.spice
 
 .PHONY: netlist sim mc test accuracy crossings plots layout drc lvs pex model sjnr datasheet clean
 
@@ -84,10 +88,6 @@ plots:
 
 # The first integrator's layout: Magic draws it from layout/int1.tcl, then the rppd
 # resistors get the EXTBlock layer that Magic leaves out of its GDS.
-MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-INT1_GDS   := build/layout/int1.gds
-INT1_CONFIG := signoff/int1.toml
-INT1_PEX   := build/layout/int1.pex.spice
 
 layout: $(INT1_GDS)
 
