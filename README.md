@@ -19,7 +19,8 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
                          int2 VG <── Cf dump d2 (a2 = 2, right after its sample)
 
     clk, rst_n ──> emejit_ctrl (bank toggle, integrator reset; sg13g2 cells)
-                   └─> phasegen (small gate cells; Ds from iref discharging a cap_cmim;
+                   └─> phasegen (small gate cells; Ds from iref discharging a cap_cmim
+                                 and an NMOS gate;
                                  smp, trk, out, d2, d1 and the CMFB clocks)
     iref ──> bias (OTA, CMFB and phase-generator currents)
 

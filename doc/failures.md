@@ -116,7 +116,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   3 us without a stall (ngspice on the samples' own decks), and the phasegen bench gives the same
   windows.
 
-## Offset mismatch samples stop at the Ds timer's trip (open)
+## Offset mismatch samples stop at the Ds timer's trip
 - Seen: `.ci/run` on a clean clone of 31a6822: sample 9 of 30 stopped with "Timestep too
   small ... trouble with node iref" at 3.96 us. After a 1 pF reference capacitor was added to the
   bias cell (`.ci/run` of 10bf0b3), sample 9 ran but samples 19, 26 and 27 stopped the same way,
@@ -134,12 +134,11 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   sample 27 at 5.86 us (samples 1, 2, 3, 5 and 19 ran through); method = trap and vntol = 1e-5
   passed its first stop (runs to 1.2 us only). So some mismatch draws make that trip hard for
   ngspice in every cycle; no simulator option tried removes it.
-- Cause: not found yet. Newton fails there at every step size, which points at the trip
-  inverter's devices (a model discontinuity at that bias in those draws) rather than the step.
-- Fix: the next step: the Ds timer's trip stage (a faster regenerative comparator in place of
-  the slow ramp through an inverter, which the leaner phase generator for CI time replaces
-  anyway), then the whole mismatch run again. The 1 pF reference capacitor stays as a filter of
-  the reference input. The offset row stays open in signoff/pending.
+- Cause: found later (note "The Newton iterate that stopped the loop diverged in switching
+  latches"): a Newton iteration diverged within one long step until the device model returned
+  NaN, and ngspice retried every shorter step from that iterate.
+- Fix: the 0.2 ns step cap and the breakpoints of that note. The 1 pF reference capacitor stays
+  as a filter of the reference input.
 
 ## signoff run looked for the logic's schematic where signoff sim did not
 - Seen: `.ci/run` on a clean clone: "schematic of emejit_ctrl: there is no file
@@ -439,9 +438,8 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   12,703 with trap, 17,648 with gear at vntol = 1e-7 and abstol = 1e-13; sndr at tt: 59,431 with
   trap, 1766 s) with the same figures (sndr at ss 64.8 dB with trap, 64.4 dB with gear at those
   tolerances, before the driver change below).
-- Open: the offset rows stay in signoff/pending until the stop is removed; next step: find the
-  device model that returns NaN (a deck that stops within a minute, offset sample 12 of the
-  mismatch run, is at hand), or a trip stage whose transition ngspice resolves over several steps.
+- Closed: the note "The Newton iterate that stopped the loop diverged in switching latches" below
+  (the 0.2 ns step cap and the breakpoints).
 
 ## The int1 dump's gate booster never started at ss in the whole loop
 - Seen: sndr at ss (the deck of the corners step with method = trap, run by hand): 64.8 dB in
@@ -472,8 +470,9 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   threshold cancels the capacitor's spread when both move the same way; against each other the
   two spreads add. The held-value miss comes where the track gates are slowest and the capacitors
   smallest; the shares were not separated.
-- Fix: open (signoff/pending, row crossings): a trip that follows the ramp capacitor as well as
-  the devices.
+- Fix: the rebuilt Ds timer (note "The Ds timer followed the passives and the temperature"): Ds
+  9.94 to 11.62 ns and a d1 window of at least 7.47 ns at the seven corners. The held-value miss
+  stays open (signoff/pending, row crossings).
 
 ## The Newton iterate that stopped the loop diverged in switching latches
 - Seen: offset mismatch samples 12 and 25 (64d9f49) stopped at 314.27 ns and 1.46 us, and, with
@@ -535,7 +534,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   the ramp current follows the difference between the two.
 - Fix: the mirrors stay at 2u/2u. The corners then fit with about 0.4 ns to spare at each end.
 
-## A mismatch sample still stopped at the rebuilt Ds trip (open)
+## A mismatch sample still stopped at the rebuilt Ds trip
 - Seen: offset mismatch samples built by hand from the offset bench's deck of 2f416ce (the kit's
   mismatch models, ngspice on this machine): seeds 12, 20, 24, 25, 26 and 27 ran to their end,
   and seed 11 stopped with "Timestep too small ... trouble with node iref" at 1.26456 us, 9.56 ns
@@ -545,11 +544,12 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: not found. As in the first cut, the stop falls where the first inverter after det starts
   to switch. The slower det did not stop detb from swinging within one or two steps, because MN1
   (2u/0.13u) has a high gain at that point.
-- Fix: open (the offset rows in signoff/pending). Tried by hand: the same deck with MN1 at 0.5u/1u
-  passed the stop (to 1.27 us, where the debug run ended), and detb then falls over 0.6 to 0.8 ns.
-  It also delays the trip by 0.1 to 0.6 ns, most at the fast and hot corners (timer alone), which
-  would take Ds at fast_slowpass past 12 ns. The ramp must be re-sized with it and the corners and
-  the mismatch run made again before it goes in.
+- Tried by hand: the same deck with MN1 at 0.5u/1u passed the stop (to 1.27 us, where the debug
+  run ended), and detb then falls over 0.6 to 0.8 ns. It also delays the trip by 0.1 to 0.6 ns,
+  most at the fast and hot corners (timer alone), which would take Ds at fast_slowpass past 12 ns,
+  so it was not kept.
+- Fix: the 0.2 ns step cap and the breakpoints (note "The Newton iterate that stopped the loop
+  diverged in switching latches"): the mismatch run of 74fc6ae ran all 30 samples to their ends.
 
 
 ## The int1 dump's residue followed v1's slope
@@ -600,8 +600,9 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   makes it likelier. One suspect, not tested: the cross-coupled PMOS now cancel more of the
   stage-1 conductance (4.4u against 2.6u), so an iterate far from the solution can see a
   negative conductance there.
-- Fix: open, with the offset rows' stop: a trip stage whose transition ngspice resolves over
-  several steps. The whole loop must then be run again at tt and ff with this OTA1.
+- Fix: the 0.2 ns step cap and the breakpoints (note "The Newton iterate that stopped the loop
+  diverged in switching latches"). With them and the rebuilt Ds timer, sndr with this OTA1 ran to
+  its end at tt, ss and ff (`signoff sim signoff/emejit.toml sndr --corner tt,ss,ff`, 74fc6ae).
 
 ## int1_gain stopped at its start at tt with the new OTA1
 - Seen: `signoff run signoff/int1.toml` on commit 7dc065b: the int1_gain bench at tt stopped
