@@ -13,7 +13,7 @@ Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 .save v(voutp) v(voutn)
 * The step is capped at 0.2 ns: in a longer step that holds a whole latch transition (the Ds
 * trip and the edges after it) Newton could diverge until the device model returned NaN, and
-* ngspice could not step on from there (design failures; 2 of 14 mismatch samples at 0.3 ns).
+* ngspice could not step on from there (design failures; 2 of 30 mismatch samples stopped at 0.3 ns).
 .control
 set wr_singlescale
 set wr_vecnames

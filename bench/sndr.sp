@@ -17,7 +17,7 @@ Vinn vsn 0 sin({vcm} {-apk} {fin} 0 0 0)
 + v(xdut.xsmp.bap) v(xdut.xsmp.ban) v(xdut.xsmp.bbp) v(xdut.xsmp.bbn)
 * The step is capped at 0.2 ns: in a longer step that holds a whole latch transition (the Ds
 * trip and the edges after it) Newton could diverge until the device model returned NaN, and
-* ngspice could not step on from there (design failures; 2 of 14 mismatch samples at 0.3 ns).
+* ngspice could not step on from there (design failures; 2 of 30 mismatch samples stopped at 0.3 ns).
 .control
 set wr_singlescale
 set wr_vecnames
