@@ -32,70 +32,73 @@ its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
 ## Results
 
 Every figure below is printed by the `signoff run` of `.ci/run` on a clean clone of commit
-ac62eb4 (2026-12-21, empty HOME; every bench at every corner its row names), unless the row
-says otherwise. All come from the schematics: the first integrator is drawn and signed off alone
-(below), but the whole loop still simulates its schematic (signoff/pending, int1-extracted). A
-row marked open is in `signoff/pending` with its reason. Figures at a corner that a row does not
-judge are in parentheses.
+8a238c3 (2026-12-21, 20:50 to 21:35, empty HOME; every bench at every corner its row names),
+unless the row says otherwise. The first integrator is simulated from its extraction (its drawn
+layout, capacitance only, with Magic's fingers merged into multi-finger devices by
+`layout/pexmerge.py`) in every bench; every other block is simulated from its schematic with
+estimated wire loads. A row marked open is in `signoff/pending` with its reason. Figures at a
+corner that a row does not judge are in parentheses.
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
-| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 79.2 dB | 85.4 dB | 94.9 dB | sndr | met on the schematic; extracted int1 open |
-| sndr_typical (>= 58 dB at tt) and stretch (62 dB at tt) | 79.2 dB | | | sndr | met on the schematic |
-| power (<= 5 mW at tt) | 4.19 mW | (3.03 mW) | (5.48 mW) | sndr | met |
-| full-band THD / SFDR (printed) | -54.6 / 49.1 dB | -58.1 / 41.7 dB | -59.3 / 58.7 dB | sndr | no row |
-| twotone_sndr: two tones in band, IM3 in band (>= 58 dB, project's own) | | 71.9 dB (IM3 -72.5 dBc) | | twotone | met at ss; tt and ff open (twotone-corners) |
-| v1 / v2 swing, differential pp at -6 dBFS | 0.68 / 0.57 V | 0.54 / 0.44 V | 0.81 / 0.73 V | sndr | |
-| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 98.6 uVrms | 106.1 uVrms | 92.2 uVrms | noise | met |
-| noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 51.8 / 65.6 / 20.1 | 52.1 / 72.2 / 25.4 | 49.6 / 60.3 / 15.5 | noise | output gate and Co-Cf open at ss |
-| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted) | 79.3 deg | 81.4 deg | 76.7 deg | pm1 | met on the schematic |
+| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 93.7 dB | 80.5 dB | 107.7 dB | sndr | met |
+| sndr_typical (>= 58 dB at tt) and stretch (62 dB at tt) | 93.7 dB | | | sndr | met |
+| power (<= 5 mW at tt) | 4.66 mW | (3.35 mW) | (6.12 mW) | sndr | met |
+| full-band THD / SFDR (printed) | -63.1 / 47.7 dB | -55.9 / 43.0 dB | -58.3 / 55.3 dB | sndr | no row |
+| twotone_sndr: two tones in band, IM3 in band (>= 58 dB, project's own) | | 69.5 dB (IM3 -68.6 dBc) | | twotone | met at ss; tt and ff open (twotone-corners) |
+| v1 / v2 swing, differential pp at -6 dBFS | 0.63 / 0.56 V | 0.48 / 0.43 V | 0.75 / 0.72 V | sndr | |
+| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 94.7 uVrms | 102.0 uVrms | 88.3 uVrms | noise | met |
+| noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 45.5 / 65.6 / 20.2 | 44.5 / 72.3 / 25.5 | 44.1 / 60.3 / 15.6 | noise | output gate and Co-Cf open at ss |
+| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted int1) | 71.5 deg | 69.1 deg | 68.3 deg | pm1 | met |
 | pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 74.2 deg | 83.5 deg | 70.8 deg | pm2 | met |
-| common-mode loop margin, int1 / int2 (printed) | 61.5 / 75.2 deg | 64.4 / 75.7 deg | 59.2 / 76.9 deg | pm1, pm2 | no row; cm-margin-ff open |
-| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | 28 samples run: mean 0.10 mV, sigma 2.50 mV, -7.41 to +7.60 mV; samples 12 and 25 stop in ngspice | | | offset | open: a sample that stops fails the row |
-| offset_settled: drift of the held output over its averaging window (<= 0.5 mV) | at most 0.18 mV over the 28 that run | | | offset | open (the same two samples) |
-| d1_residue: worst single int1 dump, left on Co (<= 2 %, project's own) | 2.09 % | 2.51 % | 1.78 % | sndr | open at tt and ss |
-| dump residue, int1 alone, held value small / large (within -2 to +2 %) | -0.24 / -0.22 % | -0.46 / -0.34 % | -0.29 / -0.30 % | dump | met |
-| Ds in the loop (8 to 12 ns), smallest non-overlap (>= 0.3 ns), d1 window (>= 7 ns) | 10.34 to 10.59 / 0.48 / 8.27 ns | 10.40 to 10.58 / 0.62 / 7.48 ns | 10.79 to 10.87 / 0.41 / 9.11 ns | sndr | met |
-| phasegen bench: Ds / non-overlap / d1 window / power with the logic | 10.49 / 0.40 / 8.41 ns / 130 uW | 10.43 / 0.49 / 7.47 ns / 100 uW | 10.80 / 0.34 / 9.16 ns / 168 uW | phasegen | met (400 uW at tt) |
-| switch time constants d1 / trk / d2 (<= 1.6 / 2.0 / 5.0 ns) | 0.51 / 0.62 / 1.51 ns | 0.76 / 0.91 / 4.42 ns | 0.39 / 0.51 / 0.95 ns | switches | met |
-| held-value error (<= 1 mV), largest gate-oxide voltage (<= 1.65 V) | 0.89 mV, 1.43 V | 0.79 mV, 1.34 V | 0.71 mV, 1.50 V | switches | met |
+| common-mode loop margin, int1 / int2 (printed) | 63.6 / 75.2 deg | 65.5 / 75.7 deg | 63.0 / 76.9 deg | pm1, pm2 | no row |
+| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | -7.13 to +7.96 mV (all 30 ran) | | | offset | met |
+| offset_settled: drift of the held output over its averaging window (<= 0.5 mV) | at most 0.076 mV | | | offset | met |
+| d1_residue: worst single int1 dump, left on Co (<= 2 %, project's own) | 1.35 % | 2.09 % | 1.15 % | sndr | open at ss (three attempts) |
+| dump residue, int1 alone, held value small / large (within -2 to +2 %) | -0.19 / -0.25 % | -1.12 / -0.93 % | 0.15 / 0.07 % | dump | met |
+| Ds in the loop (8 to 12 ns), smallest non-overlap (>= 0.3 ns), d1 window (>= 7 ns) | 10.73 to 10.82 / 0.48 / 8.69 ns | 10.73 to 10.87 / 0.62 / 7.84 ns | 11.13 to 11.19 / 0.42 / 9.51 ns | sndr | met |
+| phasegen bench: Ds / non-overlap / d1 window / power with the logic | 10.73 / 0.40 / 8.66 ns / 139 uW | 10.77 / 0.49 / 7.81 ns / 109 uW | 11.14 / 0.34 / 9.49 ns / 177 uW | phasegen | met (400 uW at tt) |
+| switch time constants d1 / trk / d2 (<= 1.6 / 2.0 / 5.0 ns) | 0.53 / 0.62 / 1.51 ns | 0.75 / 0.91 / 4.42 ns | 0.39 / 0.51 / 0.95 ns | switches | met |
+| held-value error (<= 1 mV), largest gate-oxide voltage (<= 1.65 V) | 0.87 mV, 1.43 V | 0.76 mV, 1.34 V | 0.72 mV, 1.50 V | switches | met |
 | jitter_advantage (>= 12 dB), model_sndr_error (<= 2 dB) | not built | | | model | open |
 | logic rows (bench, reset, setup and hold slack, route) | not built | | | ctrl_bench, ctrl_flow | open |
 
 int1 alone (`signoff run signoff/int1.toml` in the same `.ci/run`): SIGNOFF PASS, DRC 0 errors with
-the kit's rules, LVS match, capacitance-only extraction, area 112,730 um^2, OTA1's open-loop gain
-65.7, 64.6 and 65.9 dB at tt, ss and ff (bench int1_gain). The layout is drawn by layout/int1.tcl (doc/int1-layout.md):
+the kit's rules, LVS match, capacitance-only extraction signed off on the merged netlist, area
+114,510 um^2, OTA1's open-loop gain 62.6, 62.5 and 62.8 dB at tt, ss and ff (bench int1_gain). The layout is
+drawn by layout/int1.tcl (doc/int1-layout.md):
 
 ![int1 layout](doc/int1-layout.png)
 
 How the figures came about, and what is not yet shown:
 
-- The whole-loop decks integrate with method = trap. ngspice still stops now and then inside
-  the Ds timer's trip, where a Newton iterate turns to NaN (design failures, "The whole loop
-  stopped at the Ds trip"): in this run, offset samples 12 and 25 of 30, so the offset rows are
-  not judged; the figures of the 28 that ran come from their post scripts.
-- The sndr figure at tt is close to what the transient's tolerances resolve (R4, F3): the
-  tighter-tolerance rerun (`make accuracy`) has not finished on this circuit (sndr-accuracy).
-  The crossing corners (`make crossings`, doc/crossings.md) were run for the short benches:
-  Ds 12.74 ns at fast devices with slow passives, a 6.27 ns d1 window and a 1.19 mV held-value
-  error at slow devices with fast passives miss their rows there (listed); the whole loop at
-  0 dBFS was not run.
-- The gate boosters of the d1 and track lines now start at ss in the whole loop: before the
-  drivers were resized, the sndr deck at ss (run by hand) gave THD -28 dB and a 27.7 % dump
-  residue (design failures,
-  "The int1 dump's gate booster never started at ss in the whole loop").
-- Run times in that `.ci/run` (`run_seconds`, one thread a run; the machine also ran the
-  crossing benches and a tighter-tolerance sndr deck during part of it): sndr 1767, 1599 and
-  1797 s at tt, ss and ff, the two-tone run 1251 s, an offset sample 323 to 418 s, 285 to 315
-  time points a clock period; signoff's spec check 3429 s; the whole `.ci/run` 3618 s of wall
-  time and 294.6 CPU-minutes, against the 20 minutes and about 160 CPU-minutes of its budget
-  (ci-time, open).
+- OTA1 was resized for the int1 dump's residue (a 70u/0.5u input pair, stage 2 at 692 uA a side;
+  design notes, "OTA1 and the int1 dump"); the residue at ss is still 2.09 % against 2 %, with
+  three attempts recorded in doc/attempts/. The Ds timer was rebuilt so that Ds and the d1 window
+  hold at the crossing corners too (doc/crossings.md).
+- The whole-loop decks cap the step at 0.2 ns and the bench fixture puts breakpoints through the
+  Ds trip window, because ngspice stopped when a Newton iteration diverged across a latch's whole
+  transition in one step and the device model returned NaN (design failures, "The Newton iterate
+  that stopped the loop diverged in switching latches"). All 30 offset samples and every sndr run
+  of this `.ci/run` ran to their ends.
+- The sndr figures move by several dB between circuits that differ little (79.2 dB at tt in the
+  previous clean-clone run, 75.7 dB with the drawn int1 alone, 93.7 dB here), close to what the
+  transient's tolerances resolve: the tighter-tolerance rerun (`make accuracy`) has not been run
+  on this circuit (sndr-accuracy). The two-tone row, whose in-band products are the circuit's own
+  distortion, is the steadier figure.
+- The crossing corners (`make crossings`, doc/crossings.md): every phase row holds at the four
+  crossings with the rebuilt timer; the held-value error at slow devices with fast passives
+  (1.19 mV, the switches of ac62eb4) and the whole loop at 0 dBFS are open (crossings).
+- Run times in that `.ci/run` (`run_seconds`, one thread a run): sndr 1467, 1412 and 1508 s at
+  tt, ss and ff (392 to 428 time points a clock period), the two-tone run 1083 s, an
+  offset sample 197 to 234 s; the whole `.ci/run` 2682 s of wall time and 225.2 CPU-minutes,
+  against the 20 minutes and about 160 CPU-minutes of its budget (ci-time, open).
 
 ![held output spectrum at tt](doc/sndr-spectrum.png)
 ![switch Ron against signal](doc/switch-ron.png)
 
 The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run` (clean
-clone of ac62eb4).
+clone of 8a238c3).
 
 ## Set-up
 
