@@ -142,13 +142,15 @@ them; where none is named, the README's results table gives it.
    * - F5
      - CI takes 91 minutes: 87 % in the 30 offset samples, 280 to 300 time points a period
      - high
-     - A phase generator of small cells, CMFB clocks on edges that already cost points, a 36-period
-       offset bench that prints its own settling; the time points a period did not fall (design
-       failures), so the time budget is open. The whole-loop decks integrate with trap, which
-       takes fewer time points; with either method ngspice stops at the Ds trip in a few of the
-       34 whole-loop runs (a Newton iterate turns to NaN), which leaves the offset rows open
-     - ``.ci/run`` time; ``offset`` bench row offset_settled; each bench's run_seconds and
-       points_per_period; open: ``ci-time``, ``emejit:spec:offset``
+     - A phase generator of small cells, CMFB clocks on edges that already cost points, a 24-period
+       offset bench that prints its own settling; the whole-loop decks integrate with trap. The
+       time points a period did not fall (design failures), so the time budget is open. ngspice
+       stopped at the Ds trip in a few whole-loop runs (a Newton iteration diverged within one
+       step until the device model returned NaN); the step cap of 0.2 ns and breakpoints through
+       the trip window removed it in the .ci/run of 8a238c3 (all 30 offset samples ran), at the
+       cost of more time points
+     - ``.ci/run`` time; ``offset`` bench rows offset and offset_settled; each bench's run_seconds
+       and points_per_period; open: ``ci-time``
    * - F6
      - Transmission gates near threshold at ss: d1, track and d2 time constants 3.0, 4.5, 7.5 ns
      - high
