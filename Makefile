@@ -105,7 +105,7 @@ drc: $(INT1_GDS)
 lvs: $(INT1_GDS) netlist
 	$(SIGNOFF) run $(INT1_CONFIG) --only lvs
 
-# Capacitance-only extraction: int1.wiring_fF, and the netlist that the loop simulates
+# Capacitance-only extraction: int1.wiring_fF, judged on the merged netlist below
 pex: $(INT1_GDS) netlist
 	$(SIGNOFF) run $(INT1_CONFIG) --only pex -v
 

@@ -34,7 +34,7 @@ def joined_lines(path):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "Xx" and fields[5] in MOS:
@@ -51,7 +51,6 @@ def merge(lines):
             key = (model, params["w"], params["l"], gate, bulk, pair)
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(key)
             groups[key].append((name, params))
         else:
