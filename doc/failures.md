@@ -612,3 +612,17 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   not traced further.
 - Fix: the transient starts from zero with the supplies ramped over 20 ns (uic), as pm1's does.
   The stopped deck, changed only so, gave 62.5 dB at tt (by hand, commit 7dc065b's extraction).
+
+## The clean clone had no merged int1 netlist
+- Seen: `make netlist layout build/layout/int1.pex.spice` in a fresh worktree stopped with
+  "extracted of int1: there is no file build/layout/int1.pex.spice"; after that was mended (83beaa8),
+  the `.ci/run` of 214cd4c on a clean clone (2026-12-21) ended `signoff run signoff/int1.toml` in
+  SIGNOFF FAIL with the same message for pex and int1_gain. In the working tree the file was there
+  from an earlier run, so the checks by hand had passed.
+- Cause: two slips in the Makefile. The rule's `signoff extract` read signoff/int1.toml, whose
+  extracted key names the file that the rule writes, and refused to run without it; and the test
+  target named $(INT1_PEX) before the variable was set further down, so make read it as empty and
+  never built the file.
+- Fix: the rule extracts through a copy of int1's configuration without the extracted key
+  (build/layout/int1.magic.toml, 83beaa8), and the int1 layout names are set at the top of the
+  Makefile (8a238c3). The clean-clone `.ci/run` of 8a238c3 built the file and signed int1 off.
