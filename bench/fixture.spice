@@ -44,16 +44,10 @@ Rsn vsn vinn {rsrc}
 
 Xdut vinp vinn voutp voutn vcm iref clk rst_n vdd 0 emejit
 
-* next stage: 0.5 pF per side (18.2 um square cap_cmim), reset to vcm from 2 ns to 6 ns after
-* each rising edge, while no bank drives vout, and read just before the next rising edge
-XCLp voutp 0 cap_cmim w=18.2u l=18.2u
-XCLn voutn 0 cap_cmim w=18.2u l=18.2u
-
-* reset switch: a transmission gate of kit devices, driven by the bench with 100 ps edges.
-* At ss its time constant with 0.5 pF is about 0.3 ns, so 4 ns leaves no trace of the last sample.
-Vrl rl 0 pulse(0 {vdd} {tclk0+2n} 100p 100p {4n-100p} {tper})
+* next stage (bench/nextstage.spice): reset to vcm from 2 ns to 6 ns after each rising edge,
+* while no bank drives vout, and read just before the next rising edge
+.include bench/nextstage.spice
+.param vrh=1.5           $ level of the next stage's boosted reset clock
+Vrh rh 0 pulse(0 {vrh} {tclk0+2n} 100p 100p {4n-100p} {tper})
 Vrlb rlb 0 pulse({vdd} 0 {tclk0+2n} 100p 100p {4n-100p} {tper})
-XMrnp voutp rl vcm 0 sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMrpp voutp rlb vcm vbd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMrnn voutn rl vcm 0 sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMrpn voutn rlb vcm vbd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+Xload voutp voutn vcm rh rlb vbd 0 nextstage
