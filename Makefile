@@ -1,6 +1,6 @@
 # emejit: the commands of the specification.
 #   make netlist            leaf cells (xschem) and the logic (Yosys) into build/
-#   make sim CORNER=tt      the sndr bench through signoff sim (tt, ss or ff)
+#   make sim CORNER=tt      the sndr bench through signoff sim (tt, ss or ff); BENCH=pm1 for another bench
 #   make mc                 the offset bench over its 30 mismatch samples
 #   make test               pytest, then the sign-off runs of int1 and of the whole emejit
 #   make accuracy           sndr at CORNER with the project's tolerances and ten times tighter (outside CI)
@@ -8,6 +8,7 @@
 #   make layout             int1 drawn by Magic into build/layout/int1.gds
 #   make drc lvs pex        int1's checks through signoff/int1.toml
 CORNER ?= tt
+BENCH  ?= sndr
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
 export PDK := ihp-sg13g2
 SIGNOFF ?= signoff
@@ -20,9 +21,19 @@ INT1_GDS   := build/layout/int1.gds
 INT1_CONFIG := signoff/int1.toml
 INT1_PEX   := build/layout/int1.pex.spice
 
-.PHONY: netlist sim mc test accuracy crossings plots layout drc lvs pex model sjnr datasheet clean
+.PHONY: netlist prereq sim mc test accuracy crossings plots layout drc lvs pex model sjnr datasheet clean
 
 netlist: $(XSCHEM_NETLISTS) $(CTRL_NETLIST)
+
+# Everything that signoff/emejit.toml names, and the packages that the post scripts import:
+# every target that simulates depends on it, so that it runs on a fresh clone.
+PYDEPS := build/pydeps.stamp
+prereq: netlist $(INT1_GDS) $(INT1_PEX) $(PYDEPS)
+
+$(PYDEPS): requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # xschem needs ~/.xschem to exist in a fresh HOME; undo in memory lets many runs start at once.
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
@@ -49,15 +60,15 @@ $(CTRL_NETLIST): rtl/emejit_ctrl.sv rtl/json2spice.py
 	python3 rtl/json2spice.py $(@D)/emejit_ctrl.json emejit_ctrl \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
-sim: netlist
-	$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER)
+sim: prereq
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-mc: netlist
+mc: prereq
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
 
 # The README's test command: the measurement code's tests, then the sign-off runs of int1 and emejit.
 # SIGNOFF OPEN exits 0 (all that fails is listed in signoff/pending, printed after it).
-test: netlist layout $(INT1_PEX)
+test: prereq
 	python3 -m pytest -q tests
 	$(SIGNOFF) run $(INT1_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
@@ -65,26 +76,27 @@ test: netlist layout $(INT1_PEX)
 	@cat signoff/pending
 
 # Design review R4: the two sndr runs side by side, each in its own run folder.
-accuracy: netlist
+accuracy: prereq
 	python3 bench/variants.py accuracy
 	$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) > build/accuracy/sndr.$(CORNER).log 2>&1 & \
 	$(SIGNOFF) sim build/accuracy/accuracy.toml sndr --corner $(CORNER) > build/accuracy/tight.$(CORNER).log 2>&1; \
 	wait $$!; grep -h "^sndr $(CORNER):" build/accuracy/sndr.$(CORNER).log build/accuracy/tight.$(CORNER).log
 
 # Crossings of the corner ranges, and the whole loop at full scale (design review P5).
-CROSS_CORNERS := slow_fastpass fast_slowpass fast_hot_lowvdd slow_hot
-CROSS_BENCHES := pm1 pm2 switches phasegen
-# A bench's corners run one after another: a run empties its bench's folder.
-crossings: netlist
+CROSS_CORNERS := slow_fastpass,fast_slowpass,fast_hot_lowvdd,slow_hot
+CROSS_BENCHES := pm1 pm2 switches phasegen dump noise
+# One run folder a bench (a run empties its folder); int1_gain is in int1's own configuration.
+crossings: prereq
 	python3 bench/variants.py crossings
-	{ for b in $(CROSS_BENCHES); do echo $$b $(CROSS_CORNERS); done; echo fullscale ss ff; } | \
-	  xargs -P 5 -L 1 sh -c 'b=$$0; for c in "$$@"; do \
-	    $(SIGNOFF) sim build/crossings/crossings.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; done'
+	{ for b in $(CROSS_BENCHES); do echo crossings $$b $(CROSS_CORNERS); done; \
+	  echo int1_crossings int1_gain $(CROSS_CORNERS); echo crossings fullscale ss,ff; } | \
+	  xargs -P 4 -L 1 sh -c '$(SIGNOFF) sim build/crossings/$$0.toml $$1 --corner $$2 --out build/crossings/$$1 \
+	    > build/crossings/$$1.log 2>&1'
 	grep -h "^row\|^[a-z0-9]* [a-z_]*:" build/crossings/*.log
 
 # The PNG plots of doc/, from the run folders that signoff sim or signoff run left in build/signoff.
 plots:
-	python3 doc/plots.py build/signoff
+	PYTHONPATH=bench python3 doc/plots.py build/signoff
 
 # The first integrator's layout: Magic draws it from layout/int1.tcl, then the rppd
 # resistors get the EXTBlock layer that Magic leaves out of its GDS.

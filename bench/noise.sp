@@ -9,7 +9,7 @@ emejit noise bench: input-referred noise, 0.1 to 2 MHz, switches frozen
 * The d1 and hold runs give the noise voltages that the dumps and the output gate leave on Co, Cf
 * and the load (integrated over all frequencies: the sampled variance, wideband OTA noise folded
 * in); bench/noise_post.py refers each sampled term to the input through the loop's transfer for
-* its injection point (model/loop.py), with the capacitances and resistances printed by this run.
+* its injection point (bench/loop.py), with the capacitances and resistances printed by this run.
 * Bias (R7): as in bench/pm1.sp, a transient with the CMFB clocks running settles each CMFB; an
 * inductor (a DC short, open in the band) then holds its node at the settled value for the frozen
 * .op and .noise runs, and the bench prints how far each .op's vcmfb and output common mode lie from

@@ -2,7 +2,7 @@
 
 Continuous part: the track-phase .noise run's input-referred density, integrated over the band.
 Sampled parts (each white from period to period, referred to the input by the loop's transfer for
-its injection point, model/loop.py, with the capacitances printed by the run):
+its injection point, bench/loop.py, with the capacitances printed by the run):
   d1      the noise voltage left across Co when its dump into int1 ends (switches, OTA1 wideband
           noise folded in: the .noise output across Co integrated from 0.1 MHz up)       -> q1
   d2      the same on Cf at the end of its dump into int2                                -> q2
@@ -15,15 +15,12 @@ its injection point, model/loop.py, with the capacitances printed by the run):
 """
 import os
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import loop  # noqa: E402
-import measure  # noqa: E402
-import samples  # noqa: E402
+import loop
+import measure
+import samples
 
 K = 1.380649e-23
 F1, F2 = 0.1e6, 2e6

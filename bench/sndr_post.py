@@ -6,14 +6,12 @@ power: mean over those 128 periods of the power drawn from vdd, plus the referen
 source's (its own bench supply)."""
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import measure  # noqa: E402
-import samples  # noqa: E402
-import timing  # noqa: E402
+import measure
+import samples
+import timing
 
 FIRST_EDGE, N, SIG, BAND = 36, 128, 7, 12
 

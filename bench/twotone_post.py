@@ -1,10 +1,7 @@
 """twotone bench post-processing: in-band SNDR of two tones and their third-order products."""
-import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import measure  # noqa: E402
-import samples  # noqa: E402
+import measure
+import samples
 
 FIRST_EDGE, N, TONES, PRODUCTS, BAND = 36, 128, (5, 7), (3, 9), 12
 

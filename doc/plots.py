@@ -11,11 +11,10 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import measure  # noqa: E402
+import measure
 
 USES = ("trk", "smp", "out", "d1", "d2", "reset", "cmfb")   # columns of ron.txt after the signal
 

@@ -1,14 +1,11 @@
 """Tests of the measurement code against cases with known answers (specification, section 5)."""
 import os
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import measure  # noqa: E402
+import measure
 
 K_BOLTZMANN = 1.380649e-23
 
@@ -84,7 +81,7 @@ def test_noise_integration_of_a_resistor_gives_4ktr(tmp_path):
 
 
 # The loop model that refers sampled noise to the input (model/loop.py): two cases with known answers.
-import loop  # noqa: E402
+import loop
 
 
 def test_output_error_is_referred_by_the_held_gain():

@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
-sys.path.insert(0, str(BENCH))
-import offset_post  # noqa: E402
+import offset_post
 
 
 def test_drift_known_answer_in_both_orders():

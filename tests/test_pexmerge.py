@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "pexmerge.py"
-sys.path.insert(0, str(SCRIPT.parent))
-import pexmerge  # noqa: E402
+import pexmerge
 
 FINGERS = """* a pair of fingers, the second drawn mirrored, and one lone device
 .subckt cell a b g vss

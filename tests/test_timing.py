@@ -1,12 +1,9 @@
 """Tests of the whole-loop timing figures (bench/timing.py) on phase lines with known edges."""
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import timing  # noqa: E402
+import timing
 
 VDD, T, EDGE = 1.2, 50e-9, 0.1e-9
 

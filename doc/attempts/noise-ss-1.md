@@ -29,7 +29,7 @@ the resistances it refers with.
 The output gate leaves kT/CL·Co/(Co+CL) on the held output, and the charge it takes from Co goes
 on into int1. Referred to the input through the in-band gain T/(R1·Co), the term's power goes as
 kT·(Co+CL)^3/(CL·Co^3·k2^2), so the only handle inside the loop's coefficients is Co against the
-fixed 0.5 pF load. The loop model (model/loop.py) predicted a fall of 4.7 % at 6 pF and 7.1 % at
+fixed 0.5 pF load. The loop model (bench/loop.py) predicted a fall of 4.7 % at 6 pF and 7.1 % at
 8 pF. The Co to Cf term goes as 1/sqrt(Co) when Cf grows with it.
 
 ## Figures
