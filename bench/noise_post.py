@@ -38,6 +38,25 @@ def variance(name):
     return measure.integrate_psd(f, v ** 2, F1, f[-1])
 
 
+def sampled_terms(kt, co, cf, cl, variances):
+    """Each sampled term as (differential variance, {injection point: gain}) for bench/loop.py.
+    The d1, d2 and out variances are the frozen runs'; the others are kT/C of both sides."""
+    return {
+        "d1": (variances["d1"], {"q1": co}),
+        "d2": (variances["d2"], {"q2": cf}),
+        "out": (variances["out"], {"e_out": 1.0, "q1": -cl}),
+        "reset": (2 * kt / cl, {"e_co": cl / co}),
+        "co_cf": (2 * kt * co * cf / (co + cf), {"e_co": 1 / co, "e_cf": -1 / cf}),
+        "common": (2 * kt / (co + cf), {"e_co": 1.0, "e_cf": 1.0}),
+    }
+
+
+def total_noise(terms):
+    """Quadrature sum of the terms, less the common sampling term, which the loop shapes to
+    second order because the output and both feedback paths share it."""
+    return np.sqrt(sum(v ** 2 for k, v in terms.items() if k != "common"))
+
+
 def main():
     run = samples.run_dir()
     fig = printed((run / "run.log").read_text())
@@ -49,17 +68,10 @@ def main():
 
     f, inoise = samples.load("noise_track.dat")
     terms = {"ct": measure.rms_in_band(f, inoise, F1, F2)}
-    sampled = {
-        "d1": (variance("noise_d1.dat"), {"q1": co}),
-        "d2": (variance("noise_d2.dat"), {"q2": cf}),
-        "out": (variance("noise_out.dat"), {"e_out": 1.0, "q1": -cl}),
-        "reset": (2 * kt / cl, {"e_co": cl / co}),
-        "co_cf": (2 * kt * co * cf / (co + cf), {"e_co": 1 / co, "e_cf": -1 / cf}),
-        "common": (2 * kt / (co + cf), {"e_co": 1.0, "e_cf": 1.0}),
-    }
-    for name, (var, gains) in sampled.items():
+    variances = {name: variance(f"noise_{name}.dat") for name in ("d1", "d2", "out")}
+    for name, (var, gains) in sampled_terms(kt, co, cf, cl, variances).items():
         terms[name] = np.sqrt(var * lp.inband_input_referred(gains, F1, F2))
-    total = np.sqrt(sum(v ** 2 for k, v in terms.items() if k != "common"))
+    total = total_noise(terms)
 
     # the lone rppd: its noise density against 4kTR
     fr, vr = samples.load("noise_rppd.dat")

@@ -20,16 +20,24 @@ def drift(y):
     return y[half:].mean() - y[:half].mean()
 
 
+def figures(zero, step):
+    """Gain, input-referred offset and the larger drift of the two windows, from the held samples
+    at zero input and at the VSTEP input."""
+    gain = (step.mean() - zero.mean()) / VSTEP
+    return {
+        "offset_mv": 1e3 * zero.mean() / gain,
+        "gain": gain,
+        "vout_zero_mv": 1e3 * zero.mean(),
+        "offset_drift_mv": 1e3 * max(abs(drift(zero)), abs(drift(step))) / abs(gain),
+    }
+
+
 def main():
     t, vout = samples.load("offset.dat")
     zero = samples.held(t, vout, *ZERO)
     step = samples.held(t, vout, *STEP)
-    gain = (step.mean() - zero.mean()) / VSTEP
     samples.report({
-        "offset_mv": 1e3 * zero.mean() / gain,
-        "gain": gain,
-        "vout_zero_mv": 1e3 * zero.mean(),
-        "offset_drift_mv": 1e3 * max(abs(drift(zero)), abs(drift(step))) / gain,
+        **figures(zero, step),
         "points_per_period": np.count_nonzero(t > t[-1] - 20 * samples.TPER) / 20,
     })
 

@@ -32,3 +32,22 @@ def test_missing_run_file_fails(tmp_path):
     for script in ("offset_post.py", "sndr_post.py"):
         done = subprocess.run([sys.executable, str(BENCH / script)], env=env, capture_output=True)
         assert done.returncode != 0
+
+
+def test_offset_and_gain_known_answer():
+    # held output 3 mV at zero input and 28 mV at the 50 mV step: gain 0.5, offset 6 mV at the input
+    fig = offset_post.figures(np.full(4, 3e-3), np.full(4, 28e-3))
+    assert fig["gain"] == pytest.approx(0.5)
+    assert fig["offset_mv"] == pytest.approx(6.0)
+    fig = offset_post.figures(np.full(4, -3e-3), np.full(4, 22e-3))
+    assert fig["offset_mv"] == pytest.approx(-6.0)
+
+
+def test_larger_drift_of_the_two_windows_in_either_order():
+    still = np.full(4, 10e-3)
+    small = np.array([-0.05e-3, -0.05e-3, 0.05e-3, 0.05e-3])
+    large = np.array([-0.15e-3, -0.15e-3, 0.15e-3, 0.15e-3])
+    # gain 0.5 either way: the drift is 0.3 mV at the output, 0.6 mV at the input
+    assert offset_post.figures(still + small, 35e-3 + large)["offset_drift_mv"] == pytest.approx(0.6)
+    assert offset_post.figures(still + large, 35e-3 + small)["offset_drift_mv"] == pytest.approx(0.6)
+    assert offset_post.figures(still - large, 35e-3 + small)["offset_drift_mv"] == pytest.approx(0.6)
