@@ -19,9 +19,11 @@ emejit noise bench: input-referred noise, 0.1 to 2 MHz, switches frozen
 .include spice/int2.spice
 .include spice/sampler.spice
 
-Vdd vdd 0 {vdd}
+* The settling transient starts from zero with the supplies ramped over 20 ns (uic): from the
+* .op, it stopped in its first picoseconds at three of the four crossing corners.
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
-Vrs vrs 0 {vdd}
+Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iref vrs iref 10u
 * phase generator's reference input stands here as a fixed 0.5 V node (its diode)
 Vpg ipg 0 0.5
@@ -58,14 +60,14 @@ XCLn voutn 0 cap_cmim w=18.2u l=18.2u
 .param st_smpb=1 st_trkb=0 st_outb=1 st_d2b=0 st_d1b=0
 Vsmpa smpa 0 {st_smpa*vdd}
 Vsmpab smpab 0 {(1-st_smpa)*vdd}
-Vtrka trka 0 dc {st_trka*vdd} pulse(0 {vdd} 20n 100p 100p 10u 20u)
-Vtrkab trkab 0 dc {(1-st_trka)*vdd} pulse({vdd} 0 20n 100p 100p 10u 20u)
+Vtrka trka 0 dc {st_trka*vdd} pulse(0 {vdd} 45n 100p 100p 10u 20u)
+Vtrkab trkab 0 dc {(1-st_trka)*vdd} pulse({vdd} 0 45n 100p 100p 10u 20u)
 Vouta outa 0 {st_outa*vdd}
 Voutab outab 0 {(1-st_outa)*vdd}
 Vd2a d2a 0 {st_d2a*vdd}
 Vd2ab d2ab 0 {(1-st_d2a)*vdd}
-Vd1a d1a 0 dc {st_d1a*vdd} pulse(0 {vdd} 5n 100p 100p 8n 20u)
-Vd1ab d1ab 0 dc {(1-st_d1a)*vdd} pulse({vdd} 0 5n 100p 100p 8n 20u)
+Vd1a d1a 0 dc {st_d1a*vdd} pulse(0 {vdd} 30n 100p 100p 8n 20u)
+Vd1ab d1ab 0 dc {(1-st_d1a)*vdd} pulse({vdd} 0 30n 100p 100p 8n 20u)
 Vsmpb smpb 0 {st_smpb*vdd}
 Vsmpbb smpbb 0 {(1-st_smpb)*vdd}
 Vtrkb trkb 0 {st_trkb*vdd}
@@ -85,7 +87,7 @@ Vp2 p2 0 dc 0 pulse(0 {vdd} 25.5n 100p 100p 23.8n 50n)
 Vp2b p2b 0 dc {vdd} pulse({vdd} 0 25.5n 100p 100p 23.8n 50n)
 
 * Boosted gate lines (gboost) for the frozen runs: a boosted level exists only after a clock
-* edge, so the transient raises d1a at 5 ns and trka at 20 ns and reads the level each gboost
+* edge, so the transient raises d1a at 30 ns and trka at 45 ns and reads the level each gboost
 * reaches. These holds then keep it, or 0 V, in each frozen phase: 1 ohm to a source, 1e15 ohm
 * during the transient.
 Rhta xsmp.trkah vhta 1e15
@@ -127,15 +129,15 @@ let vb1v = v(vb1)
 let vb2v = v(vb2)
 alter vh1 dc = vb1v
 alter vh2 dc = vb2v
-tran 0.25n 2u 0
+tran 0.25n 2u 0 uic
 let ocm1 = (v(v1p)+v(v1n))/2
 let ocm2 = (v(v2p)+v(v2n))/2
 meas tran vcmfb1_tr avg v(xint1.vcmfb) from=1.9u to=2u
 meas tran vcmfb2_tr avg v(xint2.vcmfb) from=1.9u to=2u
 meas tran ocm1_tr avg ocm1 from=1.9u to=2u
 meas tran ocm2_tr avg ocm2 from=1.9u to=2u
-meas tran boost_trk find v(xsmp.trkah) at=30n
-meas tran boost_d1 find v(xint1.d1ah) at=12.5n
+meas tran boost_trk find v(xsmp.trkah) at=55n
+meas tran boost_d1 find v(xint1.d1ah) at=37.5n
 echo "boost_trk_v = $&boost_trk"
 echo "boost_d1_v = $&boost_d1"
 set trk_s = "$&boost_trk"

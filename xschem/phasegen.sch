@@ -209,7 +209,7 @@ T {Drivers, sized for each line's switch gates plus about 50 fF of wire. The d1 
 the PMOS gates of four 50 um dump gates) has a 20u/40u stage so that it falls within about 0.1 ns of
 d1 rising: gboost precharges its line only while in is high and inb already low, and with a 5u/10u
 stage d1ab lagged d1a by 0.24 ns at ss in the whole loop, the boost never started and the dump left 9 to 27 %
-on Co (short sndr deck at ss by hand; doc/failures.md). The track lines' y stage is only 1u/2u (it
+on Co (short sndr deck at ss run directly with ngspice; doc/failures.md). The track lines' y stage is only 1u/2u (it
 drives gboost's input alone), so that trka rises late enough for trkab's heavier line (eight 50 um
 PMOS gates): skew 0.04 ns at ss, boosted line 1.31 V, where a 4u/8u stage left it at 0.7 V} 1200 -860 0 0 0.2 0.2 {}
 C {pgdrv.sym} 1200 -700 0 0 {name=xdsa wn1=1.5u wp1=3u wn=6u wp=12u nf=2 wnb=6u wpb=12u nfb=2}

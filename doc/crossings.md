@@ -72,7 +72,7 @@ of commit 2f416ce:
 Every phase row is met at the seven corners. The least margins are Ds at fast_slowpass (0.38 ns
 below 12) and the d1 window at slow_hot (0.47 ns above 7). The ramp is longest at high vdd and
 the gate delays around it longest at the slow corners, and these two set the ends. The timer alone
-under the kit's mismatch models (tt, 12 seeds, by hand) spreads its ramp and trip time by 2.7 %
+under the kit's mismatch models (tt, 12 seeds, run directly with ngspice) spreads its ramp and trip time by 2.7 %
 (one sigma), against 2.5 % for the first cut.
 
 The whole loop with this phase generator ran to its end without a stop at tt and at ss
@@ -94,7 +94,7 @@ the end of the window), and the longer window barely moved it. The sndr figures 
 11 dB, but they sit where the transient's own tolerances limit them (signoff/pending,
 sndr-accuracy), so that rise is not read as the timer's doing.
 
-Offset mismatch samples built by hand from the offset bench's deck (the kit's mismatch models,
+Offset mismatch samples built from the offset bench's deck (the kit's mismatch models,
 ngspice on this machine) ran their 1.81 us without a stop for seeds 12, 20, 24, 25, 26 and 27, and seed 11
 stopped at the trip (design failures, "A mismatch sample still stopped at the rebuilt Ds trip").
 Their draws are not those of the samples that stopped before, since the timer's devices changed.

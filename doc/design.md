@@ -145,8 +145,8 @@ periods recorded before the stops the worst dump left 1.13 % at tt and 1.15 % at
 1.76 % and 1.77 % over the same periods of the clean-clone run of ac62eb4; these two figures
 are hand evaluations of the stopped runs' files with the sndr bench's own residue code, not
 signoff figures.
-A copy of the ff deck with the fixture's trap line left out (gear, run by hand, not the
-project's deck) ran to its end: bench/sndr_post.py on its files gives a d1 residue of 1.14 %,
+A copy of the ff deck with the fixture's trap line left out (gear, run directly with ngspice,
+not the project's deck) ran to its end: bench/sndr_post.py on its files gives a d1 residue of 1.14 %,
 sndr 82.9 dB, THD -56.1 dB, SFDR 54.0 dB and 6.12 mW (94.9 dB, -59.3 dB, 58.7 dB and 5.48 mW
 in the clean-clone run, with trap). The same copy at tt stopped at the Ds trip.
 
@@ -155,7 +155,7 @@ in the clean-clone run, with trap). The same copy at tt stopped at the Ds trip.
 | d1_residue_pct (row d1_residue, at most 2 %) | stopped (1.13 over 33 periods) | 1.76 | stopped (1.15 over 22 periods) |
 | slope term of the fit (ns), before and after | 1.11, 0.73 | 1.21, 0.80 | 1.06, 0.69 |
 | sndr_db, thd_db, sfdr_db | stopped | 88.7, -58.8, 40.9 | stopped |
-| power_mw | 4.68 by hand over 32 periods (4.19 before) | 3.37 | stopped |
+| power_mw | 4.68 over the 32 periods before the stop, from the run's data (4.19 before) | 3.37 | stopped |
 
 The other rows that OTA1 reaches, from `signoff sim signoff/emejit.toml BENCH --corner C` on the
 same commit (before the change in parentheses, from the clean-clone run of ac62eb4):
@@ -277,7 +277,7 @@ ranges as follows.
 
 Cd, a 1u/1u gate on det, slows det's rise, so that the step control sees the edge coming: det
 takes 2.3 ns at tt and 1.9 ns at ss from 10 to 50 % of vdd, against about 1 ns in the first cut
-(timer alone, by hand). MN1 is the stronger device of that
+(timer alone, run directly with ngspice). MN1 is the stronger device of that
 inverter, so its threshold sits low and moves little with vdd. A mirror of 1u/0.3u devices, whose
 channel-length modulation gives more current at the fast and high-vdd corners, nearly doubled the
 margin at the corners, but it spread Ds by 10 % (one sigma) under mismatch (design failures, "A

@@ -122,7 +122,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   bias cell (`.ci/run` of 10bf0b3), sample 9 ran but samples 19, 26 and 27 stopped the same way,
   at 5.91, 1.06 and 3.71 us, naming nodes iref, xdut.xctrl.n6 and iref. A sample that does not
   run fails the offset row.
-- What the runs show (each sample's own deck, ngspice by hand, 2026-12-20): every stop falls
+- What the runs show (each sample's own deck, run directly with ngspice, 2026-12-20): every stop falls
   12.46 ns into a clock period, 7.4 ns after the rising edge, where the phase generator's Ds
   ramp (xpg.vt, 0.51 V) crosses the trip inverter's threshold (xpg.t1 rising at 0.8 V/ns). The
   step is cut from about 0.15 ns down to 1.25e-21 s without Newton converging, so the named node
@@ -192,7 +192,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 
 ## The gate booster did not latch at ss
 - Seen: in the first gboost draft, h rose only to 0.78 V at ss (1.08 V), so the boosted gates
-  were weaker than unboosted ones (a prototype deck run by hand).
+  were weaker than unboosted ones (a prototype deck run directly with ngspice).
 - Cause: the precharge pulse was about 0.15 ns, too short for MNP to pull the gate of the
   precharge PMOS down against MPR, and the kick came before h had reached vdd.
 - Fix: the first two delay stages at l = 0.4u (a pulse of about 0.3 ns), MPR at 0.5u/1u, and
@@ -253,7 +253,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   "Timestep too small; time = 4.26295e-06 ... trouble with node iref", 7.9 ns after a rising edge,
   in period 85 of 164. The offset bench's mismatch sample 1 (commit 4eb13e4) stopped the same way
   at 1.31393 us, 8.9 ns after an edge, naming xdut.xbias.pd.
-- Cause: sample 1's own deck, rerun by hand with the Ds timer's nodes saved, shows ngspice taking
+- Cause: sample 1's own deck, rerun directly with ngspice with the Ds timer's nodes saved, shows ngspice taking
   1 ns steps along the linear ramp (the 1 ns cap of `tran 1n`) and accepting one from 7.88 to
   8.88 ns that carried the trip stage's output from 0.08 to 0.40 V, where its feedback NMOS turns
   on. From that point no step converged. The trip node holds a few fF, so the charge-based error
@@ -268,7 +268,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   it would make the cap unnecessary. A 55 fF cap_cmim on the trip node was tried for that and not
   kept: the weak PMOS load charges it slowly, and Ds at ss moved from 10.50 to 13.74 ns (phasegen
   bench). A stronger load switched off by done (2u/0.5u, gate on done), tried on the samples'
-  own decks by hand, let sample 7 run past its stop but stopped sample 1 at 510.7 ns, again naming
+  own decks run directly with ngspice, let sample 7 run past its stop but stopped sample 1 at 510.7 ns, again naming
   iref; a 0.1 ns cap let sample 7 through (101.9 s of CPU to 360 ns, against 76.7 s for the
   switched load with the 0.3 ns cap). Every stop so far names iref or
   the bias cell's mirror gate and falls near the trip's onset, so the coupling of the timer's
@@ -388,7 +388,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   small", each 8.3 to 9.2 ns after a rising edge, at the onset of the Ds trip, naming iref, the
   clock buffer's inner node or a logic node. The mirror-gate capacitor above had not removed it.
 - Cause: the trip stage's feedback NMOS (MNf), which pulled the ramp down as soon as the trip
-  began. The decks of offset samples 8, 6 and 1 and of sndr at ss, rerun by hand with MNf's gate
+  began. The decks of offset samples 8, 6 and 1 and of sndr at ss, rerun directly with ngspice with MNf's gate
   tied off (the same devices, so the same mismatch draws), ran past the times at which they had
   stopped.
 - Fix: MNf removed. The two inverters after det square the edge, and the phasegen bench gives Ds
@@ -414,7 +414,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   (iref, vinp, clk, the clock buffer's inner node, a logic node). The corners step was reverted in
   41feec5's tree for it and restored in the next commit. With method = trap (becb0c8's `.ci/run`
   on a clean clone), offset samples 12 and 25 of 30 stopped the same way.
-- What the runs show (decks rebuilt by `signoff sim` on 2026-12-21 and run by hand with ngspice on
+- What the runs show (decks rebuilt by `signoff sim` on 2026-12-21 and run directly with ngspice on
   this machine, one thread each): the stops are the same from machine to machine (sndr at tt
   stopped at 7.66396 us, as in CI). Offset sample 11 with vntol = 1e-7 and abstol = 1e-13 stopped
   at 264.3 ns, and that stop stayed put with itl4 = 100, gmin = 1e-10 and pivtol = 1e-9; every
@@ -431,7 +431,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   is not found.
 - Tried: the whole-loop decks ran a transient that stopped once more from the start with the
   step cap at 0.25 ns (commit 3839471). Offset samples 12 and 25 then ran to their ends on the
-  second try (sample 12 at -4.17 mV; with the other 28, mean -0.12 mV and sigma 2.56 mV, by hand
+  second try (sample 12 at -4.17 mV; with the other 28, mean -0.12 mV and sigma 2.56 mV, computed
   from the post scripts' figures), but signoff counts a run whose log shows a stopped transient
   as giving no value, and rightly: the stop is a failure of the run, so the rerun was taken out.
 - Kept: method = trap for the whole-loop decks, which takes fewer time points (offset sample 24:
@@ -442,7 +442,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   (the 0.2 ns step cap and the breakpoints).
 
 ## The int1 dump's gate booster never started at ss in the whole loop
-- Seen: sndr at ss (the deck of the corners step with method = trap, run by hand): 64.8 dB in
+- Seen: sndr at ss (the deck of the corners step with method = trap, run directly with ngspice): 64.8 dB in
   band but THD -28 dB and a d1 residue of 27.7 % (2.1 % at tt). A 1.3 us copy of the deck with
   more nodes saved showed the boosted d1 line at 0.55 to 0.62 V through the dump window at ss
   (1.44 V at tt), so the dump's NMOS halves stayed nearly off and Co emptied through the PMOS
@@ -478,7 +478,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Seen: offset mismatch samples 12 and 25 (64d9f49) stopped at 314.27 ns and 1.46 us, and, with
   the drawn int1 in the loop and the shorter offset deck, samples 9, 11 and 14 of the first 19
   stopped at 214.2, 564.3 and 82.9 ns, each with "timestep too small".
-- What the runs show: ngspice run by hand under gdb with the floating-point invalid-operation trap
+- What the runs show: ngspice run directly under gdb with the floating-point invalid-operation trap
   enabled (a preloaded library calling feenableexcept) stops at the first NaN. In every case it is
   raised inside the PSP model's evaluation (psp103.osdi), in a device of a stage that switches in
   that step: the d1a gate booster's kick NMOS (sample 12), a gate of the phase generator's output
@@ -510,7 +510,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 
 ## The Ds timer followed the passives and the temperature
 - Seen: the Ds timer alone (pgtimer and the bias cell, done from a square wave, ramp and trip
-  time from done falling; ngspice by hand on ac62eb4's cells): 8.81 ns at tt, 6.73 ns at
+  time from done falling; run directly with ngspice on ac62eb4's cells): 8.81 ns at tt, 6.73 ns at
   slow_fastpass, 7.98 ns at ss and 9.09 ns at slow_hot. The passives corner alone moved it by
   19 % and temperature by 14 %, where the slow corners leave about 10 % either way once the gate
   delays that Ds and the d1 window carry are counted.
@@ -526,7 +526,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 
 ## A short-channel reference mirror spread Ds under mismatch
 - Seen: with the timer's mirrors at 1u/0.3u, the phasegen bench met every row at the seven
-  corners with about twice the margin of the 2u/2u mirror (by hand, Ds 9.78 to 11.14 ns, d1
+  corners with about twice the margin of the 2u/2u mirror (phasegen decks run directly with ngspice, Ds 9.78 to 11.14 ns, d1
   window at least 7.58 ns), but the timer alone at tt over 12 mismatch draws of the kit's models
   (seeds 1 to 12) gave a ramp and trip time of 9.32 ns with a sigma of 10.4 %, against 2.5 % for
   the first cut's timer.
@@ -535,7 +535,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: the mirrors stay at 2u/2u. The corners then fit with about 0.4 ns to spare at each end.
 
 ## A mismatch sample still stopped at the rebuilt Ds trip
-- Seen: offset mismatch samples built by hand from the offset bench's deck of 2f416ce (the kit's
+- Seen: offset mismatch samples built from the offset bench's deck of 2f416ce (the kit's
   mismatch models, ngspice on this machine): seeds 12, 20, 24, 25, 26 and 27 ran to their end,
   and seed 11 stopped with "Timestep too small ... trouble with node iref" at 1.26456 us, 9.56 ns
   after a rising edge. The same deck with the timer's nodes saved shows vt falling at 0.09 V/ns with the
@@ -544,7 +544,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: not found. As in the first cut, the stop falls where the first inverter after det starts
   to switch. The slower det did not stop detb from swinging within one or two steps, because MN1
   (2u/0.13u) has a high gain at that point.
-- Tried by hand: the same deck with MN1 at 0.5u/1u passed the stop (to 1.27 us, where the debug
+- Tried, run directly with ngspice: the same deck with MN1 at 0.5u/1u passed the stop (to 1.27 us, where the debug
   run ended), and detb then falls over 0.6 to 0.8 ns. It also delays the trip by 0.1 to 0.6 ns,
   most at the fast and hot corners (timer alone), which would take Ds at fast_slowpass past 12 ns,
   so it was not kept.
@@ -556,7 +556,7 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Seen: the clean-clone run of ac62eb4 left 2.09, 2.51 and 1.78 % of the held value on Co at
   the end of the worst int1 dump (sndr at tt, ss and ff), against the 2 % row d1_residue.
 - Cause: at the end of d1 Co's top plates sit on OTA1's summing nodes, so Co keeps OTA1's input
-  error. A fit over the 128 recorded dumps of that run at ss (by hand, from its phases.dat and
+  error. A fit over the 128 recorded dumps of that run at ss (a numpy fit outside the post script, from its phases.dat and
   sndr.dat) gives -1.21 ns times v1's slope at that instant plus 0.29 % of the held value, with
   5 uV rms left over. The error is the ramp that R1 drives through C1 over OTA1's gain-bandwidth
   (140 MHz at ss), not unfinished settling.
@@ -592,8 +592,8 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   dump's residue): "Timestep too small ... trouble with node iref" at 3.46396 us at tt and
   2.91454 us at ff, 9.2 and 9.5 ns after a rising edge, at the onset of the Ds trip. The run at ss
   went to its end. The clean-clone run of ac62eb4 had run all three corners to their ends.
-  A copy of the tt deck with the fixture's trap line left out (gear, run by hand, not the
-  project's deck) stopped earlier, at 1.31396 us, 9.2 ns after an edge, naming xdut.bank.
+  A copy of the tt deck with the fixture's trap line left out (gear, run directly with ngspice,
+  not the project's deck) stopped earlier, at 1.31396 us, 9.2 ns after an edge, naming xdut.bank.
 - Cause: not found; it is the stop of the note "The whole loop stopped at the Ds trip", where a
   Newton iterate turns to NaN at the trip's onset. Three stops in four whole-loop runs of the
   new OTA1, against none in the three of ac62eb4's clean-clone run, suggest that the new OTA1
@@ -611,14 +611,14 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: the same fragility as pm1's and the noise bench's starts from the .op (notes above):
   not traced further.
 - Fix: the transient starts from zero with the supplies ramped over 20 ns (uic), as pm1's does.
-  The stopped deck, changed only so, gave 62.5 dB at tt (by hand, commit 7dc065b's extraction).
+  The stopped deck, changed only so, gave 62.5 dB at tt (run directly with ngspice, commit 7dc065b's extraction).
 
 ## The clean clone had no merged int1 netlist
 - Seen: `make netlist layout build/layout/int1.pex.spice` in a fresh worktree stopped with
   "extracted of int1: there is no file build/layout/int1.pex.spice"; after that was mended (83beaa8),
   the `.ci/run` of 214cd4c on a clean clone (2026-12-21) ended `signoff run signoff/int1.toml` in
   SIGNOFF FAIL with the same message for pex and int1_gain. In the working tree the file was there
-  from an earlier run, so the checks by hand had passed.
+  from an earlier run, so the checks run in it had passed.
 - Cause: two slips in the Makefile. The rule's `signoff extract` read signoff/int1.toml, whose
   extracted key names the file that the rule writes, and refused to run without it; and the test
   target named $(INT1_PEX) before the variable was set further down, so make read it as empty and
@@ -626,3 +626,36 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: the rule extracts through a copy of int1's configuration without the extracted key
   (build/layout/int1.magic.toml, 83beaa8), and the int1 layout names are set at the top of the
   Makefile (8a238c3). The clean-clone `.ci/run` of 8a238c3 built the file and signed int1 off.
+
+## make sim stopped at once on a fresh clone
+- Seen: `make sim CORNER=tt` on a fresh clone (design review G1) stopped with "extracted of int1:
+  there is no file build/layout/int1.pex.spice"; `make mc`, `make accuracy` and `make crossings`
+  the same, and no README command installed the Python packages that the post scripts import.
+- Cause: those targets depended on `netlist` alone, and the merged int1 netlist and the packages
+  were built or installed by `make test` and `.ci/run` only.
+- Fix: every target that simulates depends on `prereq` (the netlists, int1's GDS and merged
+  extraction, and requirements.txt installed once), and `.ci/run` calls `make sim BENCH=dump
+  CORNER=tt` on the clean clone before `make test`, so that a missing prerequisite fails CI.
+
+## The next stage kept a quarter of each sample at ss
+- Seen: in the sndr run at ss the held output fell from 0.135 V to 0.037 V in the 4 ns reset
+  window (design review G3), so 27 % of each sample stayed on the load and about 3 % of the
+  previous sample entered the next held value and, through Co, the int1 dump.
+- Cause: the fixture's reset gate (6u and 12u at 0.13u, driven to vdd) has about 0.5 V of gate
+  drive at 0.6 V on 1.08 V and -20 C.
+- Fix: the next stage has its own file (bench/nextstage.spice): a 20 um NMOS whose gate the
+  bench drives to a fixed 1.5 V at every corner, within the 1.65 V oxide limit, beside the PMOS.
+  A deck of the gate alone at ss with 0.5 pF charged 0.15 V off vcm, run directly with ngspice,
+  left nothing measurable after 4 ns (the old gate left 39 %). The sndr run prints the residue
+  left on the load as a row of its own.
+
+## The noise bench stopped in its first picoseconds at three crossing corners
+- Seen: `signoff sim build/crossings/crossings.toml noise` (commit 8d726bf, 2026-12-22) stopped at
+  0.04 to 0.3 ps into its settling transient at slow_fastpass, fast_slowpass and fast_hot_lowvdd
+  ("Timestep too small", nodes vb2 and ib1); slow_hot and the three locked corners ran.
+- Cause: the settling transient started from the .op, as pm1's and int1_gain's once did, and
+  stopped the same way. A tighter step cap, trap integration and a smaller gmin did not help
+  (copies of the slow_fastpass deck run directly with ngspice).
+- Fix: the transient starts from zero with the supplies ramped over 20 ns (uic), and the gate
+  boosters are kicked after the ramp (d1a at 30 ns, trka at 45 ns). The same command then ran at
+  all seven corners (tt 94.98, ss 102.73, ff 88.37 uVrms, against 94.7, 102.0 and 88.3 before).

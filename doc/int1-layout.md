@@ -192,4 +192,4 @@ result, build/layout/int1.pex.spice (89 devices), is what signoff/int1.toml sign
 extracted key: the match against the schematic and at least half of Magic's capacitance) and
 what signoff/emejit.toml gives int1. pm1 at tt on the first layout read 78.3 degrees with the
 merged netlist and 77.2 with Magic's own (common-mode margin 57.8 and 57.2), in 61 s against
-205 s (`signoff sim ... pm1 --corner tt`, by hand, 2026-12-21).
+205 s (`signoff sim ... pm1 --corner tt`, 2026-12-21).

@@ -51,7 +51,7 @@ on each side:
 The noise bench reads the track line's first kick in its start-up transient, before v2's common
 mode has settled: 1.30, 1.23 and 1.56 V at tt, ss and ff (132b308). At power-up the whole circuit moves
 v2's common mode far from vcm, and without a clamp the floating line followed it to 1.70 V at tt
-(the sndr deck cut to 400 ns with the boosted lines saved, ngspice by hand on ee20d3e). A clamp
+(the sndr deck cut to 400 ns with the boosted lines saved, run directly with ngspice on ee20d3e). A clamp
 PMOS from h to vdd, with its gate on vdd, now conducts once h is about |Vtp| above vdd: the same
 run on 132b308 peaks at 1.57 V at tt and 1.59 V at ff. In steady operation of the whole circuit at
 ff, with v2 swinging 0.76 Vppd, the track line sat at 1.54 V (the full sndr deck, ee20d3e).

@@ -34,10 +34,9 @@ fixed 0.5 pF load. The loop model (bench/loop.py) predicted a fall of 4.7 % at 6
 
 ## Figures
 
-Run on 2026-12-21 from a scratch copy of h-noise at 64d9f49 with the changes above, one thread:
-`signoff sim signoff/emejit.toml noise --corner ss --out /work/exp/noise/scale6_ss`, and the
-same with `switches --corner tt --out /work/exp/noise/scale6_sw_tt`. The baseline is the same
-command on the unchanged tree (`--out /work/exp/noise/base_ss`).
+Run on 2026-12-21 on commit 64d9f49 with the changes above in an uncommitted copy, one thread:
+`signoff sim signoff/emejit.toml noise --corner ss`, and the same with `switches --corner tt`.
+The baseline is the same command on 64d9f49 unchanged.
 
 | figure (ss) | as built | attempt 1 | row |
 |---|---|---|---|

@@ -18,8 +18,8 @@ to show how far the two rows can be separated.
 
 ## Figures
 
-Run on 2026-12-21 from a scratch copy of h-noise at 64d9f49 with the changes above, one thread:
-`signoff sim signoff/emejit.toml noise --corner ss --out /work/exp/noise/cf6_ss`.
+Run on 2026-12-21 on commit 64d9f49 with the changes above in an uncommitted copy, one thread:
+`signoff sim signoff/emejit.toml noise --corner ss`.
 
 | figure (ss) | as built | attempt 2 | row |
 |---|---|---|---|

@@ -1,4 +1,8 @@
-# Noise at ss, attempt 3: an output-only hold capacitor beside Co
+# Noise at ss, a study: an output-only hold capacitor beside Co
+
+This record is not counted as an attempt on the noise rows. The circuit that its runs simulated
+was kept on a branch that was not merged, so none of its runs can be repeated from this
+repository. It stays as a study of what the change would cost.
 
 ## What was changed
 
@@ -8,7 +12,7 @@ beside Co, but it is never dumped. Co is cut from 4.00 to 3.78 pF, so that the c
 into int1 stays the one that C1 was sized for, and int1 and int2 are not touched. Only
 spice/sampler.spice and the benches change.
 
-| device (per bank and side) | as built | attempt 3 |
+| device (per bank and side) | as built | with Ch |
 |---|---|---|
 | Co | 51.58u square, 4.00 pF | 50.17u square, 3.78 pF |
 | Co's trk gate | 16.5u/50u, nf = 5 | 15.6u/47.3u, nf = 5 (scaled with Co) |
@@ -41,12 +45,10 @@ because Ch sits on the same bottom plate.
 
 ## Figures
 
-Runs of 2026-12-21, one thread each, on h-noise with this change (the circuit of b383f9f), from
-the worktree or, for the noise bench at ss, from a copy of it (`/work/exp/noise/fin_a`). The
-as-built column is `--out /work/exp/noise/base_ss` on 64d9f49 for the noise bench at ss and the
-README's results table otherwise.
+Runs of 2026-12-21, one thread each, on the unmerged branch with this change. The as-built column
+is the noise bench at ss on 64d9f49 and the README's results table of that day otherwise.
 
-| figure | as built tt / ss / ff | attempt 3 tt / ss / ff | row |
+| figure | as built tt / ss / ff | with Ch tt / ss / ff | row |
 |---|---|---|---|
 | output gate (uVrms) | 65.6 / 72.2 / 60.3 | 62.0 / 68.6 / 56.9 | 70 |
 | of which Co to Ch (uVrms) | | 15.5 / 16.2 / 14.7 | |
@@ -62,17 +64,14 @@ README's results table otherwise.
 | pm_int1 (deg, ss) | 81.4 | 81.4 | 60 |
 | dump residue, held value small / large (%, ss) | -0.46 / -0.34 | -0.39 / -0.27 | -2 to 2 |
 
-Commands: `signoff sim signoff/emejit.toml noise --corner ss --out /work/exp/noise/fin_a_noise_ss`
-(from the copy), and from the worktree at b383f9f `signoff sim signoff/emejit.toml BENCH --corner C
---out /work/exp/noise/final_BENCH_C` for noise at tt and ff, switches and pm2 at every corner,
-pm1 and dump at ss.
+Commands: `signoff sim signoff/emejit.toml BENCH --corner C` for noise and switches and pm2 at
+every corner, pm1 and dump at ss.
 
-The whole loop was run at tt and ss from the worktree at b383f9f
-(`signoff sim signoff/emejit.toml sndr --corner tt --out /work/exp/noise/final_sndr_tt`, and
-`--corner ss --out /work/exp/noise/final_sndr_ss`, 1928 s and 1615 s); ff was not run. The as-built
+The whole loop was run at tt and ss on the same branch (`signoff sim signoff/emejit.toml sndr
+--corner tt`, then `--corner ss`, 1928 s and 1615 s); ff was not run. The as-built
 column is the README's `.ci/run` of ac62eb4.
 
-| figure (sndr bench) | as built tt / ss | attempt 3 tt / ss | row |
+| figure (sndr bench) | as built tt / ss | with Ch tt / ss | row |
 |---|---|---|---|
 | in-band SNDR (dB) | 79.2 / 85.4 | 81.4 / 72.5 | 58 |
 | power (mW) | 4.19 / (3.03) | 4.21 / (3.04) | 5, at tt |
@@ -84,8 +83,7 @@ column is the README's `.ci/run` of ac62eb4.
 Every row of the whole loop that was met stays met, and d1_residue at tt comes under 2 %, but at ss the in-band SNDR falls from 85.4 to
 72.5 dB. The in-band bins of the held samples (`sndr_samples.txt`) lie at -76 to -100 dBc and rise
 towards the band edge (bins 10 to 12 at -80, -80 and -76 dBc), where the two ss runs of the other
-helpers' trees on the same day (`/work/exp/pg/sndr_ss`, `/work/exp/int1/sndr_ss`, 96.0 and
-88.7 dB) lie at -88 to -120 dBc. The image of the bank mismatch (bin 57) is at -40 dBc in all
+working trees on the same day (96.0 and 88.7 dB) lie at -88 to -120 dBc. The image of the bank mismatch (bin 57) is at -40 dBc in all
 three. So Ch adds an in-band error at ss that the loop shapes only partly; its source was not
 found in this step. One candidate is that Ch, unlike Co and Cf, is not emptied before it tracks
 again, so OTA2 charges it from the value held two periods earlier while it also charges the two
@@ -103,10 +101,8 @@ emptied capacitors, and the switches bench's held-value error at ss rose from 0.
   bench's estimated loads raised to match (trk 0.2 pF, its complement 0.5 pF, out 0.06 pF, its
   complement 0.08 pF), the smallest non-overlap at ff is 0.28 ns against 0.3 (smp opening to trk
   opening, `tn_smp_trk_ns`; 0.34 ns before) and 0.37 ns at ss; Ds, the d1 window, glitches and
-  power still meet their rows (`signoff sim signoff/emejit.toml phasegen --corner ff --out
-  /work/exp/noise/fin_pg_ff`, and `--corner ss --out /work/exp/noise/fin_pg_ss_a`, on a copy of
-  b383f9f with those loads). At tt it is 0.32 ns (0.40 ns before; `--corner tt --out
-  /work/exp/noise/final_phasegen_tt` from the worktree at 277ab71). So the change loses the
+  power still meet their rows (`signoff sim signoff/emejit.toml phasegen --corner ff`, and `--corner ss`, with those loads).
+  At tt it is 0.32 ns (0.40 ns before). So the change loses the
   phase_nonoverlap row at ff until the track drivers are resized. The loop's own non-overlap is 0.45 ns at tt and 0.59 ns at
   ss (sndr bench); ff was not run.
 - The in-band SNDR at ss falls from 85.4 to 72.5 dB (above).
@@ -116,7 +112,7 @@ emptied capacitors, and the switches bench's held-value error at ss rose from 0.
 ## On the way
 
 With Ch's track gates on the same boosted line as Co's and Cf's (six gates, CB 12u), every noise
-row was met (`/work/exp/noise/split1_ss`, `split1_tt`, `split1_ff`), but the switches bench at tt
+row was met at tt, ss and ff, but the switches bench at tt
 gave a held-value error of 1.18 mV against 1 mV. Runs at tt on scratch copies separated the
 cause: the same error came with Ch on the line but never read out (1.11 mV), with Ch on its own
 bottom plate (1.18 mV), with smaller out gates (1.16 mV) and with a dummy d1 gate on Ch's top
@@ -132,5 +128,4 @@ its output on the feedback capacitors themselves, so that no buffer sits in the 
 hold capacitor that is not one. It also cost rows that are met without it: the phasegen bench's
 smallest non-overlap at ff fell to 0.28 ns against 0.3 ns with the tracks' new loads, and the
 whole loop's in-band SNDR at ss fell from 85.4 to 72.5 dB for a cause that was not found. The
-branch that holds it (h-noise, b383f9f to 1e6cf9e) was not merged; its figures above come from
-that branch's runs.
+branch that held it was not merged.

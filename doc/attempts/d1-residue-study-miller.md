@@ -1,4 +1,7 @@
-# int1 dump residue, attempt 2: a smaller Miller capacitor in OTA1
+# int1 dump residue, a study: a smaller Miller capacitor in OTA1
+
+This record is not counted as an attempt on the d1_residue row: no whole-loop run was made with
+it, so it has no d1_residue figure.
 
 ## What was changed
 

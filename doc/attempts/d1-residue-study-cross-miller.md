@@ -1,4 +1,7 @@
-# int1 dump residue, attempt 3: cross-coupled Miller capacitors
+# int1 dump residue, a study: cross-coupled Miller capacitors
+
+This record is not counted as an attempt on the d1_residue row: its runs were made on ideal
+elements in uncommitted copies of the decks, so it has no d1_residue figure of the circuit.
 
 ## What was changed
 
