@@ -7,6 +7,8 @@
 #   make crossings          the blocks' short benches at the crossing corners, the loop at 0 dBFS (outside CI)
 #   make layout             int1 drawn by Magic into build/layout/int1.gds
 #   make drc lvs pex        int1's checks through signoff/int1.toml
+#   make model CORNER=tt    the real-number model's bench at a corner
+#   make sjnr JITTER=100p   the model's in-band SJNR against OSR, plain sampler and emejit (doc/sjnr-osr.png)
 CORNER ?= tt
 BENCH  ?= sndr
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
@@ -130,11 +132,19 @@ $(INT1_PEX): $(INT1_GDS) layout/pexmerge.py spice/int1.spice $(XSCHEM_NETLISTS) 
 	$(SIGNOFF) extract build/layout/int1.magic.toml int1
 	python3 layout/pexmerge.py build/extracted/int1.spice $@
 
-# Not built yet: each exits non-zero naming its row in signoff/pending.
-model:
-	@echo "make model: not built yet, see signoff/pending row model (the real-number model, step 3)"; exit 1
-sjnr:
-	@echo "make sjnr: not built yet, see signoff/pending row model (the SJNR sweep runs on the model, step 3)"; exit 1
+# The real-number model at a corner: its block runs, the model's figures, and at tt the whole loop
+# on transistors beside them.
+model: prereq
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# In-band SJNR of the plain sampler and of emejit against OSR at JITTER (typical), and its plot.
+JITTER ?= 100p
+sjnr: prereq
+	python3 bench/variants.py sjnr $(JITTER)
+	$(SIGNOFF) sim build/sjnr/sjnr.toml sjnr --corner tt --out build/sjnr/run
+	PYTHONPATH=bench python3 doc/plots.py sjnr build/sjnr/run doc/sjnr-osr.png
+
+# Not built yet: exits non-zero naming its row in signoff/pending.
 datasheet:
 	@echo "make datasheet: not built yet, see signoff/pending row datasheet (step 3)"; exit 1
 

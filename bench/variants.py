@@ -2,6 +2,7 @@
 
 accuracy   the same benches with every simulator tolerance ten times tighter (design review R4)
 crossings  corners the locked three leave out, and the whole loop at 0 dBFS (design review P5)
+sjnr       the model's SJNR against OSR at a given jitter (make sjnr JITTER=100p)
 """
 import re
 import sys
@@ -70,8 +71,22 @@ def write(name, source, text):
     print(out.relative_to(ROOT))
 
 
-def main(name):
+def sjnr(text, jitter):
+    """A bench that runs the model bench's block runs, then the model over OSR at this jitter."""
+    model = re.search(r'^\[\[bench\]\]\nname = "model"\n(.*?)\n\n', text, re.M | re.S)
+    if model is None:
+        sys.exit("signoff/emejit.toml has no model bench")
+    seconds = {"p": 1e-12, "n": 1e-9}.get(jitter[-1:], 1.0) * float(jitter.rstrip("pn"))
+    bench = model[0].replace('name = "model"', 'name = "sjnr"').replace(
+        'command = "python3 bench/model_bench.py"', f'command = "python3 bench/model_bench.py sjnr {seconds:g}"')
+    return text + "\n" + bench
+
+
+def main(name, *args):
     text = (ROOT / "signoff/emejit.toml").read_text()
+    if name == "sjnr":
+        write(name, "signoff/emejit.toml", sjnr(text, *args))
+        return
     write(name, "signoff/emejit.toml", {"accuracy": tighten, "crossings": crossings}[name](text))
     if name == "crossings":
         # int1's own bench (int1_gain) lives in int1's configuration
@@ -79,4 +94,4 @@ def main(name):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(*sys.argv[1:])

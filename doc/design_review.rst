@@ -5,7 +5,8 @@ emejit: design review table
 Every review of emejit's plan and of its landed circuit, one row a finding: the failing case, its
 severity, the fix or the reason for none, and the test, bench figure or run that covers it. The
 reviews are the plan's design review (R1 to R12), its second review (cases 1 to 4), the review of
-the landed first cut (F1 to F9, J1) and the review of the plan for the last two steps (P1 to P5).
+the landed first cut (F1 to F9, J1), the review of the plan for the last two steps (P1 to P5) and
+the review of the drawn int1 and the closed corners (G1 to G11).
 Severity: high breaks a binding row or hides a failure, medium costs margin or time, low is record
 keeping. A row marked open has its item in ``signoff/pending``. Figures name the run that printed
 them; where none is named, the README's results table gives it.
@@ -79,8 +80,8 @@ them; where none is named, the README's results table gives it.
    * - R11
      - OTA2 power short for 150 MHz into 9 to 10 pF
      - medium
-     - OTA2 budgeted 2.6 to 2.8 mW
-     - ``sndr`` bench power_mw (row power)
+     - OTA2 budgeted 2.6 to 2.8 mW; its loop crosses over at 75 to 82 MHz, not the plan's 100 MHz
+     - ``sndr`` bench power_mw (row power); ``pm2`` ugf_mhz; open: ``ota2-gbw``
    * - R12
      - CI time had no budget; 30 whole-loop mismatch samples dominate
      - medium
@@ -196,8 +197,9 @@ them; where none is named, the README's results table gives it.
      - CI would not fit 30 minutes once the model lands
      - medium
      - Whole-loop runs of at most 8 minutes on one thread, CI at most 20 minutes after this step,
-       one two-tone bench, no extra single-tone bench
-     - ``.ci/run`` time; each bench's run_seconds
+       one two-tone bench, no extra single-tone bench. Not met: a whole-loop run takes 13 to 25
+       minutes on one thread
+     - ``.ci/run`` time and its table of each bench's ngspice minutes; open: ``ci-time``
    * - P4
      - The logic flow's rows would judge what signoff checks
      - low

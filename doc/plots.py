@@ -2,8 +2,10 @@
 
   switch-ron.png     Ron against signal of each switch use at tt and ss (bench switches, ron.txt)
   sndr-spectrum.png  spectrum of the 128 held samples of the sndr bench at tt (sndr_samples.txt)
+  sjnr-osr.png       in-band SJNR against OSR, plain sampler and emejit (make sjnr, sjnr_osr.txt)
 
-Usage: python3 doc/plots.py RUNS_ROOT   (the folder holding emejit.sim.switches/ and so on)
+Usage: python3 doc/plots.py RUNS_ROOT            (a folder of signoff runs)
+       python3 doc/plots.py sjnr RUN_FOLDER PNG   (the sjnr bench's run folder)
 """
 import sys
 from pathlib import Path
@@ -57,7 +59,27 @@ def sndr_spectrum(root, out):
     fig.savefig(out)
 
 
+def sjnr_osr(root, out):
+    path = next(Path(root).glob("**/sjnr_osr.txt"), None)
+    if path is None:
+        sys.exit(f"plots: no sjnr_osr.txt under {root}")
+    osr, _, ours, plain = np.loadtxt(path, ndmin=2).T
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.plot(osr, plain, "o-", label="plain sampler")
+    ax.plot(osr, ours, "s-", label="emejit (model, every edge jittered)")
+    ax.set_xlabel("oversampling ratio")
+    ax.set_ylabel("in-band SJNR (dB)")
+    ax.set_title("tone near 95 % of the band edge, -6 dBFS, model at tt", fontsize=9)
+    ax.legend(fontsize=8)
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "sjnr":
+        sjnr_osr(sys.argv[2], sys.argv[3])
+        sys.exit(0)
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
     docs = Path(__file__).resolve().parent
     switch_ron(root, docs / "switch-ron.png")

@@ -102,3 +102,58 @@ Their draws are not those of the samples that stopped before, since the timer's 
 pm1, pm2 and switches do not include the phase generator and were not rerun. The held-value error
 at slow_fastpass (1.19 mV against 1 mV) stays open, and so do the whole-loop 0 dBFS runs.
 
+
+## Runs of 2026-12-22: dump, int1_gain, noise and the whole loop at 0 dBFS
+
+After `make netlist layout build/layout/int1.pex.spice` and `python3 bench/variants.py crossings`
+on commit 8d726bf (int1 simulated from its merged extraction), one thread a run:
+
+    signoff sim build/crossings/crossings.toml dump --corner slow_fastpass,fast_slowpass,fast_hot_lowvdd,slow_hot
+    signoff sim build/crossings/int1_crossings.toml int1_gain --corner (the same four)
+    signoff sim build/crossings/crossings.toml fullscale --corner ss,ff
+
+The noise bench stopped at the start of its settling transient at three of the four crossings
+(design failures, "The noise bench stopped in its first picoseconds at three crossing
+corners"). With its start mended (commit 0ca1d02) it ran at all seven corners:
+
+    signoff sim build/crossings/crossings.toml noise --corner tt,ss,ff,slow_fastpass,fast_slowpass,fast_hot_lowvdd,slow_hot
+
+| figure (row) | slow_fastpass | fast_slowpass | fast_hot_lowvdd | slow_hot | status |
+|---|---|---|---|---|---|
+| int1 dump residue, held 0.25 / 0.5 V (-2 to +2 %) | -1.13 / -0.96 | -0.04 / -0.04 | -0.48 / -0.57 | -1.39 / -1.24 | met |
+| OTA1's DC gain in int1 (>= 60 dB) | 61.5 | 63.9 | **55.9** | **56.3** | missed hot at 1.08 V |
+| noise (<= 120 uVrms) | 70.7 | **128.5** | 87.3 | **126.2** | missed hot with wcs passives |
+| noise terms: int1 dump (<= 60) / output gate (<= 70) / Co-Cf (<= 25) | 33.0 / 49.3 / 12.7 | **61.1 / 88.8 / 31.4** | 41.9 / 60.4 / 15.6 | 55.5 / **88.7 / 31.4** | missed hot with wcs passives |
+| noise .op against the settled transient (<= 10 mV) | 1.38 | 1.17 | 1.31 | 0.65 | met |
+
+At the locked corners the same noise command gave 94.98, 102.73 and 88.37 uVrms (tt, ss, ff).
+
+OTA1 loses its gain where the supply is low and the devices are hot. The likely cause, not
+separated by a run, is that at 1.08 V and 85 C its stacked devices have the least headroom, so
+their output resistance falls. The noise misses fit the cause of the ss noise rows
+(signoff/pending) made larger by temperature. kT rises by 38 %
+from -20 C to 85 C, and with the worst-case passives the in-band gain T/(R1 Co) falls as at ss, so
+the output gate's term, which is not shaped, grows with both. Neither block was changed, and
+both cases are listed in signoff/pending (crossings).
+
+The whole loop at 0 dBFS (0.5 V peak differential, the sndr deck otherwise), with the v1 and v2
+swings, differential peak to peak:
+
+| figure | ss | ff |
+|---|---|---|
+| in-band SNDR (>= 58 dB at -6 dBFS) | 79.3 dB | 103.5 dB |
+| full-band THD / SFDR | -45.6 / 43.1 dB | -45.3 / 45.4 dB |
+| v1 swing (OTA1) | 1.00 Vppd | 1.50 Vppd |
+| v2 swing (OTA2) | 0.83 Vppd | 1.41 Vppd |
+| held output, peak to peak | 0.65 V | 1.03 V |
+| a side's swing around vcm, and its distance from the nearer rail | v1 0.35 to 0.85 V, 0.23 V; v2 0.39 to 0.81 V, 0.27 V | v1 0.22 to 0.98 V, 0.22 V; v2 0.25 to 0.95 V, 0.25 V |
+| d1 residue (worst single dump) | 2.08 % | 1.15 % |
+| run time (one thread) | 895 s | 947 s |
+
+The sides are taken as half the differential swing around vcm (the run saves the differential
+voltages only). Neither OTA's output range was measured by a run of its own; against the supply
+each side keeps at least 0.22 V from a rail, about the saturation voltage of two stacked output
+devices. The in-band SNDR holds at full scale, and the full-band THD of -45 dB falls out of band
+for this tone (harmonics of bin 7 lie above 2 MHz). A user's tone below 670 kHz would put its
+third harmonic in band at that level, which the two-tone row (at -12 dBFS a tone) does not
+cover. This is listed in signoff/pending (crossings).
