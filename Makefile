@@ -9,6 +9,7 @@
 #   make drc lvs pex        int1's checks through signoff/int1.toml
 #   make model CORNER=tt    the real-number model's bench at a corner
 #   make sjnr JITTER=100p   the model's in-band SJNR against OSR, plain sampler and emejit (doc/sjnr-osr.png)
+#   make datasheet          doc/datasheet.md from the result files of the sign-off runs
 CORNER ?= tt
 BENCH  ?= sndr
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
@@ -144,9 +145,14 @@ sjnr: prereq
 	$(SIGNOFF) sim build/sjnr/sjnr.toml sjnr --corner tt --out build/sjnr/run
 	PYTHONPATH=bench python3 doc/plots.py sjnr build/sjnr/run doc/sjnr-osr.png
 
-# Not built yet: exits non-zero naming its row in signoff/pending.
+# doc/datasheet.md and its two-tone plot from the result files of a sign-off run (make test's by
+# default), int1's sign-off and the SJNR sweep (make sjnr)
+RUN   ?= build/signoff/emejit
+INT1  ?= build/signoff/int1
+SJNR  ?= build/sjnr/run
+LABEL ?= the signoff runs in build/
 datasheet:
-	@echo "make datasheet: not built yet, see signoff/pending row datasheet (step 3)"; exit 1
+	PYTHONPATH=bench python3 doc/datasheet.py $(RUN) $(INT1) $(SJNR) "$(LABEL)"
 
 clean:
 	rm -rf build spec

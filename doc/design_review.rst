@@ -1,6 +1,6 @@
-==========================
+===========================
 emejit: design review table
-==========================
+===========================
 
 Every review of emejit's plan and of its landed circuit, one row a finding: the failing case, its
 severity, the fix or the reason for none, and the test, bench figure or run that covers it. The
@@ -209,4 +209,78 @@ them; where none is named, the README's results table gives it.
      - Full scale is never run: at 0 dBFS v2 reaches 1.1 to 1.5 Vppd
      - medium
      - A 0 dBFS whole-loop run at ss and ff outside CI, with the swings against each OTA's range
-     - ``make crossings``; not run yet, open: ``crossings``
+     - ``make crossings`` (fullscale bench), recorded in doc/crossings.md: in-band SNDR met at ss
+       and ff, full-band THD -45 dB; open: ``crossings``
+   * - G1
+     - ``make sim CORNER=tt`` on a fresh clone stops at once: the merged int1 extraction is built by
+       ``make test`` only, and no README command installs the Python packages
+     - high
+     - Every target that simulates depends on ``prereq`` (netlists, int1's layout and merged
+       extraction, the packages); ``make sim`` takes BENCH
+     - ``.ci/run`` calls ``make sim BENCH=dump CORNER=tt`` on its clean clone before ``make test``
+   * - G2
+     - The sndr figure is the simulator's: its in-band error is spread over every in-band bin, and a
+       tenfold-tighter run moves it by 37 dB
+     - high
+     - The sndr row holds with more than 20 dB of margin whatever the floor is; the README's sndr
+       figures say that they are the simulator's floor; the model's agreement row is judged on what
+       the run affords and stays open
+     - ``make accuracy`` runs at tt and ss (doc/design.md, "Accuracy of the sndr run"); open:
+       ``sndr-accuracy``, ``emejit:spec:model_sndr_error``
+   * - G3
+     - The next stage is not reset at ss: 27 % of each sample stays on the load
+     - high
+     - The next stage in its own file, its NMOS gate driven to a fixed 1.5 V, the PMOS beside it
+     - ``sndr`` bench row load_reset_residue at every corner
+   * - G4
+     - The switches bench judges three rows on ideal parts (``sw`` reset, ideal v2, ideal summing
+       nodes); the oxide row misses the running loop's 1.54 to 1.59 V
+     - high
+     - v2 driven through int2, the load reset by the next stage's gate, the dumps ended on the OTAs'
+       summing nodes; the oxide row judged on the whole loop at every corner, power-up included
+     - ``switches`` bench rows; row switch_gate_oxide on ``sndr.gate_oxide_max_v``
+   * - G5
+     - a1 and a2 carry the plate parasitics (about 1.04 and 2.05), and the model would assume 1 and 2
+     - medium
+     - The sndr run prints a1 and a2 as the circuit realises them; C2 resized where a2 was off by
+       more than 2 % at tt
+     - ``sndr`` bench rows loop_a1, loop_a2
+   * - G6
+     - pm2 holds the boosted track line through 1 ohm; pm1 ends R2 on an ideal vcm
+     - low
+     - The line held through its own boost capacitor; R2 ended on int2's summing node
+     - ``pm1``, ``pm2`` benches, rows pm_int1, pm_int2
+   * - G7
+     - No known-answer test for the power, the offset and gain, or the noise terms' kT/C referral;
+       worst picks not tested in both orders
+     - medium
+     - Known-answer tests; the worst picks of the decks moved to post scripts and tested in both
+       orders; the measurement code moved from model/ to bench/
+     - ``tests/test_offset_post.py``, ``tests/test_noise_post.py``, ``tests/test_loop_coef.py``,
+       ``tests/test_switches_post.py``, ``tests/test_pm_post.py``, ``tests/test_timing.py``
+   * - G8
+     - The record says more than was done: "by hand", commits and run folders outside the
+       repository, attempt records without a row figure, rows with unbuilt fixes not marked open
+     - medium
+     - Plain wording; the attempt records without a figure of their own marked as studies, so that
+       the d1 residue has one attempt on record and the noise rows two; open rows marked with
+       their pending keys; the DRC line names the rules that ran
+     - This table; doc/attempts/; signoff/pending
+   * - G9
+     - dump, int1_gain and noise never ran at the crossings; the 0 dBFS runs were not recorded
+     - medium
+     - The three benches at the four crossing corners and the whole loop at 0 dBFS at ss and ff
+     - ``make crossings``, doc/crossings.md: OTA1's gain and the noise rows miss hot at low
+       supply or with worst-case passives; open: ``crossings``
+   * - G10
+     - CI starts its longest run last
+     - medium
+     - signoff/emejit.toml lists the whole-loop benches and the model first; ``.ci/run`` prints each
+       bench's ngspice minutes beside the total
+     - ``.ci/run`` output (bench/runtimes.py); open: ``ci-time``
+   * - G11
+     - Two pending items are settled by the specification (the bottom-plate switch at vss, the
+       offset bench's short window)
+     - low
+     - The bottom-plate-switch item left signoff/pending; the offset bench keeps its drift row
+     - signoff/pending; row offset_settled
