@@ -1,20 +1,21 @@
-// emejit_ctrl: bank select and integrator reset for the emejit sampler.
+// emejit_ctrl: bank select, integrator reset and output-valid strobe for the emejit sampler.
 //
-// bank    1 in the clock periods in which bank A samples, 0 when bank B samples;
-//         it toggles on every rising clock edge once the integrators run, and is
-//         held at 0 while irst_n is low.
-// irst_n  integrator reset, active low: asserted asynchronously with rst_n and
-//         released synchronously, two rising edges after rst_n rises (two-flop
-//         reset synchroniser).
-// The output-valid strobe for the next stage is added in a later step.
+// rst_n clears everything at once and is released through a two-flop synchroniser, whose
+// output irst_n lets the integrators run. From the next rising edge on, bank toggles on every
+// edge, and a counter waits 32 periods for the loop to settle before valid goes high and stays
+// high until the next reset. held_bank tells the next stage which bank holds the output.
 module emejit_ctrl (
     input  logic clk,
     input  logic rst_n,
     output logic bank,
-    output logic irst_n
+    output logic irst_n,
+    output logic valid,
+    output logic held_bank
 );
 
-    // Two-flop reset synchroniser: set-free, cleared asynchronously by rst_n.
+    localparam int SETTLE_CYCLES = 32;
+
+    // Reset synchroniser
     logic rst_meta;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -37,6 +38,34 @@ module emejit_ctrl (
             bank <= 1'b0;
         end else begin
             bank <= ~bank;
+        end
+    end
+
+    // Settling count: edge n after the release edge leaves count = n, up to SETTLE_CYCLES - 1,
+    // where it stops, so the counter's cells switch only during settling and not while the
+    // benches record the held output.
+    logic [$clog2(SETTLE_CYCLES)-1:0] count;
+    logic                             settled;
+
+    assign settled = (count == SETTLE_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge irst_n) begin
+        if (!irst_n) begin
+            count <= '0;
+        end else if (!settled) begin
+            count <= count + 1'b1;
+        end
+    end
+
+    // Output strobe: edge SETTLE_CYCLES after the release edge raises valid, so the first
+    // valid period holds the sample of that edge, the first that the benches record.
+    always_ff @(posedge clk or negedge irst_n) begin
+        if (!irst_n) begin
+            valid     <= 1'b0;
+            held_bank <= 1'b0;
+        end else begin
+            valid     <= settled;
+            held_bank <= settled & ~bank;
         end
     end
 
