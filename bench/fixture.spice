@@ -42,7 +42,11 @@ Vbk3 bk3 0 pulse(0 1 {tclk0+tper/2+1n} 1n 1n 1n {tper})
 Rsp vsp vinp {rsrc}
 Rsn vsn vinn {rsrc}
 
-Xdut vinp vinn voutp voutn vcm iref clk rst_n vdd 0 emejit
+Xdut vinp vinn voutp voutn vcm iref clk rst_n valid held_bank vdd 0 emejit
+
+* the next stage's inputs for the strobe and the bank, on the bench drivers' supply
+Xvalid validin valid vbd 0 sg13g2_buf_1
+Xbank bankin held_bank vbd 0 sg13g2_buf_1
 
 * next stage (bench/nextstage.spice): reset to vcm from 2 ns to 6 ns after each rising edge,
 * while no bank drives vout, and read just before the next rising edge

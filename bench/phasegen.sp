@@ -25,7 +25,7 @@ phasegen bench: phase generator and emejit_ctrl logic at 20 MHz, every window, D
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ---- circuit
-xlog clk rst_n bank irst_n vdd vss emejit_ctrl
+xlog clk rst_n bank irst_n valid held_bank vdd vss emejit_ctrl
 xbias iref ib1 ib2 ipg vb1 vb2 vbs vss bias
 xpg clk bank irst_n ipg smpa smpab trka trkab outa outab d2a d2ab d1a d1ab
 + smpb smpbb trkb trkbb outb outbb d2b d2bb d1b d1bb p1 p1b p2 p2b ri rib vdd vss phasegen
@@ -45,6 +45,10 @@ vrst rst_n 0 pwl(0 0 110n 0 110.1n {vdd})
 * ---- OTA bias loads: the OTAs' input diodes, as the bias cell sees them in the sampler
 xl1 ib1 ib1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xl2 ib2 ib2 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* ---- the next stage's inputs for the logic's strobe and bank, on the clock buffer's supply
+xvalid validin valid vck vss sg13g2_buf_1
+xbank bankin held_bank vck vss sg13g2_buf_1
 
 * ---- loads: switch gates plus 50 fF of wire on each phase and complement
 * smp 2 x 60u, trk 4 x 16.5u / 4 x 50u, out 2 x 1.5u / 2 x 4.5u, d2 2 x 6.6u / 2 x 20u,

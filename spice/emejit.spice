@@ -9,6 +9,7 @@
 *        vcm          common-mode reference (0.6 V, from the user)
 *        iref         reference current, 10 uA sourced into this pin
 *        clk rst_n    20 MHz clock; active-low reset
+*        valid held_bank  output-valid strobe and the bank that holds the output (to the next stage)
 *        vdd vss      1.2 V supply
 *
 * Loop (T = 50 ns, k1 = 0.4, k2 = 1, a1 = 1, a2 = 2; see the design notes):
@@ -20,9 +21,9 @@
 .include spice/int2.spice
 .include spice/sampler.spice
 
-.subckt emejit vinp vinn voutp voutn vcm iref clk rst_n vdd vss
-* logic: bank toggle and the integrator reset after rst_n
-xctrl clk rst_n bank irst_n vdd vss emejit_ctrl
+.subckt emejit vinp vinn voutp voutn vcm iref clk rst_n valid held_bank vdd vss
+* logic: bank toggle, the integrator reset after rst_n, the strobe and bank for the next stage
+xctrl clk rst_n bank irst_n valid held_bank vdd vss emejit_ctrl
 * bias: mirrors of the reference current for OTA1, OTA2, the phase generator, and CMFB references
 xbias iref ib1 ib2 ipg vb1 vb2 vdd vss bias
 * phase generator: every switch phase and its complement

@@ -69,8 +69,9 @@ resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just 
 - phasegen: clk bank irst_n iref smpa smpab trka trkab outa outab d2a d2ab d1a d1ab smpb smpbb trkb
   trkbb outb outbb d2b d2bb d1b d1bb p1 p1b p2 p2b ri rib vdd vss. iref takes the 10 uA
   that bias sources into it.
-- emejit_ctrl (logic, SystemVerilog, Yosys to sg13g2 cells): clk rst_n bank irst_n (and in
-  SPICE the cells' VDD VSS: the subcircuit ports are clk rst_n bank irst_n vdd vss).
+- emejit_ctrl (logic, SystemVerilog, Yosys to sg13g2 cells): clk rst_n bank irst_n valid held_bank
+  (and in SPICE the cells' VDD VSS: the subcircuit ports are clk rst_n bank irst_n valid held_bank
+  vdd vss). valid and held_bank go to the next stage (the logic's notes).
 - int1 (spice/int1.spice): vinp vinn o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb
   ri rib p1 p1b p2 p2b vcm ib vb vdd vss. Holds OTA1, its CMFB, R1, C1, the d1 dump switches (tgates)
   and the reset switch across each C1. o1 is the OTA output (CMFB senses it), v1 is the C1 net; the
@@ -82,7 +83,7 @@ resets C_L to vcm from about (k+1)T + 2 ns to (k+1)T + 6 ns and reads vout just 
   complements are no longer used inside, since the bottom plates moved to vss). Both banks: Co and
   Cf per side per bank sharing one bottom-plate node and one bottom-plate switch (smp), separate top
   gates for Co and Cf (trk), output gates (out).
-- emejit top (spice/emejit.spice): vinp vinn voutp voutn vcm iref clk rst_n vdd vss.
+- emejit top (spice/emejit.spice): vinp vinn voutp voutn vcm iref clk rst_n valid held_bank vdd vss.
 
 ## OTA1 and the int1 dump
 
