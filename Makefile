@@ -7,8 +7,8 @@
 #   make crossings          the blocks' short benches at the crossing corners, the loop at 0 dBFS (outside CI)
 #   make layout             int1 drawn by Magic into build/layout/int1.gds
 #   make drc lvs pex        int1's checks through signoff/int1.toml
-#   make ctrl_bench         the logic's Icarus testbench and reset test (build/tb)
-#   make ctrl_flow          the logic through the stock ORFS flow, placed and routed (build/flow)
+#   make ctrl_bench         the logic's Icarus testbench and reset test, RTL and netlist (build/tb)
+#   make ctrl_flow          the logic's netlist through the stock ORFS flow, placed and routed (build/flow)
 CORNER ?= tt
 BENCH  ?= sndr
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
@@ -132,12 +132,12 @@ $(INT1_PEX): $(INT1_GDS) layout/pexmerge.py spice/int1.spice $(XSCHEM_NETLISTS) 
 	$(SIGNOFF) extract build/layout/int1.magic.toml int1
 	python3 layout/pexmerge.py build/extracted/int1.spice $@
 
-# The logic's command benches, as signoff/emejit.toml runs them
-ctrl_bench:
-	sh tb/run.sh
+# The logic's command benches, as signoff/emejit.toml runs them, on the netlist of make netlist
+ctrl_bench: $(CTRL_NETLIST)
+	SIGNOFF_NETLIST=$(CTRL_NETLIST) sh tb/run.sh
 
-ctrl_flow:
-	sh flow/run.sh
+ctrl_flow: $(CTRL_NETLIST)
+	SIGNOFF_NETLIST=$(CTRL_NETLIST) sh flow/run.sh
 
 # Not built yet: each exits non-zero naming its row in signoff/pending.
 model:

@@ -1,11 +1,13 @@
-# emejit_ctrl through ORFS on ihp-sg13g2 (flow/run.sh sets FLOW_ROOT to the project's root)
+# emejit_ctrl through ORFS on ihp-sg13g2 (flow/run.sh sets FLOW_ROOT and FLOW_NETLIST)
 export DESIGN_NAME     = emejit_ctrl
 export DESIGN_NICKNAME = emejit_ctrl
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(FLOW_ROOT)/rtl/emejit_ctrl.sv
-export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_ROOT)/flow/constraint.sdc
+# The gate-level netlist that the transistor benches simulate (make netlist), written as
+# Verilog by flow/run.sh: the flow places it instead of synthesising the RTL again.
+export VERILOG_FILES       = $(FLOW_NETLIST)
+export SYNTH_NETLIST_FILES = $(FLOW_NETLIST)
+export SDC_FILE            = $(FLOW_ROOT)/flow/constraint.sdc
 
 # Timing repair at both corners
 export CORNERS           = slow fast

@@ -7,12 +7,18 @@ orfs=${ORFS_FLOW:-/opt/orfs/flow}
 work=$root/build/flow
 threads=${FLOW_THREADS:-2}
 
+netlist=${SIGNOFF_NETLIST:-build/rtl/emejit_ctrl.spice}
+kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+
 rm -rf "$work"
 mkdir -p "$work"
 
+# The simulated netlist, with tie cells where it ties a pin to a supply
+python3 rtl/spice2verilog.py "$netlist" emejit_ctrl "$kit" "$work/emejit_ctrl.v" --ties
+
 flow() {
     make -C "$orfs" DESIGN_CONFIG="$root/flow/config.mk" FLOW_ROOT="$root" \
-        WORK_HOME="$work" NUM_CORES="$threads" "$@"
+        FLOW_NETLIST="$work/emejit_ctrl.v" WORK_HOME="$work" NUM_CORES="$threads" "$@"
 }
 
 # Through the final report, without the merged GDS, which no figure needs

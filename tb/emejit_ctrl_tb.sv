@@ -111,8 +111,8 @@ module emejit_ctrl_tb;
     initial begin
         $timeformat(-9, 1, " ns", 10);
 
-        // power-up, as in the bench fixture: rst_n low for 2.5 periods
-        #(2.5 * PERIOD) rst_n = 1'b1;
+        // power-up: rst_n released halfway between two rising edges, as in the bench fixture
+        #(3 * PERIOD) rst_n = 1'b1;
         wait_edges(SETTLE_CYCLES + 8);
 
         // a second reset in mid-run, while valid is high

@@ -1,22 +1,50 @@
 #!/bin/sh
-# ctrl_bench: compile and run the Icarus testbenches of emejit_ctrl.
+# ctrl_bench: the Icarus testbenches of emejit_ctrl, on the RTL and on the simulated netlist.
 set -eu
 
 out=${SIGNOFF_DIR:-build/tb}
+netlist=${SIGNOFF_NETLIST:-build/rtl/emejit_ctrl.spice}
+kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$out"
 
+# The gate-level netlist that the transistor benches simulate, on the kit's cell models
+python3 rtl/spice2verilog.py "$netlist" emejit_ctrl "$kit/sg13g2_stdcell.v" "$out/emejit_ctrl_netlist.v"
+
+failures=0
+unknown_outputs=0
+
+# run BENCH LEVEL FIGURE SOURCES...: prints the bench's log with its figure renamed
+# FIGURE_LEVEL, and sets the shell variable FIGURE to the sum over the levels.
 run() {
     bench=$1
-    figure=$2
-    iverilog -g2012 -Wall -Wno-timescale -o "$out/$bench.vvp" -s "$bench" "tb/$bench.sv" rtl/emejit_ctrl.sv
-    timeout 60 vvp -n "$out/$bench.vvp" > "$out/$bench.log"
-    cat "$out/$bench.log"
-    # A bench that stopped early prints no figure line: fail the command, not the figure.
-    grep -q "^$figure = [0-9][0-9]*\$" "$out/$bench.log" || {
-        echo "$bench printed no $figure" >&2
+    level=$2
+    figure=$3
+    shift 3
+    iverilog -g2012 -Wall -Wno-timescale -o "$out/$bench.$level.vvp" \
+        -s "$bench" "tb/$bench.sv" "$@" > "$out/$bench.$level.compile.log" 2>&1 || {
+        grep -v "ifnone with an edge-sensitive path" "$out/$bench.$level.compile.log" >&2
+        echo "$bench ($level) did not compile" >&2
         exit 1
     }
+    timeout 60 vvp -n "$out/$bench.$level.vvp" > "$out/$bench.$level.log"
+    # A bench that stopped early prints no figure line: fail the command, not the figure.
+    value=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$out/$bench.$level.log")
+    if [ -z "$value" ]; then
+        cat "$out/$bench.$level.log"
+        echo "$bench ($level) printed no $figure" >&2
+        exit 1
+    fi
+    sed "s/^$figure = /${figure}_$level = /" "$out/$bench.$level.log"
+    eval "$figure=\$((\$$figure + value))"
 }
 
-run emejit_ctrl_tb failures
-run emejit_ctrl_reset_tb unknown_outputs
+# The kit's cell models carry specify blocks that Icarus reports and ignores.
+cells="$out/emejit_ctrl_netlist.v $kit/sg13g2_stdcell.v $kit/sg13g2_udp.v"
+
+run emejit_ctrl_tb rtl failures rtl/emejit_ctrl.sv
+run emejit_ctrl_tb netlist failures $cells
+run emejit_ctrl_reset_tb rtl unknown_outputs rtl/emejit_ctrl.sv
+run emejit_ctrl_reset_tb netlist unknown_outputs $cells
+
+echo "failures = $failures"
+echo "unknown_outputs = $unknown_outputs"
