@@ -10,6 +10,8 @@
 #   make model CORNER=tt    the real-number model's bench at a corner
 #   make sjnr JITTER=100p   the model's in-band SJNR against OSR, plain sampler and emejit (doc/sjnr-osr.png)
 #   make datasheet          doc/datasheet.md from the result files of the sign-off runs
+#   make ctrl_bench         the logic's Icarus testbench and reset test, RTL and netlist (build/tb)
+#   make ctrl_flow          the logic's netlist through the stock ORFS flow, placed and routed (build/flow)
 CORNER ?= tt
 BENCH  ?= sndr
 # The kit's xschemrc and ngspice start-up follow PDK; this machine's default names another kit.
@@ -24,7 +26,7 @@ INT1_GDS   := build/layout/int1.gds
 INT1_CONFIG := signoff/int1.toml
 INT1_PEX   := build/layout/int1.pex.spice
 
-.PHONY: netlist prereq sim mc test accuracy crossings plots layout drc lvs pex model sjnr datasheet clean
+.PHONY: netlist prereq sim mc test accuracy crossings plots layout drc lvs pex ctrl_bench ctrl_flow model sjnr datasheet clean
 
 netlist: $(XSCHEM_NETLISTS) $(CTRL_NETLIST)
 
@@ -132,6 +134,13 @@ $(INT1_PEX): $(INT1_GDS) layout/pexmerge.py spice/int1.spice $(XSCHEM_NETLISTS) 
 	sed '/^extracted = /d' $(INT1_CONFIG) > build/layout/int1.magic.toml
 	$(SIGNOFF) extract build/layout/int1.magic.toml int1
 	python3 layout/pexmerge.py build/extracted/int1.spice $@
+
+# The logic's command benches, as signoff/emejit.toml runs them, on the netlist of make netlist
+ctrl_bench: $(CTRL_NETLIST)
+	SIGNOFF_NETLIST=$(CTRL_NETLIST) sh tb/run.sh
+
+ctrl_flow: $(CTRL_NETLIST)
+	SIGNOFF_NETLIST=$(CTRL_NETLIST) sh flow/run.sh
 
 # The real-number model at a corner: its block runs, the model's figures, and at tt the whole loop
 # on transistors beside them.
