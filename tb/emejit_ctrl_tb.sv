@@ -1,4 +1,5 @@
-// Self-checking testbench of emejit_ctrl: every output against values the bench computes.
+// Self-checking testbench of emejit_ctrl around the real-number model: every output against
+// values the bench computes, and the model's held output settled whenever valid is high.
 `timescale 1ns / 1ps
 
 module emejit_ctrl_tb;
@@ -21,6 +22,25 @@ module emejit_ctrl_tb;
         .valid    (valid),
         .held_bank(held_bank)
     );
+
+    // The sampler's model, run by the logic's irst_n, on a DC input: at DC the int1 dumps must
+    // carry the input's charge, so the held output settles to vin T / (R1 Co).
+    localparam real VIN = 0.1;
+    localparam real SETTLED_TOLERANCE = 0.01;
+    real vin = VIN, vout, r1, co;
+
+    emejit_model sampler (
+        .clk       (clk),
+        .clk_sample(clk),
+        .irst_n    (irst_n),
+        .vin       (vin),
+        .vout      (vout)
+    );
+
+    initial begin
+        if (!$value$plusargs("r1=%f", r1) || !$value$plusargs("co=%f", co))
+            $fatal(1, "emejit_ctrl_tb: the model's +r1 and +co are needed");
+    end
 
     // The times of the last rising edge and the last fall of rst_n are taken before the
     // signal moves, so that the output monitor below never sees a stale one.
@@ -72,11 +92,25 @@ module emejit_ctrl_tb;
         check({"held_bank ", when}, held_bank, expect_held_bank);
     endtask
 
+    task automatic check_held;
+        real expected, error;
+        expected = VIN * (PERIOD / 1s) / (r1 * co);
+        error = (vout - expected) / expected;
+        checks++;
+        if (error > SETTLED_TOLERANCE || error < -SETTLED_TOLERANCE) begin
+            failures++;
+            if (failures <= 20)
+                $display("%t: valid is high but the held output is %.4f V, expected %.4f V",
+                         $realtime, vout, expected);
+        end
+    endtask
+
     // Every output is checked a clock-to-Q after each rising edge and in the read window
-    // just before the next one.
+    // just before the next one, and the held output whenever valid marks it.
     always @(posedge clk) begin
         #(CLOCK_TO_Q) check_outputs("after the edge");
         #(PERIOD - CLOCK_TO_Q - READ_BEFORE) check_outputs("in the read window");
+        if (valid === 1'b1) check_held();
     end
 
     // No output may move inside a period: only just after a rising edge, or when rst_n falls.
