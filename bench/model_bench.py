@@ -224,7 +224,8 @@ def sweep(exe, par, sigma):
         every, plain = run_model(exe, par, f"osr{osr}_all", **cond, jitter="all")
         rows.append((osr, sig / n * FS, measure.sjnr_db(clean, every, sig, band),
                      measure.sjnr_db(plain_clean, plain, sig, band)))
-    np.savetxt(RUN / "sjnr_osr.txt", rows, header="osr tone_hz emejit_sjnr_db plain_sjnr_db")
+    np.savetxt(RUN / "sjnr_osr.txt", rows,
+               header=f"jitter {sigma:g} s rms\nosr tone_hz emejit_sjnr_db plain_sjnr_db")
     for osr, _, ours, plain in rows:
         print(f"sjnr_advantage_osr{osr}_db = {ours - plain:.6g}")
 

@@ -64,12 +64,14 @@ def sjnr_osr(root, out):
     if path is None:
         sys.exit(f"plots: no sjnr_osr.txt under {root}")
     osr, _, ours, plain = np.loadtxt(path, ndmin=2).T
+    jitter = path.read_text().split("\n", 1)[0].split()[2]
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     ax.plot(osr, plain, "o-", label="plain sampler")
     ax.plot(osr, ours, "s-", label="emejit (model, every edge jittered)")
     ax.set_xlabel("oversampling ratio")
     ax.set_ylabel("in-band SJNR (dB)")
-    ax.set_title("tone near 95 % of the band edge, -6 dBFS, model at tt", fontsize=9)
+    ax.set_title(f"{float(jitter) * 1e12:g} ps rms on every edge, tone near 95 % of the band edge, "
+                 "-6 dBFS, model at tt", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()

@@ -659,3 +659,23 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: the transient starts from zero with the supplies ramped over 20 ns (uic), and the gate
   boosters are kicked after the ramp (d1a at 30 ns, trka at 45 ns). The same command then ran at
   all seven corners (tt 94.98, ss 102.73, ff 88.37 uVrms, against 94.7, 102.0 and 88.3 before).
+
+## The logic's testbench released its reset on a clock edge
+- Seen: the self-checking testbench of emejit_ctrl counted 94 failures on the gate-level netlist
+  and none on the RTL.
+- Cause: the bench's power-up release of rst_n at 2.5 periods fell exactly on one of its own
+  rising edges (25 + 50k ns); the RTL counted that edge and the kit's cell models did not.
+- Fix: the release falls halfway between two edges (3 periods), as in the bench fixture.
+
+## The ORFS power grid did not fit a small core
+- Seen: the logic's flow stopped at PDN-0185 with a core at 20 % utilisation.
+- Cause: the platform's TopMetal2 straps need a core at least 54 um wide.
+- Fix: a die of 100 um and a core of 60 um square (flow/config.mk).
+
+## signoff voided the logic's first command bench
+- Seen: `signoff sim signoff/emejit.toml ctrl_bench` refused the run: the command never read
+  $SIGNOFF_NETLIST.
+- Cause: the bench simulated the RTL only.
+- Fix: rtl/spice2verilog.py writes the netlist that signoff names back as Verilog on the kit's
+  cell models, and the testbenches and the flow run on it too. OpenSTA's Verilog reader rejected
+  `input wire` declarations (STA-0171), so the script writes plain `input` and `output`.
