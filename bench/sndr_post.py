@@ -3,7 +3,11 @@ the running loop from phases.dat.
 
 128 samples of edges 36..163 (32 settling cycles after the integrators' release at edge 4);
 power: mean over those 128 periods of the power drawn from vdd, plus the reference-current
-source's (its own bench supply)."""
+source's (its own bench supply).
+
+loop_a1, loop_a2: the step that each dump puts on its integrator's output, beyond what its
+resistors integrate, over the step the design assumes for the same held sample (k1/k2 = 0.4
+times v2 at the sampling instant for a1, once v2 for a2), fitted over the recorded dumps."""
 import os
 import sys
 from pathlib import Path
@@ -11,7 +15,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loopcoef  # noqa: E402
 import measure  # noqa: E402
+import oxide  # noqa: E402
 import samples  # noqa: E402
 import timing  # noqa: E402
 
@@ -44,6 +50,20 @@ def main():
     res_a, fit_a = timing.residue(tp, lines["d1a"], vco_a, vdd, t0, t1)
     res_b, fit_b = timing.residue(tp, lines["d1b"], vco_b, vdd, t0, t1)
 
+    # loop coefficients and the next stage's reset, on the same time base as sndr.dat
+    tl, vin, g1, g2 = samples.load("loop.dat")
+    if len(tl) != len(t) or len(tp) != len(t) or np.any(tl != t):
+        sys.exit("sndr.dat, phases.dat and loop.dat do not share one time base")
+    a1, a2 = loopcoef.coefficients(t, lines, vdd, t0, t1, v1, v2, vin, g1, g2)
+    edges = samples.TCLK0 + np.arange(FIRST_EDGE, FIRST_EDGE + N) * samples.TPER
+    load_left = loopcoef.load_residue(t, vout, edges, samples.READ_BEFORE)
+
+    # gate oxide over the whole run, power-up included, on the netlist that was simulated
+    run = samples.run_dir()
+    netlist = (run / "run.sp").read_text() + "\n" + (run / "cells.spice").read_text()
+    devices = oxide.boosted_devices(oxide.flatten(*oxide.parse(netlist)))
+    gate_oxide = oxide.largest(devices, oxide.read(run / "oxide.dat"))
+
     samples.report({
         "sndr_db": measure.sndr_db(y, SIG, BAND),
         "thd_db": measure.thd_db(y, SIG),
@@ -57,6 +77,10 @@ def main():
         **fig,
         "d1_residue_pct": max(res_a, res_b),
         "d1_residue_fit_pct": fit_a if abs(fit_a) > abs(fit_b) else fit_b,
+        "loop_a1": a1,
+        "loop_a2": a2,
+        "load_residue_pct": load_left,
+        "gate_oxide_max_v": gate_oxide,
         "points_per_period": np.count_nonzero(w) / N,
     })
 
