@@ -5,9 +5,9 @@ the running loop from phases.dat.
 power: mean over those 128 periods of the power drawn from vdd, plus the reference-current
 source's (its own bench supply).
 
-loop_a1, loop_a2: the step that each dump puts on its integrator's output, beyond what its
-resistors integrate, over the step the design assumes for the same held sample (k1/k2 = 0.4
-times v2 at the sampling instant for a1, once v2 for a2), fitted over the recorded dumps."""
+loop_a1, loop_a2: the charge that each dump brings onto its integrator's summing node, as the
+step it puts on the integrator's output, over the design's step for the same held sample
+(k1/k2 = 0.4 times v2 at the sampling instant for a1, once v2 for a2), fitted over the dumps."""
 import os
 import sys
 from pathlib import Path
@@ -54,7 +54,7 @@ def main():
     tl, vin, g1, g2 = samples.load("loop.dat")
     if len(tl) != len(t) or len(tp) != len(t) or np.any(tl != t):
         sys.exit("sndr.dat, phases.dat and loop.dat do not share one time base")
-    a1, a2 = loopcoef.coefficients(t, lines, vdd, t0, t1, v1, v2, vin, g1, g2)
+    a1, a2, cf_left = loopcoef.coefficients(t, lines, vdd, t0, t1, v1, v2, vin, g1, g2)
     edges = samples.TCLK0 + np.arange(FIRST_EDGE, FIRST_EDGE + N) * samples.TPER
     load_left = loopcoef.load_residue(t, vout, edges, samples.READ_BEFORE)
 
@@ -79,6 +79,7 @@ def main():
         "d1_residue_fit_pct": fit_a if abs(fit_a) > abs(fit_b) else fit_b,
         "loop_a1": a1,
         "loop_a2": a2,
+        "d2_residue_fit_pct": 100 * cf_left,
         "load_residue_pct": load_left,
         "gate_oxide_max_v": gate_oxide,
         "points_per_period": np.count_nonzero(w) / N,

@@ -8,8 +8,8 @@
 * Dumps (a2 = 2): the d2 gates put Cf's n-side top plate on g2p and its p-side on g2n.
 * Reset: a gate across each C2 while ri is high.
 *
-* Values (design notes, section "Loop values"): C2 = 2 pF, Cf = a2*C2 = 4 pF (in the sampler),
-*   R2 = T*k1/(k2*C2) = 10 kOhm.
+* Values (design notes, section "Loop values"): C2 = 2 pF (2.05 pF drawn for Cf's plate
+*   parasitics), Cf = a2*C2 = 4 pF (in the sampler), R2 = T*k1/(k2*C2) = 10 kOhm.
 * Ports as in the design notes, section "Cells and ports".
 .subckt int2 v1p v1n o2p o2n v2p v2n cfap cfan cfbp cfbn d2a d2ab d2b d2bb
 + ri rib p1 p1b p2 p2b vcm ib vb vdd vss
@@ -18,9 +18,11 @@
 xr2p v1p g2p vss rppd w=1u l=38.2u m=1 b=0
 xr2n v1n g2n vss rppd w=1u l=38.2u m=1 b=0
 
-* C2 = 2.00 pF: cap_cmim 36.5u x 36.5u; top plate on the summing node
-xc2p g2p v2n cap_cmim w=36.5u l=36.5u m=1
-xc2n g2n v2p cap_cmim w=36.5u l=36.5u m=1
+* C2 = 2.05 pF: cap_cmim 36.9u x 36.9u; top plate on the summing node. Cf's top plate carries
+* its wire and the junctions of its trk and d2 gates, so Cf brings 2.05 times 2.00 pF's worth of
+* charge a held volt (sndr bench loop_a2 at tt); C2 grows by as much to keep a2 = 2.
+xc2p g2p v2n cap_cmim w=36.9u l=36.9u m=1
+xc2n g2n v2p cap_cmim w=36.9u l=36.9u m=1
 
 * OTA2: 692 uA a side in stage 2 (w5 = 320u, w7 = 160u, in 32 fingers each) for the 8 pF tracking
 * bank. Cc = 1.73 pF (34u square), Rz = 850 Ohm (3u): the boosted track gates put the bank on v2

@@ -38,8 +38,8 @@ def phase_lines(t, closed):
 
 def loop(a1, a2, periods=24, offset=1e-3):
     """A discrete loop on the phase table: v1 integrates the input and v2 integrates v1; each
-    dump moves its integrator evenly over its window by the design's step for the sample it
-    carries, times a1 or a2, plus a fixed offset."""
+    dump moves its integrator evenly over the first 3 ns of its window by the design's step for
+    the sample it carries, times a1 or a2, plus a fixed offset."""
     t = np.arange(0, periods * T, DT)
     closed = spans(periods)
     lines = phase_lines(t, closed)
@@ -57,12 +57,12 @@ def loop(a1, a2, periods=24, offset=1e-3):
             next_sample += 1
         step1 = step2 = 0.0
         for bank in "ab":
-            for start, end in d1[bank]:
-                if start <= t[i - 1] < end:
-                    step1 += (0.4 * a1 * held[bank] + offset) / (end - start)
-            for start, end in d2[bank]:
-                if start <= t[i - 1] < end:
-                    step2 += (a2 * held[bank] + offset) / (end - start)
+            for start, _ in d1[bank]:
+                if start <= t[i - 1] < start + 3e-9:
+                    step1 += (0.4 * a1 * held[bank] + offset) / 3e-9
+            for start, _ in d2[bank]:
+                if start <= t[i - 1] < start + 3e-9:
+                    step2 += (a2 * held[bank] + offset) / 3e-9
         rate1[i], rate2[i] = step1, step2
         v1[i] = v1[i - 1] + (G1 * vin[i - 1] - step1) * DT
         v2[i] = v2[i - 1] + (G2 * v1[i - 1] - step2) * DT
@@ -77,7 +77,8 @@ def known():
 def test_known_coefficients(known):
     t, lines, v1, v2, vin = known
     zero = np.zeros_like(t)
-    a1, a2 = loopcoef.coefficients(t, lines, VDD, 4 * T, 22 * T, v1, v2, vin, zero, zero)
+    a1, a2, left = loopcoef.coefficients(t, lines, VDD, 4 * T, 22 * T, v1, v2, vin, zero, zero)
+    assert left == 0
     # a factor of 2 or a swapped sign is far outside these
     assert a1 == pytest.approx(1.04, abs=0.005)
     assert a2 == pytest.approx(2.05, abs=0.01)
@@ -90,44 +91,64 @@ def test_summing_node_is_taken_off_the_input(known):
     g1 = vin / 2
     area = np.concatenate(([0], np.cumsum(0.5 * (g1[1:] + g1[:-1]) * np.diff(t))))
     zero = np.zeros_like(t)
-    a1, _ = loopcoef.coefficients(t, lines, VDD, 4 * T, 22 * T, v1 - G1 * area, v2, vin, g1, zero)
+    a1, _, _ = loopcoef.coefficients(t, lines, VDD, 4 * T, 22 * T, v1 - G1 * area, v2, vin, g1, zero)
     assert a1 == pytest.approx(1.04, abs=0.005)
 
 
-def test_fit_known_answer_and_sign():
+def dump_rows(g_node=0.0):
+    """An integrator over ten periods with a dump 1 ns into each, done within 3 ns, its capacitor
+    on the summing node for 10 ns; the summing node sits at g_node times the input, and the
+    output follows it by -(1 + p) with p = 0.1 off and 2.1 on."""
     t = np.arange(0, 10 * T, DT)
     u = 0.2 * np.cos(2 * np.pi * 1e6 * t)
-    windows = np.array([(k * T + 1e-9, k * T + 11e-9) for k in range(1, 9)])
+    starts = np.arange(1, 9) * T + 1e-9
     held = np.array([0.3, -0.2, 0.1, 0.25, -0.3, 0.05, -0.15, 0.2])
-    area = np.concatenate(([0], np.cumsum(0.5 * (u[1:] + u[:-1]) * np.diff(t))))
+    g = g_node * u
+    area = np.concatenate(([0], np.cumsum(0.5 * ((u - g)[1:] + (u - g)[:-1]) * np.diff(t))))
+    on = np.zeros_like(t, dtype=bool)
     v = G1 * area
-    for (start, end), h in zip(windows, held):
-        v -= (0.4 * 1.03 * h) * np.clip((t - start) / (end - start), 0, 1)
-    assert loopcoef.fit(t, v, u, windows, held, 0.4) == pytest.approx(1.03, abs=1e-3)
+    for start, h in zip(starts, held):
+        v -= (0.4 * 1.03 * h) * np.clip((t - start) / 3e-9, 0, 1)
+        on |= (t >= start) & (t < start + 10e-9)
+    v -= np.where(on, 3.1, 1.1) * g
+    ones, zeros = np.ones(8), np.zeros(8)
+    rows = np.vstack([np.column_stack([starts - 0.2e-9, starts + 9.8e-9, zeros, ones]),
+                      np.column_stack([starts + 4e-9, starts + 9.8e-9, ones, ones]),
+                      np.column_stack([starts[:-1] + 15e-9, starts[1:] - 0.2e-9, zeros[1:], zeros[1:]])])
+    return t, v, u - g, g, rows, np.concatenate([held, np.full(15, np.nan)])
+
+
+def test_fit_known_answer_and_sign():
+    t, v, u, g, rows, held = dump_rows()
+    assert loopcoef.fit(t, v, u, g, rows, held, 0.4)[0] == pytest.approx(1.03, abs=1e-3)
     # a dump that adds instead of subtracting reads as a negative coefficient
-    v_wrong = 2 * G1 * area - v
-    assert loopcoef.fit(t, v_wrong, u, windows, held, 0.4) == pytest.approx(-1.03, abs=1e-3)
+    area = np.concatenate(([0], np.cumsum(0.5 * (u[1:] + u[:-1]) * np.diff(t))))
+    assert loopcoef.fit(t, 2 * G1 * area - v, u, g, rows, held, 0.4)[0] == pytest.approx(-1.03, abs=1e-3)
+
+
+def test_fit_takes_the_summing_node_out():
+    t, v, u, g, rows, held = dump_rows(g_node=0.05)
+    coef, p_ratio = loopcoef.fit(t, v, u, g, rows, held, 0.4)
+    assert coef == pytest.approx(1.03, abs=1e-3)
+    assert p_ratio == pytest.approx(21, rel=0.01)
 
 
 def test_fit_refuses_bad_input():
-    t = np.arange(0, 10 * T, DT)
-    v = np.zeros_like(t)
-    windows = np.array([(k * T + 1e-9, k * T + 11e-9) for k in range(1, 9)])
-    held = np.linspace(-0.3, 0.3, 8)
+    t, v, u, g, rows, held = dump_rows()
     with pytest.raises(ValueError):
-        loopcoef.fit(t, v[:-1], v, windows, held, 0.4)
+        loopcoef.fit(t, v[:-1], u, g, rows, held, 0.4)
     with pytest.raises(ValueError):
-        loopcoef.fit(t, v, v, windows, held[:-1], 0.4)
+        loopcoef.fit(t, v, u, g, rows, held[:-1], 0.4)
     with pytest.raises(ValueError):
-        loopcoef.fit(t, np.where(t > 3 * T, np.nan, v), v, windows, held, 0.4)
+        loopcoef.fit(t, np.where(t > 3 * T, np.nan, v), u, g, rows, held, 0.4)
     with pytest.raises(ValueError):
-        loopcoef.fit(t, v, v, windows[::-1], held, 0.4)
+        loopcoef.fit(t, v, u, g, rows[:, [1, 0, 2, 3]], held, 0.4)
     with pytest.raises(ValueError):
-        loopcoef.fit(t, v, v, windows + 5 * T, held, 0.4)
+        loopcoef.fit(t, v, u, g, rows + [5 * T, 5 * T, 0, 0], held, 0.4)
     with pytest.raises(ValueError):
-        loopcoef.fit(t, v, v, windows, np.full(8, 0.1), 0.4)
+        loopcoef.fit(t, v, u, g, rows, np.where(np.isnan(held), np.nan, 0.1), 0.4)
     with pytest.raises(ValueError):
-        loopcoef.fit(t, v, v, windows[:2], held[:2], 0.4)
+        loopcoef.fit(t, v, u, g, rows, np.where(np.arange(23) < 2, held, np.nan), 0.4)
 
 
 def test_no_dump_in_the_record(known):
