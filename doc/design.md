@@ -19,11 +19,40 @@ specification's 0.5 Vppd), about 1 Vppd at full scale.
   k2*Co/(Co+CL) = 0.89.
 - C1 = Co^2/(Co+CL)*k2/(a1*k1) = 8.9 pF per side; R1 = T/(k1*C1) = 14 kOhm (rppd) per side.
 - C2 = 2 pF per side; Cf = a2*C2 = 4 pF per side per bank; R2 = T*k1/(k2*C2) = 10 kOhm (rppd).
+  C2 is drawn at 2.05 pF (36.9 um square) because Cf's top plate carries its wire and the
+  junctions and overlap of its trk and d2 gates (see below).
 - vcm = 0.6 V (from the bench) at every corner; bench reference current iref = 10 uA, sourced by the
   bench from vdd into the bias block's iref pin.
 - Power budget at tt (limit 5 mW at 1.2 V): OTA1 with CMFB 2.1 mW (its stage 2 carries twice
   the first cut's current, for the int1 dump's residue), OTA2 with CMFB 2.6 mW, bias 0.1 mW, phase
   generator and logic 0.4 mW, gate boosters 0.05 mW.
+
+The sndr bench prints the loop's own a1 and a2 (loop_a1, loop_a2). Each is the charge that a dump
+brings onto its integrator's summing nodes, read as the step it puts on the integrator's output
+beyond what the resistors integrate, over the design's step for the same held sample (k1/k2 = 0.4
+times v2 at the sampling instant for a1, v2 itself for a2), fitted over the 128 recorded dumps.
+Each interval ends just before the dump's switch opens, and the summing node's own voltage is
+taken out with its capacitance fitted from the same run, so no capacitance is typed in. What the
+capacitor carries away again when its switch opens (the OTA's input error) is not counted: for
+Co that is the d1 residue, and for Cf the bench prints it as d2_residue_fit_pct. Note that the
+loop's normalised a1 also carries T/(R2*C2) over its design value, which follows the passives
+corner.
+
+The plate parasitics raise a2 by about 2.4 % on a 2.00 pF C2 (2.048 at tt, the sndr deck cut to
+44 periods in build/, `signoff sim` at tt on commit 1d75c4e), so C2 was grown to 2.05 pF. With
+it, `signoff sim signoff/emejit.toml sndr --corner C` on commit 898b157 gives:
+
+| figure (row) | tt | ss | ff |
+|---|---|---|---|
+| loop_a1 (0.98 to 1.02) | 1.0196 | 1.0401 | 1.0320 |
+| loop_a2 (1.96 to 2.04) | 2.0065 | 1.9470 | 2.0398 |
+| d2_residue_fit_pct (printed) | 6.23 | 6.27 | 6.20 |
+
+Both figures move by up to 2 % with the part of each dump window that the fit takes as settled
+(the d1 window less 4 ns is about 3.6 ns at ss, and Cf still moves charge 20 to 30 ns after its
+sample), so the ss figures are not yet a measurement of the circuit alone. Cf carries away about
+6 % of its held value when d2 opens, because OTA2's input error at that instant follows v2's
+slope, which the loop ties to the held value.
 
 ## Polarity (fully differential)
 - int1: R1 from vinp to OTA1 summing node g1p, C1 from g1p to v1n (and vinn->g1n, C1 g1n->v1p), so
