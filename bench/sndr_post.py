@@ -3,13 +3,19 @@ the running loop from phases.dat.
 
 128 samples of edges 36..163 (32 settling cycles after the integrators' release at edge 4);
 power: mean over those 128 periods of the power drawn from vdd, plus the reference-current
-source's (its own bench supply)."""
+source's (its own bench supply).
+
+loop_a1, loop_a2: the charge that each dump brings onto its integrator's summing node, as the
+step it puts on the integrator's output, over the design's step for the same held sample
+(k1/k2 = 0.4 times v2 at the sampling instant for a1, once v2 for a2), fitted over the dumps."""
 import os
 import sys
 
 import numpy as np
 
+import loopcoef
 import measure
+import oxide
 import samples
 import timing
 
@@ -42,6 +48,20 @@ def main():
     res_a, fit_a = timing.residue(tp, lines["d1a"], vco_a, vdd, t0, t1)
     res_b, fit_b = timing.residue(tp, lines["d1b"], vco_b, vdd, t0, t1)
 
+    # loop coefficients and the next stage's reset, on the same time base as sndr.dat
+    tl, vin, g1, g2 = samples.load("loop.dat")
+    if len(tl) != len(t) or len(tp) != len(t) or np.any(tl != t):
+        sys.exit("sndr.dat, phases.dat and loop.dat do not share one time base")
+    a1, a2, cf_left = loopcoef.coefficients(t, lines, vdd, t0, t1, v1, v2, vin, g1, g2)
+    edges = samples.TCLK0 + np.arange(FIRST_EDGE, FIRST_EDGE + N) * samples.TPER
+    load_left = loopcoef.load_residue(t, vout, edges, samples.READ_BEFORE)
+
+    # gate oxide over the whole run, power-up included, on the netlist that was simulated
+    run = samples.run_dir()
+    netlist = (run / "run.sp").read_text() + "\n" + (run / "cells.spice").read_text()
+    devices = oxide.boosted_devices(oxide.flatten(*oxide.parse(netlist)))
+    gate_oxide = oxide.largest(devices, oxide.read(run / "oxide.dat"))
+
     samples.report({
         "sndr_db": measure.sndr_db(y, SIG, BAND),
         "thd_db": measure.thd_db(y, SIG),
@@ -55,6 +75,11 @@ def main():
         **fig,
         "d1_residue_pct": max(res_a, res_b),
         "d1_residue_fit_pct": fit_a if abs(fit_a) > abs(fit_b) else fit_b,
+        "loop_a1": a1,
+        "loop_a2": a2,
+        "d2_residue_fit_pct": 100 * cf_left,
+        "load_residue_pct": load_left,
+        "gate_oxide_max_v": gate_oxide,
         "points_per_period": np.count_nonzero(w) / N,
     })
 
