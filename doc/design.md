@@ -337,3 +337,30 @@ sampling edge does, and its share of the in-band error is not measured yet. The 
 3.7 % of the held value on Co when d1 opens (worst dump; -2.4 % as a fit over all dumps), against
 the 2 % row. With the rebuilt Ds timer (sndr bench at tt, commit 2f416ce) Ds moves between 10.65 and
 10.79 ns, the d1 window is at least 8.51 ns and the smallest non-overlap is 0.48 ns.
+
+## Accuracy of the sndr run
+
+The sndr row's tone (bin 7 of 128) puts every harmonic out of band, and the transient has no
+noise, so in a periodic steady state the circuit's in-band error would sit on no bin at all. What
+the row reads is the transient's own tolerance noise, spread over every in-band bin. We ran the
+sndr deck of commit 8d726bf with every tolerance ten times tighter (reltol 1e-4, abstol 1e-13,
+vntol 1e-7, chgtol 1e-15; `python3 bench/variants.py accuracy`, then `signoff sim
+build/accuracy/accuracy.toml sndr --corner tt,ss`, 2026-12-22, one thread a run):
+
+| figure | tt, project's tolerances | tt, tenfold tighter | ss, project's tolerances | ss, tenfold tighter |
+|---|---|---|---|---|
+| in-band SNDR | 93.7 dB | 130.9 dB | 80.5 dB | 101.5 dB |
+| full-band THD | -63.1 dB | -63.0 dB | -55.9 dB | -58.0 dB |
+| power | 4.66 mW | 4.66 mW | 3.35 mW | 3.35 mW |
+| d1 residue | 1.35 % | 1.35 % | 2.09 % | 2.08 % |
+| time points a period | 392 to 428 | 1125 | 392 to 428 | 1108 |
+| run time, one thread | 1467 s | 3310 s | 1412 s | 3346 s |
+
+The project's-tolerance columns are the clean-clone `.ci/run` of 8a238c3, the same circuit. Power,
+swings, timing, the d1 residue and the full-band THD move by under 1 % or 2 dB, so they are the
+circuit's. The in-band SNDR moves by 37 and 21 dB, so it is still the simulator's at every
+tolerance tried, and the circuit's own in-band error lies below 130 dB at tt. The tighter run
+costs 2.3 times the time points and more than twice the CPU, which the CI budget cannot carry.
+The sndr row holds with more than 20 dB of margin whatever the floor is. The model's agreement
+row (model_sndr_error) cannot be judged on this figure, and the two-tone row, whose in-band
+products are the circuit's own distortion, is the steadier measure of linearity.
