@@ -4,6 +4,7 @@ whole-loop run gives the transistors' in-band SNDR to compare with."""
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -67,8 +68,10 @@ def start(name, lines, changes=()):
         if len(hits) != 1:
             sys.exit(f"{name}: {len(hits)} lines start with {old!r}")
         lines[hits[0]] = new
+    # the netlist beside the deck, as in signoff's own run folders (the sndr post script reads it)
+    shutil.copyfile(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
     text = "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n"
+                      ".include cells.spice"] + lines[1:]) + "\n"
     (folder / "run.sp").write_text(text)
     log = open(folder / "run.log", "w")
     return folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,

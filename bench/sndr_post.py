@@ -22,6 +22,21 @@ import timing
 FIRST_EDGE, N, SIG, BAND = 36, 128, 7, 12
 
 
+def mean_power(t, current, vdd, t0, t1):
+    """Mean power that a supply at vdd delivers over [t0, t1], from its branch current (ngspice's
+    i(V) is positive into the source's + node, so a supply that delivers shows it negative)."""
+    w = (t >= t0) & (t <= t1)
+    tw, iw = t[w], current[w]
+    if len(tw) < 2:
+        raise ValueError("no samples in the averaging window")
+    return -vdd * np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
+
+
+def worst_banks(res_a, fit_a, res_b, fit_b):
+    """The larger residue of the two banks, and the fit of larger magnitude."""
+    return max(res_a, res_b), (fit_a if abs(fit_a) > abs(fit_b) else fit_b)
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     t, vout, v1, v2, idd, iref = samples.load("sndr.dat")
@@ -29,13 +44,7 @@ def main():
     reads = samples.read_times(FIRST_EDGE, N)
     t0, t1 = reads[0] + samples.READ_BEFORE - samples.TPER, reads[-1] + samples.READ_BEFORE
     w = (t >= t0) & (t <= t1)
-    tw = t[w]
-
-    def mean(x):
-        xw = x[w]
-        return np.sum(0.5 * (xw[1:] + xw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])
-
-    p_vdd, p_ref = -vdd * mean(idd), -vdd * mean(iref)
+    p_vdd, p_ref = mean_power(t, idd, vdd, t0, t1), mean_power(t, iref, vdd, t0, t1)
     np.savetxt(samples.run_dir() / "sndr_samples.txt", y, header="held differential output (V), one a period")
 
     # timing of the phase lines inside the loop, over the recorded periods
@@ -45,8 +54,8 @@ def main():
     if len(vco_b) != len(tp):
         sys.exit("phases.dat does not hold every phase line and both Co voltages")
     fig = timing.windows(tp, lines, clk, vdd, t0, t1)
-    res_a, fit_a = timing.residue(tp, lines["d1a"], vco_a, vdd, t0, t1)
-    res_b, fit_b = timing.residue(tp, lines["d1b"], vco_b, vdd, t0, t1)
+    residue, residue_fit = worst_banks(*timing.residue(tp, lines["d1a"], vco_a, vdd, t0, t1),
+                                       *timing.residue(tp, lines["d1b"], vco_b, vdd, t0, t1))
 
     # loop coefficients and the next stage's reset, on the same time base as sndr.dat
     tl, vin, g1, g2 = samples.load("loop.dat")
@@ -73,8 +82,8 @@ def main():
         "v1_swing_vpp": v1[w].max() - v1[w].min(),
         "v2_swing_vpp": v2[w].max() - v2[w].min(),
         **fig,
-        "d1_residue_pct": max(res_a, res_b),
-        "d1_residue_fit_pct": fit_a if abs(fit_a) > abs(fit_b) else fit_b,
+        "d1_residue_pct": residue,
+        "d1_residue_fit_pct": residue_fit,
         "loop_a1": a1,
         "loop_a2": a2,
         "d2_residue_fit_pct": 100 * cf_left,

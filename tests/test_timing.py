@@ -18,7 +18,7 @@ def line(t, spans, high=True):
     return VDD * (v if high else 1 - v)
 
 
-def loop(periods=8, ds=10e-9, tn=0.6e-9, lag=0.3e-9, d1_end=None):
+def loop(periods=8, ds=10e-9, tn=0.6e-9, lag=0.3e-9, d1_end=None, reclose=0.0):
     """Phase lines of the design notes' table, bank a sampling on even edges."""
     t = np.arange(0, periods * T, 0.02e-9)
     d1_end = ds - tn if d1_end is None else d1_end
@@ -26,7 +26,7 @@ def loop(periods=8, ds=10e-9, tn=0.6e-9, lag=0.3e-9, d1_end=None):
     for k in range(-2, periods + 2):
         bank, other = ("a", "b") if k % 2 == 0 else ("b", "a")
         edge, sample = k * T, k * T + ds
-        spans["smp" + bank] += [(sample - 2 * T + tn + lag, sample)]
+        spans["smp" + bank] += [(sample - 2 * T + tn + lag + reclose, sample)]
         spans["trk" + bank] += [(sample - T + 2 * tn, sample + lag)]
         spans["out" + bank] += [(sample + 2 * tn, edge + T)]
         spans["d2" + bank] += [(sample + 2 * tn, edge + T)]
@@ -51,6 +51,15 @@ def test_known_windows():
     # the shortest gaps are d1 after out, and out after d1's end (tn)
     assert fig["tn_min_ns"] == pytest.approx(0.6, abs=0.01)
     assert fig["tn_smp_trk_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("reclose, pairs, smp_trk", [(0.4e-9, 0.6, 1.0), (-0.3e-9, 0.6, 0.3)])
+def test_smallest_non_overlap_of_either_kind(reclose, pairs, smp_trk):
+    t, lines, clk = loop(reclose=reclose)
+    fig = timing.windows(t, lines, clk, VDD, 2 * T + 2e-9, 7 * T + 2e-9)
+    assert fig["tn_pairs_ns"] == pytest.approx(pairs, abs=0.01)
+    assert fig["tn_smp_trk_ns"] == pytest.approx(smp_trk, abs=0.01)
+    assert fig["tn_min_ns"] == pytest.approx(min(pairs, smp_trk), abs=0.01)
 
 
 def test_overlap_is_negative_in_either_order():
