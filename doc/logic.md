@@ -56,14 +56,18 @@ of the two.
   rst_n falling, and checks that every output is low 1 ns after rst_n falls. Its sequence is a
   power-up release between two edges, a second reset while valid is high, a 10 ns reset that spans
   no edge during settling, releases 2 ns after and 2 ns before an edge, and a reset held over one
-  edge only. It prints `failures`.
+  edge only. Beside the logic it runs the real-number model of the sampler (model/emejit_model.sv)
+  from the logic's irst_n, on a DC input of 0.1 V with the loop's design values, and counts a
+  failure for every period that valid marks whose held output is more than 1 % from
+  vin T / (R1 Co), the value at which the int1 dumps carry the input's charge. It prints
+  `failures`.
 - emejit_ctrl_reset_tb starts with every flop unknown and rst_n unknown for three edges, then holds
   rst_n low for two periods with the clock running, releases it and runs 40 periods. It counts the
   outputs that are X or Z once while rst_n is low and once after the sequence, and prints
   `unknown_outputs`, the sum.
 
 The planted fault tests/faults/ctrl_valid_early.patch raises valid one period early. The testbench
-catches it with 40 failures (20 on the RTL and 20 on the netlist), on a copy of commit aa5b8c8
+catches it with 40 failures (20 on the RTL and 20 on the netlist), on a copy of commit dd1e2dd
 with the patch applied, after `make build/rtl/emejit_ctrl.spice` and `sh tb/run.sh`.
 
 ## Place and route
