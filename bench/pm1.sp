@@ -1,9 +1,13 @@
 * pm1: loop gain of OTA1 in the first integrator, track and dump phases, CMFB settled first
 *
 * int1 with its own R1, C1, switches and CMFB, fed by the bias cell (iref = 10 uA from vdd).
-* Loads: v1 drives int2's R2 (an equal rppd) into int2's virtual ground (vcm); in the dump
-* phase bank a's d1 gates are closed and hang a 4 pF Co (bottom plate at vss) on each summing
-* node. The inputs sit at vcm (the input source is an AC ground).
+* Loads: v1 drives int2 (spice/int2.spice: R2 into OTA2's summing node, with OTA2 in its C2
+* feedback and its CMFB), whose v2 drives the sampler (spice/sampler.spice) with bank b tracking
+* (Co_b + Cf_b = 8 pF a side through its track gates) and the next stage on vout
+* (bench/nextstage.spice, its reset gates held off). In the dump phase bank a's d1 gates are
+* closed and hang bank a's Co (4 pF, its bottom plate at vss through the closed smp gate) on each
+* summing node; bank a's track, out and d2 gates are open. The inputs sit at vcm (the input source
+* is an AC ground).
 * Method: Middlebrook's double injection at the join of the OTA output (o1) and the C1 net (v1),
 * which int1 brings out as two ports: a series voltage source and a shunt current source on each
 * side, driven in antiphase for the differential loop and in phase for the common-mode loop (the
@@ -11,15 +15,19 @@
 * bias does not move.
 * Bias (design review R7): the switched-capacitor CMFB has no DC path once the switches are frozen.
 * A transient with the CMFB clocks running settles it; an inductor (a DC short, open in the AC
-* band) then holds its node at the settled value for the frozen .op and .ac. op_dev_mv = the larger
-* of |vcmfb| and |output common mode| differences, .op against transient, in mV.
+* band) then holds its node at the settled value for the frozen .op and .ac; int2's CMFB likewise.
+* op_dev_mv = the largest of the |vcmfb| and |output common mode| differences of int1 and int2,
+* .op against transient, in mV, over both phases (bench/pm_post.py).
 * Frozen CMFB phase: p1 (Ct on vcm/vbias); the dump happens while clk is high (p1).
 * Figures: pm_deg = the lower of the two phases' margins; ugf_mhz, dc_gain_db (OTA1's differential
 * gain at 1 kHz with its integrator load) of the phase with the lower margin; cm_pm_deg, the lower
-* common-mode margin of the two; each
-* phase's own figures are printed with the suffix _track or _dump.
+* common-mode margin of the two; op_dev_mv, the larger of the two phases'. The deck prints each
+* phase's figures with the suffix _track or _dump, and bench/pm_post.py picks these from them.
 
 .include spice/int1.spice
+.include spice/int2.spice
+.include spice/sampler.spice
+.include bench/nextstage.spice
 
 .param tper=50n
 * convergence: 1 Gohm from every node to ground (the off switches leave Co's top plates and the
@@ -32,8 +40,6 @@ Vrs vrs 0 dc {vdd} pwl(0 0 20n {vdd})
 Iref vrs iref 10u
 Vipg ipg 0 {vdd/2}
 Xbias iref ib1 ib2 ipg vb1 vb2 vdd 0 bias
-* int2's bias input, as in the running circuit
-Vib2 ib2 0 0.35
 
 * CMFB clocks: p1 while clk is high, p2 while low, 0.5 ns non-overlap; the DC values (p1 closed)
 * are the frozen state of .op and .ac
@@ -44,27 +50,54 @@ Vp2b p2b 0 dc {vdd} pulse({vdd} 0 {tper/2+0.5n} 100p 100p {tper/2-1.1n} {tper})
 * bank a's dump gates: set per phase in the control block; bank b's open; reset open
 Vd1a d1a 0 dc 0 pulse(0 0 30n 100p 100p 10u 20u)
 Vd1ab d1ab 0 dc {vdd} pulse({vdd} {vdd} 30n 100p 100p 10u 20u)
-* bank a's boosted d1 line (gboost): in the dump phase the transient raises d1a at 30 ns and
-* reads the level. A hold then keeps it, or 0 V, in the frozen runs: 1 ohm to a source, altered
-* to 1e15 ohm during each transient. An inductor hold made the transient stall here.
-Rhd1 xint1.d1ah vhd1 1e15
+* Bank a's boosted d1 line and bank b's boosted track line (gboost) float while their phases are
+* high: their charge sits on each cell's own boost capacitor CB (from the line to the kick node,
+* which the cell drives to vdd) and on the gate capacitance of their switches. In the transient the
+* phases run as in the loop, so that each gboost kicks its line every other period: in the dump
+* phase d1a is high from 70 to 78.4 ns of every 100 ns, and its line is read 7 ns after its last
+* rise before the CMFB's averaging window (near the end of its window); trkb is high from 30 to
+* 79.5 ns of every 100 ns, read 45 ns after its last rise (near the end of a track window). The frozen
+* runs hold each line at its level, or 0 V, through an inductor: a DC short that sets the level
+* for the .op, open in the AC band, so that in the .ac the line moves through CB and the gates as
+* it does in the loop. The series resistors are 1e15 ohm during each transient and 1 ohm after.
+Lhd1 xint1.d1ah nhd1 1e6
+Rhd1 nhd1 vhd1 1e15
 Vhd1 vhd1 0 0
 Vd1b d1b 0 0
 Vd1bb d1bb 0 {vdd}
 Vri ri 0 0
 Vrib rib 0 {vdd}
+* the sampler: bank a's bottom plates at vss (smp closed), its track and out gates open; bank b
+* tracking v2; int2's d2 gates open
+Vsmpa smpa 0 {vdd}
+Vsmpab smpab 0 0
+Vtrka trka 0 0
+Vtrkab trkab 0 {vdd}
+Vouta outa 0 0
+Voutab outab 0 {vdd}
+Vsmpb smpb 0 {vdd}
+Vsmpbb smpbb 0 0
+Vtrkb trkb 0 dc {vdd} pulse(0 {vdd} 30n 100p 100p 49.4n 100n)
+Vtrkbb trkbb 0 dc 0 pulse({vdd} 0 30n 100p 100p 49.4n 100n)
+Voutb outb 0 0
+Voutbb outbb 0 {vdd}
+Vd2 d2 0 0
+Vd2b d2b 0 {vdd}
+Lhtb xsmp.trkbh nhtb 1e6
+Rhtb nhtb vhtb 1e15
+Vhtb vhtb 0 0
 
 Xint1 vcm vcm o1p o1n v1p v1n coap coan cobp cobn d1a d1ab d1b d1bb ri rib p1 p1b p2 p2b
 + vcm ib1 vb1 vdd 0 int1
 
-* Co of both banks (sampler geometry, 4 pF), bottom plates at vss through the closed smp gates
-XCoap coap 0 cap_cmim w=51.58u l=51.58u
-XCoan coan 0 cap_cmim w=51.58u l=51.58u
-XCobp cobp 0 cap_cmim w=51.58u l=51.58u
-XCobn cobn 0 cap_cmim w=51.58u l=51.58u
-* int2's R2 into its virtual ground
-XR2p v1p vcm 0 rppd w=1u l=38.2u m=1 b=0
-XR2n v1n vcm 0 rppd w=1u l=38.2u m=1 b=0
+* int2 on v1 (its OTA output joined to its C2 net: v2), the sampler on v2, the next stage on vout
+Xint2 v1p v1n v2p v2n v2p v2n cfap cfan cfbp cfbn d2 d2b d2 d2b ri rib p1 p1b p2 p2b
++ vcm ib2 vb2 vdd 0 int2
+Xsmp v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
++ smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd 0 sampler
+Vrh rh 0 0
+Vrlb rlb 0 {vdd}
+Xload voutp voutn vcm rh rlb vdd 0 nextstage
 
 * loop break at the o1/v1 join: V(v1) - V(o1) = vx, ix injected into o1
 Vxp v1p o1p dc 0 ac 0
@@ -74,22 +107,26 @@ Ixn 0 o1n dc 0 ac 0 180
 * CMFB node hold: DC short to a source set to the transient's settled value
 Lhold xint1.vcmfb hold 1e6
 Vhold hold 0 {vdd/3}
+Lhold2 xint2.vcmfb hold2 1e6
+Vhold2 hold2 0 {vdd/3}
+* int2's differential DC: the frozen int2 has no DC feedback (C2 only), and cascaded with int1 the
+* dump phase's .op stopped in ngspice's source stepping (it fell back to a transient op that left
+* every output at 0 V); an inductor across v2 (a DC short between its two sides, 6e12 ohm at 1 MHz)
+* puts v2's differential DC at zero, where the symmetric circuit sits anyway
+Lv2 v2p v2n 1e6
 
 .control
 set width=250
 op
 let vddv = v(vdd)
 set vdd_s = "$&vddv"
-set pm_min = 1000
-set cpm_min = 1000
-set opdev_max = 0
 foreach ph 0 1
   if $ph = 1
     set phname = dump
     alter vd1a dc = $vdd_s
     alter vd1ab dc = 0
-    alter @vd1a[pulse] = [ 0 $vdd_s 30n 100p 100p 10u 20u ]
-    alter @vd1ab[pulse] = [ $vdd_s 0 30n 100p 100p 10u 20u ]
+    alter @vd1a[pulse] = [ 0 $vdd_s 70n 100p 100p 8.3n 100n ]
+    alter @vd1ab[pulse] = [ $vdd_s 0 70n 100p 100p 8.3n 100n ]
   else
     set phname = track
     alter vd1a dc = 0
@@ -105,44 +142,58 @@ foreach ph 0 1
   alter @vxn[acphase] = 180
   alter @ixn[acphase] = 180
   * ---- 1. start the hold at the bias cell's reference, then let the CMFB settle
-  save v(o1p) v(o1n) v(xint1.vcmfb) v(vb1) v(xint1.d1ah)
+  save v(o1p) v(o1n) v(xint1.vcmfb) v(vb1) v(xint1.d1ah) v(v2p) v(v2n) v(xint2.vcmfb) v(vb2) v(xsmp.trkbh)
+  alter rhd1 = 1e15
+  alter rhtb = 1e15
   op
   let vbv = v(vb1)
   alter vhold dc = vbv
-  alter rhd1 = 1e15
+  let vbv2 = v(vb2)
+  alter vhold2 dc = vbv2
   * The settling transient starts from zero with the supplies ramped over 20 ns (uic), as in pm2:
   * started from the .op, it stopped within its first picoseconds at ss.
   tran 0.25n 2u 0 uic
   let ocm = v(o1p)/2+v(o1n)/2
+  let ocm2 = v(v2p)/2+v(v2n)/2
   meas tran vcmfb_tr avg v(xint1.vcmfb) from=1.9u to=1.95u
   meas tran ocm_tr avg ocm from=1.9u to=1.95u
+  meas tran vcmfb2_tr avg v(xint2.vcmfb) from=1.9u to=1.95u
+  meas tran ocm2_tr avg ocm2 from=1.9u to=1.95u
   if $ph = 1
-    meas tran boost_d1 find v(xint1.d1ah) at=37n
+    meas tran boost_d1 find v(xint1.d1ah) at=1877n
     set d1_s = "$&boost_d1"
     alter vhd1 dc = $d1_s
+    echo "boost_d1_v = $d1_s"
   end
+  meas tran boost_trk find v(xsmp.trkbh) at=1875n
+  set trk_s = "$&boost_trk"
+  echo "boost_trk_v_$phname = $trk_s"
+  alter vhtb dc = $trk_s
   set vcmfb_s = "$&vcmfb_tr"
   set ocm_s = "$&ocm_tr"
-  * ---- 2. frozen .op from the settled CMFB node
+  set vcmfb2_s = "$&vcmfb2_tr"
+  set ocm2_s = "$&ocm2_tr"
+  * ---- 2. frozen .op from the settled CMFB nodes, the boosted lines held at their levels
   alter rhd1 = 1
+  alter rhtb = 1
   alter vhold dc = $vcmfb_s
+  alter vhold2 dc = $vcmfb2_s
   op
   let vcmfb_v = v(xint1.vcmfb)
   let ocm_v = v(o1p)/2+v(o1n)/2
-  let dev = 1000*abs(vcmfb_v-$vcmfb_s)
-  let dev2 = 1000*abs(ocm_v-$ocm_s)
-  if dev2 > dev
-    let dev = dev2
-  end
+  * each deviation, .op against transient, in mV: bench/pm_post.py takes the largest
+  let dev_vcmfb = 1000*abs(vcmfb_v-$vcmfb_s)
+  let dev_ocm = 1000*abs(ocm_v-$ocm_s)
+  let dev_vcmfb2 = 1000*abs(v(xint2.vcmfb)-$vcmfb2_s)
+  let dev_ocm2 = 1000*abs(v(v2p)/2+v(v2n)/2-$ocm2_s)
+  echo "dev_vcmfb_mv_$phname = $&dev_vcmfb"
+  echo "dev_ocm_mv_$phname = $&dev_ocm"
+  echo "dev_vcmfb2_mv_$phname = $&dev_vcmfb2"
+  echo "dev_ocm2_mv_$phname = $&dev_ocm2"
   set vcmfb_v_s = "$&vcmfb_v"
   set ocm_v_s = "$&ocm_v"
-  set dev_s = "$&dev"
   echo "vcmfb_v_$phname = $vcmfb_v_s"
   echo "ocm_v_$phname = $ocm_v_s"
-  echo "op_dev_mv_$phname = $dev_s"
-  if dev > $opdev_max
-    set opdev_max = "$dev_s"
-  end
   * ---- 3. differential loop gain: voltage injection, then current injection
   save all
   alter @vxp[acmag] = 1
@@ -197,25 +248,6 @@ foreach ph 0 1
   echo "ugf_mhz_$phname = $ugf_s"
   echo "dc_gain_db_$phname = $a0_s"
   echo "cm_pm_deg_$phname = $cpm_s"
-  let cpmx = $cpm_s
-  if cpmx < $cpm_min
-    set cpm_min = "$cpm_s"
-  end
-  let pmx = $pm_s
-  if pmx < $pm_min
-    set pm_min = "$pm_s"
-    set ugf_min = "$ugf_s"
-    set a0_min = "$a0_s"
-    set vcmfb_min = "$vcmfb_v_s"
-    set ocm_min = "$ocm_v_s"
-  end
 end
-echo "pm_deg = $pm_min"
-echo "ugf_mhz = $ugf_min"
-echo "dc_gain_db = $a0_min"
-echo "cm_pm_deg = $cpm_min"
-echo "vcmfb_v = $vcmfb_min"
-echo "ocm_v = $ocm_min"
-echo "op_dev_mv = $opdev_max"
 .endc
 .end

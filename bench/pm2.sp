@@ -2,7 +2,8 @@
 *
 * int2 with its own R2, C2, switches and CMFB, fed by the bias cell (iref = 10 uA from vdd), and
 * its real load: the sampler (spice/sampler.spice) with bank b tracking v2 (trkb and smpb closed:
-* Co_b + Cf_b = 8 pF a side through the track gates) and the next stage's 0.5 pF on vout. In the
+* Co_b + Cf_b = 8 pF a side through the track gates) and the next stage (bench/nextstage.spice:
+* 0.5 pF a side with its reset gates, held off) on vout. In the
 * dump phase bank a's d2 and out gates are closed with smpa: Cf_a (4 pF, bottom plate at vss) hangs
 * on each summing node and Co_a drives vout. In the track phase bank a's d2 and out are open.
 * int1's output drives R2 from a low impedance: here a source at vcm.
@@ -13,14 +14,17 @@
 * Bias (design review R7): the switched-capacitor CMFB has no DC path once the switches are frozen.
 * A transient with the CMFB clocks running settles it; an inductor (a DC short, open in the AC
 * band) then holds its node at the settled value for the frozen .op and .ac. op_dev_mv = the larger
-* of |vcmfb| and |output common mode| differences, .op against transient, in mV.
+* of |vcmfb| and |output common mode| differences, .op against transient, in mV, over both phases
+* (bench/pm_post.py).
 * Frozen CMFB phase: p1 (Ct on vcm/vbias).
 * Figures: pm_deg = the lower of the two phases' margins; ugf_mhz, dc_gain_db (OTA2's differential
 * gain at 1 kHz with its integrator load) of the phase with the lower margin; cm_pm_deg, the lower
-* common-mode margin of the two; each phase's own figures are printed with the suffix _track or _dump.
+* common-mode margin of the two; op_dev_mv, the larger of the two phases'. The deck prints each
+* phase's figures with the suffix _track or _dump, and bench/pm_post.py picks these from them.
 
 .include spice/int2.spice
 .include spice/sampler.spice
+.include bench/nextstage.spice
 
 .param tper=50n
 * convergence: 1 Gohm from every node to ground (the off switches leave the held capacitors'
@@ -58,13 +62,22 @@ Voutb outb 0 0
 Voutbb outbb 0 {vdd}
 Vsmpb smpb 0 {vdd}
 Vsmpbb smpbb 0 0
-Vtrkb trkb 0 {vdd}
-Vtrkbb trkbb 0 0
-* Bank b's boosted track line (gboost) is held through 1 ohm at 1.15 x vdd, about the level its
-* gboost reaches on this load (switches bench boost_trk_v), because a boosted level exists only
-* after a rising edge.
-Rhtb xsmp.trkbh vhtb 1
-Vhtb vhtb 0 dc {1.15*vdd} pwl(0 0 20n {1.15*vdd})
+* In the transient trkb runs as in the loop (high for 49.5 ns of every 100 ns), so that its gboost
+* kicks the line every other period; the frozen runs keep it high
+Vtrkb trkb 0 dc {vdd} pulse(0 {vdd} 30n 100p 100p 49.4n 100n)
+Vtrkbb trkbb 0 dc 0 pulse({vdd} 0 30n 100p 100p 49.4n 100n)
+* Bank b's boosted track line (gboost) floats while trkb is high: its charge sits on the cell's own
+* boost capacitor CB (from the line to the kick node, which the cell drives to vdd) and on the gate
+* capacitance of the four track gates. The transient reads the level that gboost reaches on this
+* load 45 ns after trkb's last rise before the CMFB's averaging window (near the end of a track
+* window, with v2's common mode settled: at the first kick, v2 had not settled and the line read
+* 1.55 V at tt), and the frozen runs hold the line
+* there through an inductor: a DC short that sets its level for the .op, open in the AC band, so
+* that in the .ac the line moves through CB and the gates as it does in the loop. The series
+* resistor is 1e15 ohm during each transient and 1 ohm after.
+Lhtb xsmp.trkbh nhtb 1e6
+Rhtb nhtb vhtb 1e15
+Vhtb vhtb 0 0
 Vri ri 0 0
 Vrib rib 0 {vdd}
 
@@ -72,9 +85,10 @@ Xint2 vcm vcm o2p o2n v2p v2n cfap cfan cfbp cfbn d2a d2ab d2b d2bb ri rib p1 p1
 + vcm ib2 vb2 vdd 0 int2
 Xsmp v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
 + smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd 0 sampler
-* next stage: 0.5 pF a side
-XCLp voutp 0 cap_cmim w=18.2u l=18.2u
-XCLn voutn 0 cap_cmim w=18.2u l=18.2u
+* next stage (bench/nextstage.spice): 0.5 pF a side, its reset gates held off
+Vrh rh 0 0
+Vrlb rlb 0 {vdd}
+Xload voutp voutn vcm rh rlb vdd 0 nextstage
 
 * loop break at the o2/v2 join: V(v2) - V(o2) = vx, ix injected into o2
 Vxp v2p o2p dc 0 ac 0
@@ -90,9 +104,6 @@ set width=250
 op
 let vddv = v(vdd)
 set vdd_s = "$&vddv"
-set pm_min = 1000
-set cpm_min = 1000
-set opdev_max = 0
 foreach ph 0 1
   if $ph = 1
     set phname = dump
@@ -114,7 +125,8 @@ foreach ph 0 1
   alter @vxn[acphase] = 180
   alter @ixn[acphase] = 180
   * ---- 1. start the hold at the bias cell's reference, then let the CMFB settle
-  save v(o2p) v(o2n) v(xint2.vcmfb) v(vb2)
+  save v(o2p) v(o2n) v(xint2.vcmfb) v(vb2) v(xsmp.trkbh)
+  alter rhtb = 1e15
   op
   let vbv = v(vb2)
   alter vhold dc = vbv
@@ -124,27 +136,27 @@ foreach ph 0 1
   let ocm = v(o2p)/2+v(o2n)/2
   meas tran vcmfb_tr avg v(xint2.vcmfb) from=1.9u to=1.95u
   meas tran ocm_tr avg ocm from=1.9u to=1.95u
+  meas tran boost_trk find v(xsmp.trkbh) at=1875n
+  set trk_s = "$&boost_trk"
+  echo "boost_trk_v_$phname = $trk_s"
   set vcmfb_s = "$&vcmfb_tr"
   set ocm_s = "$&ocm_tr"
-  * ---- 2. frozen .op from the settled CMFB node
+  * ---- 2. frozen .op from the settled CMFB node, the track line held at its level
+  alter vhtb dc = $trk_s
+  alter rhtb = 1
   alter vhold dc = $vcmfb_s
   op
   let vcmfb_v = v(xint2.vcmfb)
   let ocm_v = v(o2p)/2+v(o2n)/2
-  let dev = 1000*abs(vcmfb_v-$vcmfb_s)
-  let dev2 = 1000*abs(ocm_v-$ocm_s)
-  if dev2 > dev
-    let dev = dev2
-  end
+  * each deviation, .op against transient, in mV: bench/pm_post.py takes the largest
+  let dev_vcmfb = 1000*abs(vcmfb_v-$vcmfb_s)
+  let dev_ocm = 1000*abs(ocm_v-$ocm_s)
+  echo "dev_vcmfb_mv_$phname = $&dev_vcmfb"
+  echo "dev_ocm_mv_$phname = $&dev_ocm"
   set vcmfb_v_s = "$&vcmfb_v"
   set ocm_v_s = "$&ocm_v"
-  set dev_s = "$&dev"
   echo "vcmfb_v_$phname = $vcmfb_v_s"
   echo "ocm_v_$phname = $ocm_v_s"
-  echo "op_dev_mv_$phname = $dev_s"
-  if dev > $opdev_max
-    set opdev_max = "$dev_s"
-  end
   * ---- 3. differential loop gain: voltage injection, then current injection
   save all
   alter @vxp[acmag] = 1
@@ -199,25 +211,6 @@ foreach ph 0 1
   echo "ugf_mhz_$phname = $ugf_s"
   echo "dc_gain_db_$phname = $a0_s"
   echo "cm_pm_deg_$phname = $cpm_s"
-  let cpmx = $cpm_s
-  if cpmx < $cpm_min
-    set cpm_min = "$cpm_s"
-  end
-  let pmx = $pm_s
-  if pmx < $pm_min
-    set pm_min = "$pm_s"
-    set ugf_min = "$ugf_s"
-    set a0_min = "$a0_s"
-    set vcmfb_min = "$vcmfb_v_s"
-    set ocm_min = "$ocm_v_s"
-  end
 end
-echo "pm_deg = $pm_min"
-echo "ugf_mhz = $ugf_min"
-echo "dc_gain_db = $a0_min"
-echo "cm_pm_deg = $cpm_min"
-echo "vcmfb_v = $vcmfb_min"
-echo "ocm_v = $ocm_min"
-echo "op_dev_mv = $opdev_max"
 .endc
 .end

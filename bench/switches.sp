@@ -4,9 +4,10 @@ emejit switches: Ron against signal of every gate use, and the sampler's held ou
 * 0.6 V, the virtual-ground and common-mode level), from the current through a 1 mV source
 * across a fully-on switch, each sized and fingered as in its cell. The boosted NMOS gates
 * (trk, d1) sit at the level that their gboost reached in part 2 at this corner; smp is the
-* NMOS to vss at 0 V.
+* NMOS to vss at 0 V. bench/switches_post.py picks the worst of each curve (ron.txt) and
+* forms the time constants.
 vrs rs 0 0.6
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vcm vcm 0 {vcm}
 venk enk 0 {vdd}
 vend end 0 {vdd}
@@ -26,14 +27,59 @@ vmrst nrst rs 1m
 vmcm ncm rs 1m
 
 .include spice/sampler.spice
+.include spice/int1.spice
+.include spice/int2.spice
+.include bench/nextstage.spice
 
-* Part 2. The sampler with ideal phases (design notes, section "Phases"), T = 50 ns,
-* Ds = 10 ns, tn = 0.75 ns, 0.1 ns edges. Bank a samples at 10 ns + 2kT, bank b
-* at 60 ns + 2kT. v2 is a 1 MHz sine of 0.25 V peak per side (0.5 V peak
-* differential), coherent with 20 samples a period.
-.param fsig=1meg
-vv2p v2p 0 sin({vcm} 0.25 {fsig})
-vv2n v2n 0 sin({vcm} -0.25 {fsig})
+* convergence: 1 Gohm from every node to ground (the switched-capacitor CMFBs have no DC path, and
+* off gates leave the held top plates almost floating); on the 0.5 pF load it takes 8e-5 of a held
+* value over a 40 ns hold, the same fraction at every level (a gain, which the sine fit absorbs)
+.option rshunt=1e9
+
+* Part 2. The sampler among its real neighbours, with ideal phases (design notes, section
+* "Phases"), T = 50 ns, Ds = 10 ns, tn = 0.75 ns, 0.1 ns edges. Bank a samples at 10 ns + 2kT,
+* bank b at 60 ns + 2kT.
+*  - v2 is int2's output (spice/int2.spice: OTA2, its CMFB, R2, C2, the d2 gates): int2's input
+*    v1 is driven from a source through a resistor (below), so that v2 at the sampling instants
+*    is a 1 MHz sine of about 0.25 V peak per side, coherent with 20 samples a period.
+*  - The d2 gates (inside int2) dump Cf into OTA2's summing nodes, as in the loop, so v2 steps by
+*    -2 x its held value after each sample and int2's input ramps it to the next one.
+*  - The d1 gates (inside int1, the extracted int1 as in every bench) dump Co into OTA1's summing
+*    nodes. int1's input is a sine of about the held output's amplitude and phase, as in the loop
+*    (where int1 integrates the input less the held output), so that v1 of int1 stays within its
+*    loop swing instead of integrating the whole held sine.
+*  - The load is the next stage (bench/nextstage.spice), reset by its own gates: rh a pulse to
+*    1.5 V and rlb its PMOS complement, from 2 to 6 ns after each rising edge, as in the fixture.
+* Bias: the bias cell from iref = 10 uA. The transient starts from zero (uic) with vdd ramped over
+* 20 ns, as in the pm benches, and the CMFBs settle in the first microsecond, before the sine.
+.param tper=50n fsig=1meg
+.param tsig0=1u tramp=1u
+* int2's input (per side, around vcm): a sine whose amplitude grows over tramp (a raised cosine,
+* which keeps a step at Nyquist out of int2's dump loop, below), reaching bpk; with the d2 dumps
+* (a2 = 2) the held samples of v2 follow v1 as v2(k+1) + v2(k) = (1/(R2 C2)) x integral of v1 over
+* the period, so bpk = 0.214 V a side gives v2 about 0.25 V peak a side at the samples (the post
+* script prints v2_amp_v). The source resistance rsrc2 = 200 ohm stands for OTA1's output, about
+* its open-loop output resistance at the loop's crossover.
+* int2's dump loop alone has its pole at z = 1 - a2 = -1 (in the loop, int1 closes the loop that
+* moves it inside), and the parasitic capacitance on Cf's top plate puts it just outside: a
+* Nyquist-rate error grows by about 3.5 % a period at tt. From the smooth start it stays near
+* 0.05 mV over this run; the post script prints it (held_alt_mv, the bank-alternating part of the
+* held samples' deviation).
+.param bpk=0.214 rsrc2=200
+Bv1p v1s_p 0 v = {vcm} + {bpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time)
+Bv1n v1s_n 0 v = {vcm} - {bpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time)
+Rs2p v1s_p v1p {rsrc2}
+Rs2n v1s_n v1n {rsrc2}
+* int1's input: the held output's amplitude x Co R1 / T (int1's dump against its input) a side,
+* about 0.25 V, 0.116 rad behind v2 (the held sample's delay to the middle of the period)
+.param xpk=0.245 xph=-0.116
+Bxp xp 0 v = {vcm} + {xpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+Bxn xn 0 v = {vcm} - {xpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+
+Iref vdd iref 10u
+Vipg ipg 0 {vdd/2}
+xbias iref ib1 ib2 ipg vb1 vb2 vdd 0 bias
+
 * bank a: smp low 10..10.75 ns; trk high 60.75..110.3 ns; out, d2 high 10.75..50.3 ns; d1 high 50.75..59.25 ns
 vsmpa  smpa  0 pulse({vdd} 0 10n 0.1n 0.1n 0.65n 100n)
 vsmpab smpab 0 pulse(0 {vdd} 10n 0.1n 0.1n 0.65n 100n)
@@ -52,125 +98,49 @@ voutb  outb  0 pulse(0 {vdd} 60.75n 0.1n 0.1n 39.45n 100n)
 voutbb outbb 0 pulse({vdd} 0 60.75n 0.1n 0.1n 39.45n 100n)
 vd1b   d1b   0 pulse(0 {vdd} 0.75n 0.1n 0.1n 8.4n 100n)
 vd1bb  d1bb  0 pulse({vdd} 0 0.75n 0.1n 0.1n 8.4n 100n)
+* CMFB clocks (design notes): p1 from kT + tn to kT + Ds - tn, p2 from kT + Ds + 2tn to (k+1)T
+vp1  p1  0 pulse(0 {vdd} 0.75n 0.1n 0.1n 8.4n 50n)
+vp1b p1b 0 pulse({vdd} 0 0.75n 0.1n 0.1n 8.4n 50n)
+vp2  p2  0 pulse(0 {vdd} 11.5n 0.1n 0.1n 38.3n 50n)
+vp2b p2b 0 pulse({vdd} 0 11.5n 0.1n 0.1n 38.3n 50n)
+* integrator reset open
+vri  ri  0 0
+vrib rib 0 {vdd}
 
 xdut v2p v2n voutp voutn coap coan cobp cobn cfap cfan cfbp cfbn
 + smpa smpab trka trkab outa outab smpb smpbb trkb trkbb outb outbb vcm vdd 0 sampler
+* int2: v2 = its C2 net joined to OTA2's output; d2X closes with outX
+xint2 v1p v1n v2p v2n v2p v2n cfap cfan cfbp cfbn outa outab outb outbb
++ ri rib p1 p1b p2 p2b vcm ib2 vb2 vdd 0 int2
+* int1: its OTA output joined to its C1 net (w1)
+xint1 xp xn w1p w1n w1p w1n coap coan cobp cobn d1a d1ab d1b d1bb
++ ri rib p1 p1b p2 p2b vcm ib1 vb1 vdd 0 int1
 
-* int1 and int2 summing nodes as ideal 0.6 V sources, reached through the d1 and
-* d2 gates that int1 and int2 hold (the d1 gate crosses over: coXn onto g1p, but
-* with ideal sources the crossing does not matter here)
-vg1 g1 0 0.6
-vg2 g2 0 0.6
-xbd1a d1a d1ab d1ah vdd 0 gboost cb=9u
-xbd1b d1b d1bb d1bh vdd 0 gboost cb=9u
-cwd1a d1ah 0 20f
-cwd1b d1bh 0 20f
-xd1ap coap g1 d1ah d1ab vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
-xd1an coan g1 d1ah d1ab vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
-xd1bp cobp g1 d1bh d1bb vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
-xd1bn cobn g1 d1bh d1bb vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
-xd2ap cfap g2 outa outab vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
-xd2an cfan g2 outa outab vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
-xd2bp cfbp g2 outb outbb vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
-xd2bn cfbn g2 outb outbb vdd 0 tgate wn=9.9u wp=30u l=0.3u nf=3
-
-* 1 Gohm from each top plate to vcm gives the DC sweep of part 1 a defined
-* operating point (tops float while their gates are off); over a 40 ns hold it
-* moves a held value by 1e-5 of itself.
-rlcoap coap vcm 1g
-rlcoan coan vcm 1g
-rlcobp cobp vcm 1g
-rlcobn cobn vcm 1g
-rlcfap cfap vcm 1g
-rlcfan cfan vcm 1g
-rlcfbp cfbp vcm 1g
-rlcfbn cfbn vcm 1g
-* and 10 Gohm on each output (2 uV of droop over a hold)
-rlvp voutp vcm 10g
-rlvn voutn vcm 10g
-
-* next stage: 0.5 pF cap_cmim per side (18.21 um square), reset to vcm by an
-* ideal switch from 2 to 6 ns after each rising edge, while no bank drives vout
-xclp voutp 0 cap_cmim w=18.21u l=18.21u m=1
-xcln voutn 0 cap_cmim w=18.21u l=18.21u m=1
-vrst rst 0 pulse(0 1 2n 0.1n 0.1n 3.9n 50n)
-srstp voutp vcm rst 0 swrst
-srstn voutn vcm rst 0 swrst
-.model swrst sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+* next stage (bench/nextstage.spice): reset to vcm from 2 to 6 ns after each rising edge, while
+* no bank drives vout, by its own gates (rh to a fixed 1.5 V, rlb the PMOS complement)
+.param vrh=1.5
+vrh  rh  0 pulse(0 {vrh} 2n 100p 100p 3.9n 50n)
+vrlb rlb 0 pulse({vdd} 0 2n 100p 100p 3.9n 50n)
+xload voutp voutn vcm rh rlb vdd 0 nextstage
 
 .control
-* ---- part 2: held output against v2
-save vdd voutp voutn vcm xdut.trkah xdut.trkbh d1ah d1bh xdut.xbta.pg xdut.xbtb.pg xbd1a.pg xbd1b.pg
-tran 0.05n 2.15u 0 0.1n
-meas tran vcmv find v(vcm) at=10n
-* samples k = 2 .. 41 (two whole periods): taken at kT + Ds, read at (k+1)T - 0.1 ns
-let n = 40
-let sy = 0
-let ss = 0
-let sc = 0
-let scm = 0
-let k = 2
-while k < n + 2
-  let ts = k*50n + 10.05n
-  let tr = (k+1)*50n - 0.1n
-  meas tran yp find v(voutp) at=$&tr
-  meas tran yn find v(voutn) at=$&tr
-  let y = yp - yn
-  let th = 2*pi*1meg*ts
-  let sy = sy + y
-  let ss = ss + y*sin(th)
-  let sc = sc + y*cos(th)
-  let scm = scm + (yp + yn)/2 - vcmv
-  let k = k + 1
-end
-let a = 2*ss/n
-let b = 2*sc/n
-let c = sy/n
-let amp = sqrt(a*a + b*b)
-let held_gain = amp/0.5
-let held_gain_err_pct = (held_gain/(4/4.5) - 1)*100
-let held_delay_ns = -atan(b/a)/(2*pi*1meg)/1n
-let held_offset_mv = c*1000
-let held_cm_mv = scm/n*1000
-* largest deviation of the held samples from the fitted sine (a straight line
-* against v2 taken held_delay_ns earlier): the sampler's non-linearity
-let emax = 0
-let k = 2
-while k < n + 2
-  let ts = k*50n + 10.05n
-  let tr = (k+1)*50n - 0.1n
-  meas tran yp find v(voutp) at=$&tr
-  meas tran yn find v(voutn) at=$&tr
-  let th = 2*pi*1meg*ts
-  let e = abs(yp - yn - a*sin(th) - b*cos(th) - c)
-  if e > emax
-    let emax = e
-  end
-  let k = k + 1
-end
-let held_err_mv = emax*1000
-echo "held_gain = $&held_gain"
-echo "held_gain_err_pct = $&held_gain_err_pct"
-echo "held_delay_ns = $&held_delay_ns"
-echo "held_offset_mv = $&held_offset_mv"
-echo "held_cm_mv = $&held_cm_mv"
-echo "held_err_mv = $&held_err_mv"
+set wr_singlescale
+set wr_vecnames
+* ---- part 2: held output against v2, from a transient that settles the CMFBs for 1 us, grows the
+* sine over the next 1 us and takes its 40 samples (two whole periods of the sine) after that:
+* bench/switches_post.py reads switches.dat (held samples at edges 60 .. 99)
+save vdd vcm voutp voutn v2p v2n w1p w1n v1p v1n xdut.trkah xdut.trkbh xint1.d1ah xint1.d1bh
++ xdut.xbta.pg xdut.xbtb.pg xint1.xbd1a.pg xint1.xbd1b.pg
+tran 0.05n 5.05u 0 0.1n uic
+wrdata switches.dat v(vdd) v(vcm) v(voutp) v(voutn) v(v2p) v(v2n) v(w1p) v(w1n) v(v1p) v(v1n)
+wrdata boost.dat v(vdd) v(xdut.trkah) v(xdut.trkbh) v(xint1.d1ah) v(xint1.d1bh) v(xdut.xbta.pg) v(xdut.xbtb.pg) v(xint1.xbd1a.pg) v(xint1.xbd1b.pg)
 
-* boosted gate levels, in the second period (steady state): trk a is high from 160.75 to
-* 210.3 ns, d1 a from 150.75 to 159.25 ns
-meas tran vtrk_h find v(xdut.trkah) at=205n
-meas tran vd1_h find v(d1ah) at=158.5n
+* boosted gate levels in the last sine period, for part 1: trk a is high from 4060.75 to 4110.3 ns,
+* d1 a from 4050.75 to 4059.25 ns
+meas tran vtrk_h find v(xdut.trkah) at=4105n
+meas tran vd1_h find v(xint1.d1ah) at=4058.5n
 echo "boost_trk_v = $&vtrk_h"
 echo "boost_d1_v = $&vd1_h"
-* largest voltage across any gate oxide of the boosted switches and their gboost cells: a
-* boosted line or the gate of its precharge device against vss (the switch NMOS bulk, the
-* pull-down's gate), and vdd against a line's undershoot
-let ox = 0
-foreach node xdut.trkah xdut.trkbh d1ah d1bh xdut.xbta.pg xdut.xbtb.pg xbd1a.pg xbd1b.pg
-  let ox = max(ox, vecmax(v($node)))
-  let ox = max(ox, v(vdd)[0] - vecmin(v($node)))
-end
-echo "gate_oxide_max_v = $&ox"
 
 * ---- part 1: Ron against signal
 save all
@@ -184,78 +154,9 @@ let r_d1 = 1m/abs(i(vmd1))
 let r_d2 = 1m/abs(i(vmd2))
 let r_rst = 1m/abs(i(vmrst))
 let r_cm = 1m/abs(i(vmcm))
-let rmax = vecmax(r_trk)
-let rmin = vecmin(r_trk)
-let rmid = r_trk[6]
-let rratio = rmax/rmin
-echo "ron_trk_max_ohm = $&rmax"
-echo "ron_trk_min_ohm = $&rmin"
-echo "ron_trk_vcm_ohm = $&rmid"
-echo "ron_trk_ratio = $&rratio"
-let rmax = vecmax(r_out)
-let rmin = vecmin(r_out)
-let rmid = r_out[6]
-let rratio = rmax/rmin
-echo "ron_out_max_ohm = $&rmax"
-echo "ron_out_min_ohm = $&rmin"
-echo "ron_out_vcm_ohm = $&rmid"
-echo "ron_out_ratio = $&rratio"
-let rmax = vecmax(r_d1)
-let rmin = vecmin(r_d1)
-let rmid = r_d1[6]
-let rratio = rmax/rmin
-echo "ron_d1_max_ohm = $&rmax"
-echo "ron_d1_min_ohm = $&rmin"
-echo "ron_d1_vcm_ohm = $&rmid"
-echo "ron_d1_ratio = $&rratio"
-let rmax = vecmax(r_d2)
-let rmin = vecmin(r_d2)
-let rmid = r_d2[6]
-let rratio = rmax/rmin
-echo "ron_d2_max_ohm = $&rmax"
-echo "ron_d2_min_ohm = $&rmin"
-echo "ron_d2_vcm_ohm = $&rmid"
-echo "ron_d2_ratio = $&rratio"
-let rmax = vecmax(r_rst)
-let rmin = vecmin(r_rst)
-let rmid = r_rst[6]
-let rratio = rmax/rmin
-echo "ron_rst_max_ohm = $&rmax"
-echo "ron_rst_min_ohm = $&rmin"
-echo "ron_rst_vcm_ohm = $&rmid"
-echo "ron_rst_ratio = $&rratio"
-let rmax = vecmax(r_cm)
-let rmin = vecmin(r_cm)
-let rmid = r_cm[6]
-let rratio = rmax/rmin
-echo "ron_cm_max_ohm = $&rmax"
-echo "ron_cm_min_ohm = $&rmin"
-echo "ron_cm_vcm_ohm = $&rmid"
-echo "ron_cm_ratio = $&rratio"
-let rsmp = r_smp[0]
-* the curves, for the plot that doc/plots.py draws (switch-ron.png)
-set wr_singlescale
+* the curves: for bench/switches_post.py and the plot that doc/plots.py draws (switch-ron.png);
+* no header line, which doc/plots.py does not expect
+unset wr_vecnames
 wrdata ron.txt r_trk r_smp r_out r_d1 r_d2 r_rst r_cm
-echo "ron_smp_ohm = $&rsmp"
-* time constants with nominal capacitors: track (Co or Cf through trk, the
-* shared bottom through smp with both), d1 (Co through d1 and smp), d2, out
-* (Co in series with CL), reset (C1 = 8.9 pF, C2 = 2 pF), cmfb (0.5 pF)
-let tau_trk = (vecmax(r_trk)*4p + rsmp*8p)/1n
-let tau_trk_ratio = (vecmax(r_trk)*4 + rsmp*8)/(vecmin(r_trk)*4 + rsmp*8)
-let tau_d1 = (r_d1[6] + rsmp)*4p/1n
-let tau_d1_max = (vecmax(r_d1) + rsmp)*4p/1n
-let tau_d2 = (vecmax(r_d2) + rsmp)*4p/1n
-let tau_out = (vecmax(r_out) + rsmp)*(4p*0.5p/4.5p)/1n
-let tau_rst1 = vecmax(r_rst)*8.9p/1n
-let tau_cm = vecmax(r_cm)*0.5p/1n
-echo "tau_trk_ns = $&tau_trk"
-echo "tau_trk_ratio = $&tau_trk_ratio"
-echo "tau_d1_ns = $&tau_d1"
-echo "tau_d1_max_ns = $&tau_d1_max"
-echo "tau_d2_ns = $&tau_d2"
-echo "tau_out_ns = $&tau_out"
-echo "tau_rst1_ns = $&tau_rst1"
-echo "tau_cmfb_ns = $&tau_cm"
-
 .endc
 .end
