@@ -31,8 +31,11 @@
 
 .param tper=50n
 * convergence: 1 Gohm from every node to ground (the off switches leave Co's top plates and the
-* frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band
-.option rshunt=1e9
+* frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band. gmin 1e-11 S (ten
+* times ngspice's default) across each junction: with int2 frozen behind int1 (two integrators
+* with no DC feedback in a row) the .op at the default stopped in source stepping at tt and fell
+* back to a transient op that left every output at 0 V; 1e-11 S is nothing in the AC band either.
+.option rshunt=1e9 gmin=1e-11
 
 Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
@@ -109,11 +112,6 @@ Lhold xint1.vcmfb hold 1e6
 Vhold hold 0 {vdd/3}
 Lhold2 xint2.vcmfb hold2 1e6
 Vhold2 hold2 0 {vdd/3}
-* int2's differential DC: the frozen int2 has no DC feedback (C2 only), and cascaded with int1 the
-* dump phase's .op stopped in ngspice's source stepping (it fell back to a transient op that left
-* every output at 0 V); an inductor across v2 (a DC short between its two sides, 6e12 ohm at 1 MHz)
-* puts v2's differential DC at zero, where the symmetric circuit sits anyway
-Lv2 v2p v2n 1e6
 
 .control
 set width=250

@@ -11,7 +11,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vcm vcm 0 {vcm}
 venk enk 0 {vdd}
 vend end 0 {vdd}
-xrtrk rs ntrk enk 0 vdd 0 tgate wn=16.5u wp=50u l=0.3u nf=5
+xrtrk rs ntrk enk 0 vdd 0 tgate wn=20u wp=60u l=0.3u nf=6
 xrsmp nsmp 0 vdd 0 nswitch wn=60u l=0.13u nf=6
 xrout rs nout vdd 0 vdd 0 tgate wn=1.5u wp=4.5u l=0.3u
 xrd1 rs nd1 end 0 vdd 0 tgate wn=25u wp=50u l=0.3u nf=5
@@ -55,26 +55,39 @@ vmcm ncm rs 1m
 .param tper=50n fsig=1meg
 .param tsig0=1u tramp=1u
 * int2's input (per side, around vcm): a sine whose amplitude grows over tramp (a raised cosine,
-* which keeps a step at Nyquist out of int2's dump loop, below), reaching bpk; with the d2 dumps
+* which keeps a step at Nyquist out of int2's dump loop, below), reaching v(av1); with the d2 dumps
 * (a2 = 2) the held samples of v2 follow v1 as v2(k+1) + v2(k) = (1/(R2 C2)) x integral of v1 over
-* the period, so bpk = 0.214 V a side gives v2 about 0.25 V peak a side at the samples (the post
-* script prints v2_amp_v). The source resistance rsrc2 = 200 ohm stands for OTA1's output, about
-* its open-loop output resistance at the loop's crossover.
+* the period, so v2's amplitude goes with 1/((R2 + rsrc2) C2). The control block sets v(av1) to
+* 0.214 V x (R2 + rsrc2) C2 / 20.21 ns (its value at tt, where 0.214 V gives v2 0.25 V peak a side
+* at the samples) from the R2 replica below and int2's C2 at this corner, so that v2 is the same
+* 0.25 V peak a side at every corner (the post script prints v2_amp_v). The source resistance
+* rsrc2 = 200 ohm stands for OTA1's output, about its open-loop output resistance at the loop's
+* crossover.
 * int2's dump loop alone has its pole at z = 1 - a2 = -1 (in the loop, int1 closes the loop that
 * moves it inside), and the parasitic capacitance on Cf's top plate puts it just outside: a
-* Nyquist-rate error grows by about 3.5 % a period at tt. From the smooth start it stays near
+* Nyquist-rate error grows by about 3.5 % a period at tt. From the smooth start it stays below
 * 0.05 mV over this run; the post script prints it (held_alt_mv, the bank-alternating part of the
 * held samples' deviation).
-.param bpk=0.214 rsrc2=200
-Bv1p v1s_p 0 v = {vcm} + {bpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time)
-Bv1n v1s_n 0 v = {vcm} - {bpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time)
+.param rsrc2=200
+Vav1 av1 0 0.214
+Bv1p v1s_p 0 v = {vcm} + v(av1)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time)
+Bv1n v1s_n 0 v = {vcm} - v(av1)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time)
 Rs2p v1s_p v1p {rsrc2}
 Rs2n v1s_n v1n {rsrc2}
 * int1's input: the held output's amplitude x Co R1 / T (int1's dump against its input) a side,
-* about 0.25 V, 0.116 rad behind v2 (the held sample's delay to the middle of the period)
-.param xpk=0.245 xph=-0.116
-Bxp xp 0 v = {vcm} + {xpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
-Bxn xn 0 v = {vcm} - {xpk}*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+* 0.245 V at tt, scaled with R1 Co like v(av1), and 0.116 rad behind v2 (the held sample's delay
+* to the middle of the period)
+.param xph=-0.116
+Vax ax 0 0.245
+Bxp xp 0 v = {vcm} + v(ax)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+Bxn xn 0 v = {vcm} - v(ax)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+* lone rppd replicas of R1 and R2 (int1, int2 geometry), to read their resistance at this corner
+Vr1 r1a 0 dc 0.1
+XRr1 r1a r1b 0 rppd w=1u l=53.6u m=1 b=0
+Vr1b r1b 0 0
+Vr2 r2a 0 dc 0.1
+XRr2 r2a r2b 0 rppd w=1u l=38.2u m=1 b=0
+Vr2b r2b 0 0
 
 Iref vdd iref 10u
 Vipg ipg 0 {vdd/2}
@@ -126,6 +139,23 @@ xload voutp voutn vcm rh rlb vdd 0 nextstage
 .control
 set wr_singlescale
 set wr_vecnames
+* ---- the sources' amplitudes at this corner, from R1, R2, Co and C2 (a DC solution of the bench)
+save i(vr1b) i(vr2b)
+dc vr1 0.1 0.1 0.1
+let res_1 = 0.1/abs(i(vr1b))
+let res_2 = 0.1/abs(i(vr2b))
+let cap_2 = @c.xint2.xc2p.c1[capacitance]
+let cap_o = @c.xdut.xcoap.c1[capacitance]
+let av1v = 0.214*(res_2 + 200)*cap_2/20.21n
+let axv = 0.245*res_1*cap_o/55.35n
+alter vav1 dc = av1v
+alter vax dc = axv
+let res_1_k = res_1/1000
+let res_2_k = res_2/1000
+echo "res_1_kohm = $&res_1_k"
+echo "res_2_kohm = $&res_2_k"
+echo "src_v2_v = $&av1v"
+echo "src_int1_v = $&axv"
 * ---- part 2: held output against v2, from a transient that settles the CMFBs for 1 us, grows the
 * sine over the next 1 us and takes its 40 samples (two whole periods of the sine) after that:
 * bench/switches_post.py reads switches.dat (held samples at edges 60 .. 99)

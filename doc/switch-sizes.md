@@ -14,14 +14,21 @@ measures give them the drive they need:
 - The NMOS gates of the track (trk) and int1 dump (d1) switches are boosted to about 1.15 × vdd
   (1.11 at ff, 1.21 at ss) by the `gboost` cell. Their PMOS gates stay on the phase complements.
 
-The figures below come from `bench/switches.sp` on commit 132b308:
+The figures below come from `bench/switches.sp` on branch h-switches (the commit that brought
+this text), with bench/switches_post.py picking every worst case:
 
-    signoff sim signoff/emejit.toml switches --corner tt   (and ss, ff)
+    signoff sim signoff/emejit.toml switches --corner tt,ss,ff -j 2 --out build/runs/sw
+    python3 bench/variants.py crossings
+    signoff sim build/crossings/crossings.toml switches --corner slow_fastpass --out build/runs/sw_sfp
 
-Part 2 of the bench runs the sampler (spice/sampler.spice) and the d1 gates with their gboost
-cells from ideal phases. Part 1 then measures Ron against signal, 0.3 to 0.9 V in 50 mV steps,
-from the current through a fully-on switch with 1 mV across it, with each boosted gate at the
-level that its gboost reached in part 2 at that corner.
+Part 2 of the bench runs the sampler (spice/sampler.spice) among its real neighbours, from ideal
+phases: v2 is int2's output (OTA2, its CMFB, R2 and C2, spice/int2.spice), whose input is a
+source through 200 ohm; the d2 gates (in int2) dump Cf into OTA2's summing nodes and the d1 gates
+with their gboost cells (in the extracted int1) dump Co into OTA1's; the load is the next stage
+(bench/nextstage.spice), reset by its own gates (rh a pulse to 1.5 V, rlb its PMOS complement).
+No ideal switch and no ideal summing node is left. Part 1 then measures Ron against signal, 0.3
+to 0.9 V in 50 mV steps, from the current through a fully-on switch with 1 mV across it, with
+each boosted gate at the level that its gboost reached in part 2 at that corner.
 
 ## Gate boosting
 
@@ -36,16 +43,17 @@ which the d1 window (about 6 ns) absorbs.
 
 The boosted line floats while its phase is high, so it follows part of the signal through the
 switches' gate capacitance. This is why the track line, whose channels follow v2, uses the
-lower level (CB 10u for the four gates of a bank); the d1 line's channels sit at int1's summing
+lower level (CB 12u for the four gates of a bank); the d1 line's channels sit at int1's summing
 node (CB 9u for two gates). The bench prints the largest voltage across any gate oxide of the
-boosted switches and their gboost cells over its whole transient, with v2 swinging 0.25 V peak
-on each side:
+boosted switches and their gboost cells over its transient after the first 100 ns (the supply
+ramps over the first 20 ns), with v2 swinging 0.25 V peak on each side (the row moves to the
+whole-loop sndr run):
 
 | figure | tt | ss | ff | bound |
 |---|---|---|---|---|
-| boost_trk_v (track line) | 1.396 | 1.304 | 1.468 |  |
-| boost_d1_v (d1 line) | 1.405 | 1.311 | 1.488 |  |
-| gate_oxide_max_v | 1.429 | 1.338 | 1.503 | row switch_gate_oxide, at most 1.65 |
+| boost_trk_v (track line) | 1.407 | 1.309 | 1.483 |  |
+| boost_d1_v (d1 line) | 1.378 | 1.290 | 1.472 |  |
+| gate_oxide_max_v | 1.527 | 1.549 | 1.581 | row switch_gate_oxide, at most 1.65 |
 | ron_smp_ohm (nswitch at 0 V) | 9.9 | 11.4 | 10.4 |  |
 
 The noise bench reads the track line's first kick in its start-up transient, before v2's common
@@ -76,7 +84,7 @@ PMOS by at most 0.2 V, which passes picoamperes.
 | use | where | cell, size | gate drive | capacitor, window |
 |---|---|---|---|---|
 | smp | sampler, shared bottom plate to vss | nswitch 60u, l 0.13u, 6 fingers | smpX, vdd | Co + Cf = 8 pF |
-| trk | sampler, Co or Cf top on v2 | tgate 16.5u/50u, 5 fingers | NMOS boosted (CB 10u) | 4 pF, 38 ns |
+| trk | sampler, Co or Cf top on v2 | tgate 20u/60u, 6 fingers (was 16.5u/50u, 5) | NMOS boosted (CB 12u, was 10u) | 4 pF, 38 ns |
 | out | sampler, Co top to vout | tgate 1.5u/4.5u | outX | 4 pF into 0.5 pF, 38 ns |
 | d1 | int1, Co top into int1's summing node | tgate 25u/50u, 5 fingers | NMOS boosted (CB 9u) | 4 pF, about 6.2 ns |
 | d2 | int2, Cf top into int2's summing node | tgate 9.9u/30u, 3 fingers | d2X | 4 pF, 38 ns |
@@ -91,11 +99,11 @@ widened (from two fingers to three) rather than boosted.
 
 | use | tt | ss | ff |
 |---|---|---|---|
-| trk | 135 / 114 / 1.8 | 206 / 174 / 2.6 | 107 / 100 / 1.3 |
-| out, reset | 2522 / 2370 / 2.2 | 7858 / 7787 / 4.9 | 1509 / 1439 / 1.4 |
-| d1 | 119 / 76 / 2.4 | 177 / 112 / 3.6 | 86 / 68 / 1.6 |
-| d2 | 369 / 338 / 2.2 | 1094 / 1094 / 4.9 | 226 / 212 / 1.4 |
-| cmfb | 3789 / 3620 / 2.1 | 12471 / 11861 / 5.0 | 2250 / 2173 / 1.3 |
+| trk | 110 / 92 / 1.8 | 168 / 140 / 2.6 | 86 / 81 / 1.3 |
+| out, reset | 2518 / 2366 / 2.2 | 7824 / 7751 / 4.9 | 1507 / 1438 / 1.4 |
+| d1 | 127 / 81 / 2.5 | 190 / 123 / 3.7 | 89 / 70 / 1.6 |
+| d2 | 369 / 338 / 2.2 | 1093 / 1093 / 4.9 | 226 / 212 / 1.4 |
+| cmfb | 3779 / 3612 / 2.1 | 12386 / 11777 / 5.0 | 2246 / 2170 / 1.3 |
 
 ![Ron against signal](switch-ron.png)
 
@@ -103,32 +111,65 @@ widened (from two fingers to three) rather than boosted.
 
 | figure | tt | ss | ff | bound or window |
 |---|---|---|---|---|
-| tau_trk_ns (4 pF x Rtrk,max + 8 pF x Rsmp) | 0.62 | 0.91 | 0.51 | row switch_trk, at most 2.0 |
-| tau_trk_ratio (largest / smallest over signal) | 1.61 | 2.26 | 1.21 |  |
-| tau_d1_ns ((Rd1 at 0.6 V + Rsmp) x 4 pF) | 0.34 | 0.49 | 0.31 |  |
-| tau_d1_max_ns (with Rd1,max) | 0.51 | 0.76 | 0.39 | row switch_d1, at most 1.6 |
+| tau_trk_ns (4 pF x Rtrk,max + 8 pF x Rsmp) | 0.52 | 0.76 | 0.43 | row switch_trk, at most 2.0 |
+| tau_trk_ratio (largest / smallest over signal) | 1.58 | 2.19 | 1.20 |  |
+| tau_d1_ns ((Rd1 at 0.6 V + Rsmp) x 4 pF) | 0.36 | 0.54 | 0.32 |  |
+| tau_d1_max_ns (with Rd1,max) | 0.55 | 0.80 | 0.40 | row switch_d1, at most 1.6 |
 | tau_d2_ns | 1.51 | 4.42 | 0.95 | row switch_d2, at most 5.0 |
-| tau_out_ns ((Rout + Rsmp) x 0.44 pF) | 1.13 | 3.50 | 0.68 | 38 ns window |
+| tau_out_ns ((Rout + Rsmp) x 0.44 pF) | 1.12 | 3.48 | 0.67 | 38 ns window |
 | tau_rst1_ns (Rreset x 8.9 pF) | 22 | 70 | 13 | reset time |
 | tau_cmfb_ns (Rcmfb x 0.5 pF) | 1.9 | 6.2 | 1.1 | 25 ns |
+
+(d1 Ron is at the level its gboost reaches in part 2, now on the extracted int1's d1 line: 1.38 V
+at tt against 1.41 V on the first bench's bare gates, hence the slightly higher d1 figures.)
 
 The d1 figures count the switches only. OTA1 settles in series with them, and the dump bench
 (bench/dump.sp) shows the two together: the residue that a 6.2 ns d1 window leaves on Co.
 
-## Sampler with ideal phases (bench part 2)
+## Sampler among its neighbours, ideal phases (bench part 2)
 
-v2 is a 1 MHz sine of 0.25 V peak on each side, 40 held samples (two whole periods) are taken,
-and a 0.5 pF cap_cmim load on each side is reset to vcm between holds. A sine of the tone's
-frequency is fitted to the held differential output, and `held_err_mv` is the largest deviation
-from it.
+int2's input is a 1 MHz sine that grows over 1 us (a raised cosine) after the CMFBs' first
+microsecond, scaled at each corner with (R2 + 200 ohm) C2 (read from an R2 replica and C2 in the
+deck) so that v2 at the sampling instants is 0.25 V peak on each side at every corner; int1's input
+is a sine of about the held output's size, so that int1 integrates their difference as in the loop
+and stays within its loop swing. 40 held samples (edges 60 to 99, two whole periods) are read just
+before each rising edge, and v2 and int2's input at each sampling instant (10.05 ns after the edge).
 
-| figure | tt | ss | ff | bound |
-|---|---|---|---|---|
-| held_gain (ideal Co/(Co+CL) = 0.889) | 0.901 | 0.905 | 0.898 |  |
-| held_gain_err_pct | 1.4 | 1.8 | 1.0 |  |
-| held_delay_ns (tracking lag) | 0.48 | 0.77 | 0.41 |  |
-| held_err_mv (of 0.45 V peak) | 0.89 | 0.79 | 0.71 | row held_linearity, at most 1.0 |
-| held_cm_mv (output common-mode shift) | 1.3 | 2.3 | 0.5 |  |
+Because v2 is now int2's output, it is not an exact sine (v2_err_mv, OTA2's and int2's own
+distortion, is 0.5 to 1.4 mV), and the sine fit of the first bench would count it as the
+sampler's. held_err_mv (row held_linearity) is therefore the largest deviation of the held samples
+from a straight line in v2 at their sampling instants, fitted together with int2's input there
+(which sets v2's slope, and so the linear part of the tracking lag) and a constant.
+held_sine_err_mv, the first bench's measure, is printed beside it. int2's dump loop on its own has
+its pole at z = 1 - a2, just outside -1 with the top plates' parasitics (in the loop int1 moves
+it inside); held_alt_mv, the bank-alternating part of the held deviation, shows that the
+Nyquist-rate error it could grow stays below 0.02 mV over the run.
 
-The gain is about 1 % above Co/(Co+CL) because the junctions of the trk, d1 and out gates on
-Co's top plate sample v2 too and share into the load.
+| figure | tt | ss | ff | slow_fastpass | bound |
+|---|---|---|---|---|---|
+| v2_amp_v (differential peak at the samples) | 0.496 | 0.504 | 0.492 | 0.501 |  |
+| held_gain (ideal Co/(Co+CL) = 0.889) | 0.884 | 0.873 | 0.889 | 0.878 |  |
+| held_gain_err_pct | -0.60 | -1.81 | +0.05 | -1.19 |  |
+| held_err_mv (from the line in v2) | 0.68 | 0.89 | 0.37 | 0.80 | row held_linearity, at most 1.0 |
+| held_sine_err_mv (from a fitted sine) | 0.91 | 0.99 | 0.51 | 1.46 |  |
+| v2_err_mv (v2 from a fitted sine) | 0.60 | 1.12 | 0.46 | 1.37 |  |
+| held_alt_mv | 0.000 | -0.001 | 0.007 | 0.016 |  |
+| held_cm_mv (output common-mode shift) | -0.3 | -21.7 | +7.7 | -21.1 |  |
+| run_seconds | 370 | 360 | 373 | 368 |  |
+
+The gain now falls a little below Co/(Co+CL): v2 ramps through the sampling instant (int2
+integrates its input right through it), so the track lag takes tau x slope off each sample, in
+phase with v2 here, and the next stage's reset gates add their junctions to CL. The residual is
+mostly a third harmonic (0.48, 0.62, 0.24 and 0.53 mV at tt, ss, ff and slow_fastpass): the lag
+varies with signal because the track gates' Ron is largest at mid-range. With the first track gate
+(16.5u/50u, CB 10u) it was 0.90 mV at slow_fastpass, where held_err_mv read 1.01 mV against the
+row's 1.0 (0.44, 0.94 and 0.38 mV at tt, ss and ff); the wider gate (20u/60u, CB 12u) brought it
+to 0.80 and 0.89 mV at slow_fastpass and ss, and pm2 fell from 71.2 to 69.7 degrees at ff. The
+figure moves by about 0.2 mV between runs whose circuits differ by nothing that should move it
+(0.64 and 0.44 mV at tt for two decks that set the same source amplitude two ways), which is the
+transient's own accuracy at the project's tolerances.
+
+The held common mode moves by about 20 mV at ss and slow_fastpass (-0.3 mV at tt; with the first
+bench's ideal reset switch it was 1.3 to 2.3 mV): most likely the next stage's reset gates (an
+NMOS on a fixed 1.5 V beside a PMOS) leaving their injection on the load, the same on both sides;
+not separated from the out gate's in this bench.
