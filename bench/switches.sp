@@ -79,8 +79,11 @@ Rs2n v1s_n v1n {rsrc2}
 * to the middle of the period)
 .param xph=-0.116
 Vax ax 0 0.245
-Bxp xp 0 v = {vcm} + v(ax)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
-Bxn xn 0 v = {vcm} - v(ax)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+Bxp xps 0 v = {vcm} + v(ax)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+Bxn xns 0 v = {vcm} - v(ax)*(time < {tsig0} ? 0 : (time < {tsig0+tramp} ? 0.5*(1-cos(pi*(time-{tsig0})/{tramp})) : 1))*sin(2*pi*{fsig}*time+{xph})
+* through the signal source's 50 ohm a side, as in bench/fixture.spice
+Rsxp xps xp 50
+Rsxn xns xn 50
 * lone rppd replicas of R1 and R2 (int1, int2 geometry), to read their resistance at this corner
 Vr1 r1a 0 dc 0.1
 XRr1 r1a r1b 0 rppd w=1u l=53.6u m=1 b=0
