@@ -1,7 +1,7 @@
 emejit noise bench: input-referred noise, 0.1 to 2 MHz, switches frozen
 * Specification, section 5, row noise; design review R5 and R7; second review of the plan, cases
 * 2 to 4. The analog part of emejit (bias, int1, int2, sampler, the 0.5 pF next-stage load) with
-* its switch phases from bench sources, frozen (the next stage with its reset gates held off):
+* its switch phases from bench sources, frozen:
 *  track  bank a tracking (smpa, trka), bank b holding (smpb, outb), no dump: the stated phase of
 *         the .noise run whose input-referred density is integrated from 0.1 to 2 MHz;
 *  d1     bank a dumping Co into int1 (smpa, d1a), bank b tracking;
@@ -18,7 +18,6 @@ emejit noise bench: input-referred noise, 0.1 to 2 MHz, switches frozen
 .include spice/int1.spice
 .include spice/int2.spice
 .include spice/sampler.spice
-.include bench/nextstage.spice
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
@@ -50,10 +49,9 @@ Eqo qo qo1 xsmp.ban coan 1
 Eqf1 qf1 0 cfap xsmp.bap 1
 Eqf qf qf1 xsmp.ban cfan 1
 
-* next stage (bench/nextstage.spice): 0.5 pF per side and its reset gates, held off while frozen
-Vrh rh 0 0
-Vrlb rlb 0 {vdd}
-Xload voutp voutn vcm rh rlb vdd 0 nextstage
+* next stage: 0.5 pF per side, not reset while frozen
+XCLp voutp 0 cap_cmim w=18.2u l=18.2u
+XCLn voutn 0 cap_cmim w=18.2u l=18.2u
 
 * frozen phases (track): a source per phase and one per complement
 .param st_smpa=1 st_trka=1 st_outa=0 st_d2a=0 st_d1a=0
@@ -166,7 +164,7 @@ echo "op_dev_mv = $&dev"
 * capacitances and resistances as simulated at this corner (for the sampled terms)
 let c_o_pf = 1e12*@c.xsmp.xcoap.c1[capacitance]
 let c_f_pf = 1e12*@c.xsmp.xcfap.c1[capacitance]
-let c_l_pf = 1e12*@c.xload.xclp.c1[capacitance]
+let c_l_pf = 1e12*@c.xclp.c1[capacitance]
 let c_1_pf = 8e12*@c.xc1u.c1[capacitance]
 let c_2_pf = 1e12*@c.xint2.xc2p.c1[capacitance]
 let r_1_k = 0.1/abs(i(vr1b))/1000

@@ -14,8 +14,8 @@ measures give them the drive they need:
 - The NMOS gates of the track (trk) and int1 dump (d1) switches are boosted to about 1.15 × vdd
   (1.11 at ff, 1.21 at ss) by the `gboost` cell. Their PMOS gates stay on the phase complements.
 
-The figures below come from `bench/switches.sp` on branch h-switches (the commit that brought
-this text), with bench/switches_post.py picking every worst case:
+The figures below come from `bench/switches.sp` on commit 0f1f993 (the same bench and sampler
+as the commit that brought this text), with bench/switches_post.py picking every worst case:
 
     signoff sim signoff/emejit.toml switches --corner tt,ss,ff -j 2 --out build/runs/sw
     python3 bench/variants.py crossings
@@ -43,7 +43,7 @@ which the d1 window (about 6 ns) absorbs.
 
 The boosted line floats while its phase is high, so it follows part of the signal through the
 switches' gate capacitance. This is why the track line, whose channels follow v2, uses the
-lower level (CB 12u for the four gates of a bank); the d1 line's channels sit at int1's summing
+lower level (CB 10u for the four gates of a bank); the d1 line's channels sit at int1's summing
 node (CB 9u for two gates). The bench prints the largest voltage across any gate oxide of the
 boosted switches and their gboost cells over its transient after the first 100 ns (the supply
 ramps over the first 20 ns), with v2 swinging 0.25 V peak on each side (the row moves to the
@@ -51,9 +51,9 @@ whole-loop sndr run):
 
 | figure | tt | ss | ff | bound |
 |---|---|---|---|---|
-| boost_trk_v (track line) | 1.407 | 1.309 | 1.483 |  |
-| boost_d1_v (d1 line) | 1.378 | 1.290 | 1.472 |  |
-| gate_oxide_max_v | 1.527 | 1.549 | 1.581 | row switch_gate_oxide, at most 1.65 |
+| boost_trk_v (track line) | 1.390 | 1.295 | 1.469 |  |
+| boost_d1_v (d1 line) | 1.378 | 1.291 | 1.471 |  |
+| gate_oxide_max_v | 1.499 | 1.531 | 1.556 | row switch_gate_oxide, at most 1.65 |
 | ron_smp_ohm (nswitch at 0 V) | 9.9 | 11.4 | 10.4 |  |
 
 The noise bench reads the track line's first kick in its start-up transient, before v2's common
@@ -84,7 +84,7 @@ PMOS by at most 0.2 V, which passes picoamperes.
 | use | where | cell, size | gate drive | capacitor, window |
 |---|---|---|---|---|
 | smp | sampler, shared bottom plate to vss | nswitch 60u, l 0.13u, 6 fingers | smpX, vdd | Co + Cf = 8 pF |
-| trk | sampler, Co or Cf top on v2 | tgate 20u/60u, 6 fingers (was 16.5u/50u, 5) | NMOS boosted (CB 12u, was 10u) | 4 pF, 38 ns |
+| trk | sampler, Co or Cf top on v2 | tgate 16.5u/50u, 5 fingers | NMOS boosted (CB 10u) | 4 pF, 38 ns |
 | out | sampler, Co top to vout | tgate 1.5u/4.5u | outX | 4 pF into 0.5 pF, 38 ns |
 | d1 | int1, Co top into int1's summing node | tgate 25u/50u, 5 fingers | NMOS boosted (CB 9u) | 4 pF, about 6.2 ns |
 | d2 | int2, Cf top into int2's summing node | tgate 9.9u/30u, 3 fingers | d2X | 4 pF, 38 ns |
@@ -99,9 +99,9 @@ widened (from two fingers to three) rather than boosted.
 
 | use | tt | ss | ff |
 |---|---|---|---|
-| trk | 110 / 92 / 1.8 | 168 / 140 / 2.6 | 86 / 81 / 1.3 |
+| trk | 136 / 116 / 1.8 | 212 / 181 / 2.7 | 106 / 100 / 1.3 |
 | out, reset | 2518 / 2366 / 2.2 | 7824 / 7751 / 4.9 | 1507 / 1438 / 1.4 |
-| d1 | 127 / 81 / 2.5 | 190 / 123 / 3.7 | 89 / 70 / 1.6 |
+| d1 | 127 / 81 / 2.5 | 189 / 123 / 3.7 | 89 / 70 / 1.6 |
 | d2 | 369 / 338 / 2.2 | 1093 / 1093 / 4.9 | 226 / 212 / 1.4 |
 | cmfb | 3779 / 3612 / 2.1 | 12386 / 11777 / 5.0 | 2246 / 2170 / 1.3 |
 
@@ -111,8 +111,8 @@ widened (from two fingers to three) rather than boosted.
 
 | figure | tt | ss | ff | bound or window |
 |---|---|---|---|---|
-| tau_trk_ns (4 pF x Rtrk,max + 8 pF x Rsmp) | 0.52 | 0.76 | 0.43 | row switch_trk, at most 2.0 |
-| tau_trk_ratio (largest / smallest over signal) | 1.58 | 2.19 | 1.20 |  |
+| tau_trk_ns (4 pF x Rtrk,max + 8 pF x Rsmp) | 0.62 | 0.94 | 0.51 | row switch_trk, at most 2.0 |
+| tau_trk_ratio (largest / smallest over signal) | 1.62 | 2.29 | 1.21 |  |
 | tau_d1_ns ((Rd1 at 0.6 V + Rsmp) x 4 pF) | 0.36 | 0.54 | 0.32 |  |
 | tau_d1_max_ns (with Rd1,max) | 0.55 | 0.80 | 0.40 | row switch_d1, at most 1.6 |
 | tau_d2_ns | 1.51 | 4.42 | 0.95 | row switch_d2, at most 5.0 |
@@ -147,27 +147,32 @@ Nyquist-rate error it could grow stays below 0.02 mV over the run.
 
 | figure | tt | ss | ff | slow_fastpass | bound |
 |---|---|---|---|---|---|
-| v2_amp_v (differential peak at the samples) | 0.496 | 0.504 | 0.492 | 0.501 |  |
-| held_gain (ideal Co/(Co+CL) = 0.889) | 0.884 | 0.873 | 0.889 | 0.878 |  |
-| held_gain_err_pct | -0.60 | -1.81 | +0.05 | -1.19 |  |
-| held_err_mv (from the line in v2) | 0.68 | 0.89 | 0.37 | 0.80 | row held_linearity, at most 1.0 |
-| held_sine_err_mv (from a fitted sine) | 0.91 | 0.99 | 0.51 | 1.46 |  |
-| v2_err_mv (v2 from a fitted sine) | 0.60 | 1.12 | 0.46 | 1.37 |  |
-| held_alt_mv | 0.000 | -0.001 | 0.007 | 0.016 |  |
-| held_cm_mv (output common-mode shift) | -0.3 | -21.7 | +7.7 | -21.1 |  |
-| run_seconds | 370 | 360 | 373 | 368 |  |
+| v2_amp_v (differential peak at the samples) | 0.500 | 0.509 | 0.496 | 0.506 |  |
+| held_gain (ideal Co/(Co+CL) = 0.889) | 0.878 | 0.866 | 0.884 | 0.871 |  |
+| held_gain_err_pct | -1.25 | -2.58 | -0.54 | -1.98 |  |
+| held_err_mv (from the line in v2) | 0.63 | 0.99 | 0.37 | 1.00 | row held_linearity, at most 1.0 |
+| held_sine_err_mv (from a fitted sine) | 0.76 | 0.86 | 0.64 | 1.17 |  |
+| v2_err_mv (v2 from a fitted sine) | 0.74 | 1.20 | 0.68 | 1.20 |  |
+| held_alt_mv | 0.003 | 0.008 | -0.008 | -0.003 |  |
+| held_cm_mv (output common-mode shift) | -0.4 | -22.2 | +7.7 | -21.7 |  |
+| run_seconds | 292 | 293 | 286 | 278 |  |
+
+(slow_fastpass from `signoff sim build/crossings/crossings.toml switches --corner slow_fastpass`;
+held_err_mv there is 1.0021 mV, so the row misses by 2 uV.)
 
 The gain now falls a little below Co/(Co+CL): v2 ramps through the sampling instant (int2
 integrates its input right through it), so the track lag takes tau x slope off each sample, in
 phase with v2 here, and the next stage's reset gates add their junctions to CL. The residual is
-mostly a third harmonic (0.48, 0.62, 0.24 and 0.53 mV at tt, ss, ff and slow_fastpass): the lag
-varies with signal because the track gates' Ron is largest at mid-range. With the first track gate
-(16.5u/50u, CB 10u) it was 0.90 mV at slow_fastpass, where held_err_mv read 1.01 mV against the
-row's 1.0 (0.44, 0.94 and 0.38 mV at tt, ss and ff); the wider gate (20u/60u, CB 12u) brought it
-to 0.80 and 0.89 mV at slow_fastpass and ss, and pm2 fell from 71.2 to 69.7 degrees at ff. The
-figure moves by about 0.2 mV between runs whose circuits differ by nothing that should move it
-(0.64 and 0.44 mV at tt for two decks that set the same source amplitude two ways), which is the
-transient's own accuracy at the project's tolerances.
+mostly a third harmonic (0.37, 0.76, 0.19 and 0.88 mV at tt, ss, ff and slow_fastpass): the lag
+varies with signal because the track gates' Ron is largest at mid-range, and the harmonic follows
+the track gates' Ron ratio (1.8, 2.7, 1.3 and 2.9). A wider track gate (20u/60u in six fingers,
+CB 12u for the same boosted level; commits 92d87cc and 3c798e2) gave held_err_mv 0.59, 0.89, 0.36
+and 0.76 mV at tt, ss, ff and slow_fastpass, with pm_int2 69.7 degrees at ff (71.2 here), but the
+noise bench's settling transient then stopped in its first picoseconds at ff (timestep too small),
+so the sampler stays as it was until that bench starts reliably.
+The figure moves by 0.1 to 0.2 mV between runs whose circuits differ by nothing that should move
+it (0.64 and 0.44 mV at tt for two versions of the deck that set the same source amplitude in two
+ways), which is the transient's own accuracy at the project's tolerances.
 
 The held common mode moves by about 20 mV at ss and slow_fastpass (-0.3 mV at tt; with the first
 bench's ideal reset switch it was 1.3 to 2.3 mV): most likely the next stage's reset gates (an
