@@ -96,6 +96,16 @@ def figures(folder, code):
     return found
 
 
+def post(folder, script):
+    """Figures that a bench's post script prints for a run folder of this bench."""
+    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    done = subprocess.run([sys.executable, str(ROOT / script)], env=env, capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        sys.exit(f"{script} on {folder.name}: {done.stderr}")
+    return {m[1]: float(m[2]) for m in FIGURE.finditer(done.stdout)}
+
+
 def need(found, name, where):
     if name not in found or not math.isfinite(found[name]):
         sys.exit(f"{where} printed no {name}")
@@ -156,7 +166,8 @@ def parameters():
     # the int1 dump over this corner's own d1 window
     dump = simulate("dump", expand("bench/dump.sp"),
                     [(".param tper=50n win=", f".param tper=50n win={d1_width * 1e9:.4g}n vheld=0.25")])
-    sw = simulate("switches", expand("bench/switches.sp"))
+    simulate("switches", expand("bench/switches.sp"))
+    sw = post(RUN / "switches", "bench/switches_post.py")
     vdd = float(os.environ["SIGNOFF_VDD"])
     par = {name: need(pas, name, "passives") for name in ("r1", "c1", "r2", "c2", "co", "cf", "cl")}
     par.update({
@@ -206,12 +217,7 @@ def run_model(exe, par, name, **cond):
 def transistor_sndr(folder, job):
     """The in-band SNDR of the sndr bench's deck, run afresh here (bench/sndr_post.py)."""
     figures(folder, job.wait())
-    env = {**os.environ, "SIGNOFF_DIR": str(RUN / "loop")}
-    done = subprocess.run([sys.executable, str(ROOT / "bench/sndr_post.py")], env=env,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit("sndr_post on the fresh whole-loop run: " + done.stderr)
-    return need({m[1]: float(m[2]) for m in FIGURE.finditer(done.stdout)}, "sndr_db", "sndr_post")
+    return need(post(folder, "bench/sndr_post.py"), "sndr_db", "sndr_post")
 
 
 def sweep(exe, par, sigma):

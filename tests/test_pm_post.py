@@ -7,8 +7,7 @@ from pathlib import Path
 import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
-sys.path.insert(0, str(BENCH))
-import pm_post  # noqa: E402
+import pm_post
 
 
 def log(track, dump):

@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
-sys.path.insert(0, str(BENCH))
-import switches_post as sp  # noqa: E402
+import switches_post as sp
 
 T, F = sp.T, sp.FSIG
 
