@@ -679,3 +679,38 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Fix: rtl/spice2verilog.py writes the netlist that signoff names back as Verilog on the kit's
   cell models, and the testbenches and the flow run on it too. OpenSTA's Verilog reader rejected
   `input wire` declarations (STA-0171), so the script writes plain `input` and `output`.
+
+## pm1's frozen .op failed with int2 behind int1
+- Seen: with R2 ended on int2's summing node (design review G6), gmin and source stepping
+  failed at pm1's .op, and ngspice fell back to a transient operating point that left every
+  output at 0 V, so the margins could not be measured.
+- Cause: two integrators with no DC feedback in a row.
+- Fix: `.option gmin=1e-11` in bench/pm1.sp. An inductor across v2 made it worse; rshunt of
+  1e8 also converged but moved OTA1's DC gain by 1 dB.
+
+## int2's dump loop alone has a pole just outside -1
+- Seen: in the switches bench, whose int2 has no int1 dump beside it, an error at half the
+  sample rate grew by about 3.5 % a period.
+- Cause: without int1's path the int2 loop has its pole at 1 - a2, and the top-plate parasitics
+  put a2 a little above 2.
+- Fix: the bench starts its sine under a raised-cosine envelope over 1 us and prints the part
+  that alternates from bank to bank (held_alt_mv, at most 0.03 mV). In the whole loop the poles
+  are those of the design notes.
+
+## The int2 step was read with the wrong summing-node term
+- Seen: the first fit of a2 in the sndr run read 2.18 on a 2.00 pF C2, with fit residuals of 5
+  to 6 mV.
+- Cause: each interval ended after d2 opened and left out OTA2's input error, which put the end
+  of each interval inside the next int1 dump's transient.
+- Fix: each interval ends just before the switch opens, and the summing node's voltage enters
+  with its own fitted capacitance for each state of Cf. The residuals fell below 1 mV and a2 read
+  2.05, for which C2 grew to 2.05 pF. The fit still moves a1 and a2 by about 2 % with the part of
+  each window that it takes as settled (signoff/pending, loop-coefficients).
+
+## The noise bench read a different int1-dump term with the next stage's reset gate on its load
+- Seen: with bench/nextstage.spice in place of the bare load capacitors (reset gate held off),
+  `signoff sim signoff/emejit.toml noise --corner tt,ss,ff` on 3a8e74b ran at every corner but
+  read the int1-dump term at ff as 20.3 against 44.3 uVrms (tt and ss moved by under 2 %).
+- Cause: not found. In the d1 phase the output gates are open, so the load should not reach Co.
+- Fix: none yet; the bench keeps its bare load capacitors, which are the next stage's own
+  capacitance with its reset gate off.
