@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import plots
 
 CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$", re.M)
@@ -120,25 +121,10 @@ def sjnr_table(sweep):
 
 
 def spectrum(run, bench, name, out, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     path = Path(run) / "spec" / bench / "tt" / name
     if not path.is_file():
-        return False
-    y = np.loadtxt(path)
-    p = measure.bin_powers(y)
-    f = np.arange(len(p)) * 20e6 / len(y) / 1e6
-    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
-    ax.plot(f[1:], 10 * np.log10(p[1:] / p.max()), ".-")
-    ax.axvline(2.0, color="k", lw=0.8, ls="--")
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("dBc")
-    ax.set_title(title, fontsize=9)
-    ax.grid(True, alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out)
-    return True
+        sys.exit(f"datasheet: no {path}")
+    plots.held_spectrum(np.loadtxt(path), out, title)
 
 
 def main(run, int1_run, sweep, label):

@@ -41,11 +41,8 @@ def switch_ron(root, out):
     fig.savefig(out)
 
 
-def sndr_spectrum(root, out):
-    path = next(Path(root).glob("**/spec/sndr/tt/sndr_samples.txt"), None)
-    if path is None:
-        sys.exit(f"plots: no sndr run at tt under {root}")
-    y = np.loadtxt(path)
+def held_spectrum(y, out, title):
+    """Spectrum of held samples, one a period at 20 MS/s, in dB below its largest bin."""
     p = measure.bin_powers(y)
     f = np.arange(len(p)) * 20e6 / len(y) / 1e6
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -53,10 +50,18 @@ def sndr_spectrum(root, out):
     ax.axvline(2.0, color="k", lw=0.8, ls="--")
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("dBc")
-    ax.set_title(f"held output, 1.094 MHz at -6 dBFS, tt: in-band SNDR {measure.sndr_db(y, 7, 12):.1f} dB", fontsize=9)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
+
+
+def sndr_spectrum(root, out):
+    path = next(Path(root).glob("**/spec/sndr/tt/sndr_samples.txt"), None)
+    if path is None:
+        sys.exit(f"plots: no sndr run at tt under {root}")
+    y = np.loadtxt(path)
+    held_spectrum(y, out, f"held output, 1.094 MHz at -6 dBFS, tt: in-band SNDR {measure.sndr_db(y, 7, 12):.1f} dB")
 
 
 def sjnr_osr(root, out):
