@@ -10,7 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
 import plots
 
 CORNERS = ("tt", "ss", "ff")
