@@ -18,7 +18,8 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
        int1 VG <── Co dump d1 (a1 = 1, one period after its sample) ──┘
                          int2 VG <── Cf dump d2 (a2 = 2, right after its sample)
 
-    clk, rst_n ──> emejit_ctrl (bank toggle, integrator reset; sg13g2 cells)
+    clk, rst_n ──> emejit_ctrl (bank toggle, integrator reset, valid and held_bank for the
+                   │            next stage; sg13g2 cells, doc/logic.md)
                    └─> phasegen (small gate cells; Ds from iref discharging a cap_cmim
                                  and an NMOS gate;
                                  smp, trk, out, d2, d1 and the CMFB clocks)
@@ -102,12 +103,20 @@ clone of 8a238c3).
 
 ## Set-up
 
-The tools are those of this machine kind (ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`); `.ci/run` installs the Python packages
-(`requirements.txt`).
+The project runs on the tools of its machine: ngspice 45, xschem 3.4.7, Yosys 0.69 (with its
+built-in read_slang), Magic 8.3, Netgen 1.5, KLayout 0.30, Icarus Verilog 13, OpenROAD with the
+stock ORFS flow under /opt/orfs/flow, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
+command `signoff`. `.ci/run` prints the versions it finds. The Python packages
+(`requirements.txt`) are installed by the first `make` target that needs them.
 
-    make sim CORNER=tt      # the main job: the sndr bench (sndr, power, THD, SFDR, swings, timing) at a corner
+    make sim CORNER=tt      # the main job: the sndr bench at a corner (BENCH=pm1 for another bench)
     make test               # the tests: pytest, then signoff run on signoff/int1.toml and signoff/emejit.toml
+
+`make sim CORNER=tt` builds everything that signoff/emejit.toml names (the leaf netlists, int1's
+layout and merged extraction, the logic's netlist) in under a minute, then runs the whole loop for
+about 13 minutes on one thread on a quiet machine (25 minutes on a loaded one). ngspice prints
+nothing while it runs; at the end signoff prints one line of the bench's figures for the corner
+and a line for each row it judges.
 
 The project needs the sign-off command `signoff`: only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that fails is listed, with its reason, in `signoff/pending`,
@@ -115,20 +124,24 @@ which `make test` prints after the run.
 
 Other commands of the specification: `make netlist`, `make mc` (the offset bench over 30 mismatch
 samples), `make layout` (int1 drawn by Magic into build/layout/int1.gds, about 5 s), then
-`make drc lvs pex` (int1's checks through signoff/int1.toml, under a minute each). Outside CI:
-`make accuracy CORNER=tt` (the sndr bench at the project's tolerances and ten times tighter) and
-`make crossings` (the blocks' short benches at the crossing corners, the whole loop at 0 dBFS at ss
-and ff; its short benches' figures are in doc/crossings.md). `make model sjnr datasheet` are not built
-yet: each stops with a line naming its row in `signoff/pending`.
+`make drc lvs pex` (int1's checks through signoff/int1.toml, under a minute each: DRC with the
+kit's KLayout deck, without its antenna and density rules), `make model CORNER=tt` (the model's
+block runs, its figures and at tt a whole loop on transistors beside them: about 15 minutes at tt
+and 5 at ss or ff), `make sjnr JITTER=100p` (the model's in-band SJNR against OSR, about 10
+minutes, doc/sjnr-osr.png) and `make datasheet` (doc/datasheet.md from the runs' result files,
+seconds). Outside CI: `make accuracy CORNER=tt` (the sndr bench at the project's tolerances and
+ten times tighter) and `make crossings` (the blocks' short benches at the crossing corners and the
+whole loop at 0 dBFS at ss and ff, doc/crossings.md).
 
 ## Files
 
 `xschem/` leaf cells (ota, cmfb, tgate, gboost, nswitch, bias, and the phase generator with its
 gate cells pginv, pgnand2, pgnor2, pgdly, pgdrv and the Ds timer pgtimer), `spice/` the levels
 above them (int1, int2, sampler, emejit), `layout/` the Magic script that draws int1, `rtl/` the
-logic, `bench/` the ngspice benches and their numpy post scripts, `model/` the measurement code
-(and the loop model used to refer sampled noise), `signoff/` the sign-off configurations (emejit,
-and int1 alone as drawn), `tests/` pytest for the measurement code and `tests/faults/` the planted
-faults, `doc/` the design notes, the review table (`doc/design_review.rst`), the design failures
-met, the switch sizes, the int1 layout note and the plots (`make plots` draws the spectrum and Ron
-plots from the runs' folders).
+logic (doc/logic.md), `tb/` its testbenches, `flow/` its ORFS flow, `model/` the real-number
+SystemVerilog model, `bench/` the ngspice benches, their numpy post scripts and the measurement
+code, the model's bench and testbench, `signoff/` the sign-off configurations (emejit, and int1
+alone as drawn), `tests/` pytest for the measurement code and `tests/faults/` the planted faults,
+`doc/` the datasheet, the design notes, the review table (`doc/design_review.rst`), the design
+failures met, the attempt records, the switch sizes, the crossings, the int1 layout note and the
+plots.
