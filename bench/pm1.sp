@@ -30,12 +30,14 @@
 .include bench/nextstage.spice
 
 .param tper=50n
-* convergence: 1 Gohm from every node to ground (the off switches leave Co's top plates and the
-* frozen CMFB plates almost floating); 0.6 nA at most, nothing in the AC band. gmin 1e-11 S (ten
+* convergence: a shunt from every node to ground (the off switches leave Co's top plates and the
+* frozen CMFB plates almost floating), nothing in the AC band. gmin 1e-11 S (ten
 * times ngspice's default) across each junction: with int2 frozen behind int1 (two integrators
 * with no DC feedback in a row) the .op at the default stopped in source stepping at tt and fell
 * back to a transient op that left every output at 0 V; 1e-11 S is nothing in the AC band either.
-.option rshunt=1e9 gmin=1e-11
+* With C2 at 2.05 pF the dump phase's .op failed that way again at tt, so the shunts are 100 Mohm
+* (10 nA at most): the margins stay within 0.4 degree, and the 1 kHz gain reads 1.2 dB lower.
+.option rshunt=1e8 gmin=1e-11
 
 Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 Vcm vcm 0 {vcm}
