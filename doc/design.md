@@ -42,15 +42,16 @@ The plate parasitics raise a2 by about 2.4 % on a 2.00 pF C2 (2.048 at tt, the s
 44 periods in build/, `signoff sim` at tt on commit 1d75c4e), so C2 was grown to 2.05 pF. With
 it, `signoff sim signoff/emejit.toml sndr --corner C` on commit 898b157 gives:
 
-| figure (row) | tt | ss | ff |
+| figure (printed, no row) | tt | ss | ff |
 |---|---|---|---|
-| loop_a1 (0.98 to 1.02) | 1.0196 | 1.0401 | 1.0320 |
-| loop_a2 (1.96 to 2.04) | 2.0065 | 1.9470 | 2.0398 |
+| loop_a1 (design 1) | 1.0196 | 1.0401 | 1.0320 |
+| loop_a2 (design 2) | 2.0065 | 1.9470 | 2.0398 |
 | d2_residue_fit_pct (printed) | 6.23 | 6.27 | 6.20 |
 
 Both figures move by up to 2 % with the part of each dump window that the fit takes as settled
 (the d1 window less 4 ns is about 3.6 ns at ss, and Cf still moves charge 20 to 30 ns after its
-sample), so the ss figures are not yet a measurement of the circuit alone. Cf carries away about
+sample), so the ss figures are not yet a measurement of the circuit alone, and no row holds
+them (signoff/pending, loop-coefficients). Cf carries away about
 6 % of its held value when d2 opens, because OTA2's input error at that instant follows v2's
 slope, which the loop ties to the held value.
 
