@@ -42,11 +42,17 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# a probe below an instance inside the drawn int1 (xint1.xbd1a.pg): Magic's netlist is flat, so
+# the net is xint1.xbd1a_pg, as signoff names it in its own runs
+INSIDE_INT1 = re.compile(r"\b((?:\w+\.)*xint1)\.(\w+(?:\.\w+)+)", re.I)
+
+
 def expand(path, seen=()):
     """A deck's text with the project's own .include files inlined; int1's schematic is left out,
     since the extracted int1 comes with signoff's netlist."""
     out = []
     for line in (ROOT / path).read_text().splitlines():
+        line = INSIDE_INT1.sub(lambda m: m[1] + "." + m[2].replace(".", "_"), line)
         m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if m and not m[1].startswith("$") and (ROOT / m[1]).is_file():
             if m[1] != "spice/int1.spice" and m[1] not in seen:

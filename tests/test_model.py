@@ -48,3 +48,9 @@ def test_plain_sampler_takes_the_jitter_it_is_given(tmp_path):
     clean, jittered = records["none"][:, 2], records["all"][:, 2]
     got = measure.sjnr_db(clean, jittered, 97)
     assert got == pytest.approx(measure.impulse_sjnr_db(fin, sigma), abs=0.6)
+
+
+def test_probes_inside_the_drawn_int1_take_its_flat_names():
+    lines = model_bench.expand("bench/switches.sp")
+    assert not any("xint1.xbd1a.pg" in line for line in lines)
+    assert any("xint1.xbd1a_pg" in line for line in lines)
