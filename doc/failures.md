@@ -714,3 +714,13 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: not found. In the d1 phase the output gates are open, so the load should not reach Co.
 - Fix: none yet; the bench keeps its bare load capacitors, which are the next stage's own
   capacitance with its reset gate off.
+
+## The model bench stopped at the switches deck's probes inside int1
+- Seen: `signoff sim signoff/emejit.toml model --corner tt` on 87d69cf stopped with "no such
+  vector xint1.xbd1a.pg" in the switches deck, and so did the model bench of that commit's
+  `.ci/run`, which was stopped.
+- Cause: the model bench writes its own decks from signoff's header and netlist. The drawn int1
+  comes as Magic's flat netlist, whose net is xint1.xbd1a_pg, and signoff renames such probes in
+  its own runs, which the model bench did not.
+- Fix: the model bench renames a probe below an instance inside int1 the same way (tested in
+  tests/test_model.py).
