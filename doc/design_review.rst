@@ -25,7 +25,8 @@ them; where none is named, the README's results table gives it.
        3 dB against 12
      - high
      - The row stands as written; the model measures the built loop and records three attempts
-     - Model bench, not built (step 3); open: ``model``, ``emejit:spec:jitter_advantage``
+     - ``model`` bench (jitter_advantage_db about 2 dB at every corner); doc/attempts/jitter-1 to
+       jitter-3; open: ``emejit:spec:jitter_advantage``
    * - R2
      - Raw error powers would count the held output's low gain as advantage
      - high
@@ -43,8 +44,8 @@ them; where none is named, the README's results table gives it.
      - high
      - Non-linear block transfers feed the model (step 3); a tenfold-tighter rerun of sndr moves it
        by under 0.5 dB
-     - ``make accuracy`` (outside CI); not run on the present circuit, open: ``sndr-accuracy``;
-       model open
+     - ``make accuracy`` at tt and ss (design notes, "Accuracy of the sndr run"): the figure moves
+       by 37 and 21 dB; open: ``sndr-accuracy``, ``emejit:spec:model_sndr_error``
    * - R5
      - Sampled noise larger than budgeted, separate bottom-plate switches make independent draws
      - high
@@ -54,7 +55,8 @@ them; where none is named, the README's results table gives it.
      - Transmission gates near threshold at ss (1.08 V, -20 C, 0.6 V common mode)
      - high
      - Switch bench first, then gate drive at ss (F6)
-     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity, switch_gate_oxide
+     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity; switch_gate_oxide
+       from the whole loop
    * - R7
      - Frozen-switch benches have no defined bias (CMFB node on capacitors only)
      - medium
@@ -91,7 +93,7 @@ them; where none is named, the README's results table gives it.
      - Jitter row predicted to miss and tested only after layout
      - high
      - As R1 and J1: the model step measures the built design and records attempts
-     - Not built (step 3); open: ``model``
+     - ``model`` bench and the attempt records (R1, J1)
    * - case 2
      - OTA noise sampled by the dumps left out of budget and bench
      - high
@@ -131,7 +133,8 @@ them; where none is named, the README's results table gives it.
      - high
      - A two-tone row at every corner (R3); a tighter-tolerance rerun at tt and ss (R4); no
        single low-tone bench, for CI time (P3)
-     - ``twotone`` bench, row twotone_sndr; ``make accuracy`` not run yet (``sndr-accuracy``)
+     - ``twotone`` bench, row twotone_sndr at ss only (open: ``twotone-corners``, for CI time);
+       ``make accuracy`` (open: ``sndr-accuracy``)
    * - F4
      - Benches break the rules for benches: ideal input sources, ideal clock into the logic, ideal
        reset switch, no wire loads
@@ -157,7 +160,8 @@ them; where none is named, the README's results table gives it.
      - high
      - NMOS gates of the d1 and track gates boosted to about 1.15 to 1.2 times vdd (gboost), the
        shared bottom plates switched to vss by an NMOS (nswitch); the largest oxide voltage printed
-     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity, switch_gate_oxide
+     - ``switches`` bench rows switch_d1, switch_trk, switch_d2, held_linearity; ``sndr`` bench
+       gate_oxide_max_v (row switch_gate_oxide, the whole loop with its power-up)
    * - F7
      - Noise misses at tt and ss (125 and 161 uVrms), int1 dump's OTA1 noise largest
      - high
@@ -172,7 +176,7 @@ them; where none is named, the README's results table gives it.
      - medium
      - Tests with a missing and a garbled input for every post script and measurement, and
        unequal values in both orders for each worst-picking figure
-     - ``tests/test_measure.py``, ``tests/test_post.py``
+     - ``tests/test_measure.py``, ``tests/test_post.py`` and the tests of G7
    * - F9
      - Two review tables, two document folders, a file naming an issue and a person
      - low
@@ -182,17 +186,19 @@ them; where none is named, the README's results table gives it.
      - Jitter bound: built timing 2.1 dB, 7.4 to 8.8 dB cap for charge-packet feedback on one clock
      - high
      - The transistor timing stays as built; the model measures it and three attempts are recorded
-     - Model bench (step 3); open: ``emejit:spec:jitter_advantage``
+     - ``model`` bench, doc/attempts/jitter-1 to jitter-3; open: ``emejit:spec:jitter_advantage``
    * - P1
      - The model's agreement row would measure the simulator's own error
      - high
-     - Converge the sndr bench's tolerances or record why not; a two-tone agreement row (step 3)
-     - ``make accuracy``
+     - Converge the sndr bench's tolerances or record why not; a two-tone agreement row
+     - ``make accuracy`` (design notes, "Accuracy of the sndr run"); open:
+       ``emejit:spec:model_sndr_error``, ``model-twotone``
    * - P2
      - A fault on the model could not be caught (the jitter row fails by design)
      - medium
-     - The model step aims its fault at a model row that passes with margin
-     - Step 3
+     - The fault aims at a model row that passes with margin
+     - tests/faults/int2_half_c2.patch against row model_inband_sndr (the model reads C2 from
+       int2's netlist)
    * - P3
      - CI would not fit 30 minutes once the model lands
      - medium
@@ -204,7 +210,7 @@ them; where none is named, the README's results table gives it.
      - The logic flow's rows would judge what signoff checks
      - low
      - Not taken: the logic's bench and flow are command benches whose figures signoff holds
-     - Step 3
+     - ``ctrl_bench`` and ``ctrl_flow`` benches, rows logic_bench to logic_route
    * - P5
      - Full scale is never run: at 0 dBFS v2 reaches 1.1 to 1.5 Vppd
      - medium
