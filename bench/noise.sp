@@ -154,15 +154,18 @@ alter vh1 dc = $vcmfb1_s
 alter vh2 dc = $vcmfb2_s
 * 2. frozen op in the track phase, checked against the transient (R7)
 op
-let dev = 1000*abs(v(xint1.vcmfb) - $vcmfb1_s)
-let dev = max(dev, 1000*abs(v(xint2.vcmfb) - $vcmfb2_s))
-let dev = max(dev, 1000*abs((v(v1p)+v(v1n))/2 - $ocm1_s))
-let dev = max(dev, 1000*abs((v(v2p)+v(v2n))/2 - $ocm2_s))
+let dev_vcmfb1 = 1000*abs(v(xint1.vcmfb) - $vcmfb1_s)
+let dev_vcmfb2 = 1000*abs(v(xint2.vcmfb) - $vcmfb2_s)
+let dev_ocm1 = 1000*abs((v(v1p)+v(v1n))/2 - $ocm1_s)
+let dev_ocm2 = 1000*abs((v(v2p)+v(v2n))/2 - $ocm2_s)
 let vcmfb1 = v(xint1.vcmfb)
 let vcmfb2 = v(xint2.vcmfb)
 echo "vcmfb1_v = $&vcmfb1"
 echo "vcmfb2_v = $&vcmfb2"
-echo "op_dev_mv = $&dev"
+echo "dev_vcmfb1_mv = $&dev_vcmfb1"
+echo "dev_vcmfb2_mv = $&dev_vcmfb2"
+echo "dev_ocm1_mv = $&dev_ocm1"
+echo "dev_ocm2_mv = $&dev_ocm2"
 * capacitances and resistances as simulated at this corner (for the sampled terms)
 let c_o_pf = 1e12*@c.xsmp.xcoap.c1[capacitance]
 let c_f_pf = 1e12*@c.xsmp.xcfap.c1[capacitance]

@@ -51,6 +51,16 @@ def sampled_terms(kt, co, cf, cl, variances):
     }
 
 
+def op_deviation(fig):
+    """The largest of the frozen .op's deviations from the settled transient (vcmfb and output
+    common mode of both integrators), in mV."""
+    names = ("dev_vcmfb1_mv", "dev_vcmfb2_mv", "dev_ocm1_mv", "dev_ocm2_mv")
+    missing = [n for n in names if n not in fig]
+    if missing:
+        raise KeyError(f"the run printed no {', '.join(missing)}")
+    return max(fig[n] for n in names)
+
+
 def total_noise(terms):
     """Quadrature sum of the terms, less the common sampling term, which the loop shapes to
     second order because the output and both feedback paths share it."""
@@ -77,7 +87,7 @@ def main():
     fr, vr = samples.load("noise_rppd.dat")
     rppd_ratio = np.interp(1e6, fr, vr) ** 2 / (4 * kt * fig["res_1_kohm"] * 1e3)
 
-    out = {"noise_uvrms": total * 1e6}
+    out = {"noise_uvrms": total * 1e6, "op_dev_mv": op_deviation(fig)}
     out.update({f"term_{k}_uvrms": v * 1e6 for k, v in terms.items()})
     out["rppd_noise_ratio"] = rppd_ratio
     samples.report(out)

@@ -43,3 +43,15 @@ def test_reset_noise_rides_on_the_held_charge():
 def test_total_is_the_quadrature_sum_without_the_common_term():
     assert noise_post.total_noise({"ct": 3.0, "d1": 4.0, "out": 12.0, "common": 100.0}) == pytest.approx(13.0)
     assert np.isfinite(noise_post.total_noise({"common": 5.0, "ct": 0.0}))
+
+
+@pytest.mark.parametrize("worst", ["dev_vcmfb1_mv", "dev_vcmfb2_mv", "dev_ocm1_mv", "dev_ocm2_mv"])
+def test_op_deviation_is_the_largest_wherever_it_is(worst):
+    fig = {"dev_vcmfb1_mv": 0.1, "dev_vcmfb2_mv": 0.2, "dev_ocm1_mv": 0.3, "dev_ocm2_mv": 0.4}
+    fig[worst] = 7.5
+    assert noise_post.op_deviation(fig) == 7.5
+
+
+def test_op_deviation_needs_every_node():
+    with pytest.raises(KeyError):
+        noise_post.op_deviation({"dev_vcmfb1_mv": 0.1, "dev_ocm1_mv": 0.3})
