@@ -157,3 +157,21 @@ devices. The in-band SNDR holds at full scale, and the full-band THD of -45 dB f
 for this tone (harmonics of bin 7 lie above 2 MHz). A user's tone below 670 kHz would put its
 third harmonic in band at that level, which the two-tone row (at -12 dBFS a tone) does not
 cover. This is listed in signoff/pending (crossings).
+
+## The switches bench at slow_fastpass, among its real neighbours
+
+The switches bench without ideal parts (v2 driven by int2, the dumps ending on the OTAs' summing
+nodes, the next stage with its own reset gate; design review G4) ran at slow_fastpass on commit
+0f1f993 (`python3 bench/variants.py crossings`, then `signoff sim build/crossings/crossings.toml
+switches --corner slow_fastpass`):
+
+| figure (row) | slow_fastpass | status |
+|---|---|---|
+| d1 / trk / d2 time constants (<= 1.6 / 2.0 / 5.0 ns) | 0.92 / 1.08 / 4.42 | met |
+| held-value error against a line in v2 (<= 1 mV) | **1.0021 mV** | missed by 2 uV |
+
+The error is mostly a third harmonic, which follows the track gates' Ron ratio over the signal
+(2.9 at slow_fastpass against 1.8 at tt). Track gates of 20u/60u with CB 12u met the row at 0.76 mV
+there (0.59, 0.89 and 0.36 mV at tt, ss and ff), but were not taken in this step, because their
+whole-loop runs did not finish before the step's CI; the case is listed in signoff/pending
+(crossings).
