@@ -265,7 +265,7 @@ them; where none is named, the README's results table gives it.
      - ``tests/test_offset_post.py``, ``tests/test_noise_post.py``, ``tests/test_loop_coef.py``,
        ``tests/test_switches_post.py``, ``tests/test_pm_post.py``, ``tests/test_timing.py``
    * - G8
-     - The record says more than was done: "by hand", commits and run folders outside the
+     - The record says more than was done: runs credited to a person, commits and run folders outside the
        repository, attempt records without a row figure, rows with unbuilt fixes not marked open
      - medium
      - Plain wording; the attempt records without a figure of their own marked as studies, so that
