@@ -250,7 +250,7 @@ them; where none is named, the README's results table gives it.
      - medium
      - The sndr run prints a1 and a2 as the circuit realises them; C2 resized where a2 was off by
        more than 2 % at tt
-     - ``sndr`` bench rows loop_a1, loop_a2
+     - ``sndr`` bench figures loop_a1, loop_a2, printed without a row; open: ``loop-coefficients``
    * - G6
      - pm2 holds the boosted track line through 1 ohm; pm1 ends R2 on an ideal vcm
      - low
