@@ -365,3 +365,30 @@ costs 2.3 times the time points and more than twice the CPU, which the CI budget
 The sndr row holds with more than 20 dB of margin whatever the floor is. The model's agreement
 row (model_sndr_error) cannot be judged on this figure, and the two-tone row, whose in-band
 products are the circuit's own distortion, is the steadier measure of linearity.
+
+## The real-number model
+
+model/emejit_model.sv solves the two integrators between switching events, with each OTA's
+finite DC gain as a leak, and moves each dump's charge with the closed-loop time constant of its
+OTA. Every event is scheduled from the rising edge it derives from in the circuit: the sample at
+Ds, the Cf dump and the output window after it, and the int1 dump of that sample in the d1 window
+after the next rising edge. The int1 dump leaves r0 + r2 v^2 of its charge on Co, fitted through
+the dump bench's two held values, so the transfer is odd in the held voltage. The outputs clip at
+0.15 V from either rail a side. bench/model_bench.py runs, at every corner and through signoff's
+header and netlist:
+
+| parameter | block run |
+|---|---|
+| R1, C1, R2, C2, Co, Cf, CL | replicas of each device's geometry, read from its netlist |
+| OTA1 and OTA2 DC gain | pm1 and pm2, dc_gain_db in the track phase |
+| dump time constants | pm1 and pm2, 1 / (2 pi ugf) of the dump phase's loop |
+| Ds, the d1 window and its start, the d2 start | phasegen with the bias cell |
+| int1 dump residue at 0.25 and 0.5 V held | dump, with this corner's d1 window |
+| hold pedestal (gain error and offset of the held value) | switches |
+
+The model testbench (bench/model_tb.sv) draws one Gaussian value for every rising and every
+falling edge from a fixed seed, in edge order, whatever the mode, so that the runs with and
+without jitter share every other draw. The plain sampler takes the input at the same jittered
+rising edges. A tt run checked the model against the design review's own event-driven
+calculation (J1: 2.1 dB with every edge, 6.8 dB with the sampling edges alone): the model bench
+gives 1.98 and 6.69 dB.
