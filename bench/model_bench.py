@@ -27,7 +27,7 @@ JITTER = {"fin": 389 / 4096 * FS, "amp": 0.25, "settle": 64, "samples": 4096, "b
 JITTER_BAND = int(2e6 / FS * 4096)
 
 # the model's integration step and the OTA output range it clips at (differential peak, a
-# side's swing kept 0.15 V from either rail)
+# side's swing kept 0.15 V below half the supply)
 STEP = 0.25e-9
 HEADROOM = 0.15
 

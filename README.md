@@ -33,73 +33,86 @@ its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
 ## Results
 
 Every figure below is printed by the `signoff run` of `.ci/run` on a clean clone of commit
-8a238c3 (2026-12-21, 20:50 to 21:35, empty HOME; every bench at every corner its row names),
-unless the row says otherwise. The first integrator is simulated from its extraction (its drawn
-layout, capacitance only, with Magic's fingers merged into multi-finger devices by
-`layout/pexmerge.py`) in every bench; every other block is simulated from its schematic with
-estimated wire loads. A row marked open is in `signoff/pending` with its reason. Figures at a
+RUNCOMMIT (RUNWHEN, empty HOME; every bench at every corner its row names), unless the row says
+otherwise. That run ended SIGNOFF OPEN: every row that it missed is in `signoff/pending` with its
+reason. The first integrator is simulated from its extraction (its drawn layout, capacitance only,
+with Magic's fingers merged into multi-finger devices by `layout/pexmerge.py`) in every transistor
+bench; every other block is simulated from its schematic with estimated wire loads, and the jitter
+figures come from the real-number model. A row marked open is in `signoff/pending`. Figures at a
 corner that a row does not judge are in parentheses.
 
 | row (limit) | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|
-| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 93.7 dB | 80.5 dB | 107.7 dB | sndr | met |
-| sndr_typical (>= 58 dB at tt) and stretch (62 dB at tt) | 93.7 dB | | | sndr | met |
-| power (<= 5 mW at tt) | 4.66 mW | (3.35 mW) | (6.12 mW) | sndr | met |
-| full-band THD / SFDR (printed) | -63.1 / 47.7 dB | -55.9 / 43.0 dB | -58.3 / 55.3 dB | sndr | no row |
-| twotone_sndr: two tones in band, IM3 in band (>= 58 dB, project's own) | | 69.5 dB (IM3 -68.6 dBc) | | twotone | met at ss; tt and ff open (twotone-corners) |
-| v1 / v2 swing, differential pp at -6 dBFS | 0.63 / 0.56 V | 0.48 / 0.43 V | 0.75 / 0.72 V | sndr | |
-| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 94.7 uVrms | 102.0 uVrms | 88.3 uVrms | noise | met |
-| noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 45.5 / 65.6 / 20.2 | 44.5 / 72.3 / 25.5 | 44.1 / 60.3 / 15.6 | noise | output gate and Co-Cf open at ss |
-| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted int1) | 71.5 deg | 69.1 deg | 68.3 deg | pm1 | met |
-| pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 74.2 deg | 83.5 deg | 70.8 deg | pm2 | met |
-| common-mode loop margin, int1 / int2 (printed) | 63.6 / 75.2 deg | 65.5 / 75.7 deg | 63.0 / 76.9 deg | pm1, pm2 | no row |
-| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | -7.13 to +7.96 mV (all 30 ran) | | | offset | met |
-| offset_settled: drift of the held output over its averaging window (<= 0.5 mV) | at most 0.076 mV | | | offset | met |
-| d1_residue: worst single int1 dump, left on Co (<= 2 %, project's own) | 1.35 % | 2.09 % | 1.15 % | sndr | open at ss (three attempts) |
+| sndr: in-band SNDR (>= 58 dB, every corner, extracted int1) | 91.8 dB | 84.4 dB | 98.7 dB | sndr | met (the simulator's floor, see below) |
+| sndr_typical (>= 58 dB at tt) and stretch (62 dB at tt) | 91.8 dB | | | sndr | met |
+| power (<= 5 mW at tt) | 4.66 mW | (3.36 mW) | (6.12 mW) | sndr | met |
+| full-band THD / SFDR (printed) | -62.9 / 49.0 dB | -62.1 / 42.7 dB | -58.4 / 57.7 dB | sndr | no row |
+| twotone_sndr: two tones in band, IM3 in band (>= 58 dB, project's own) | | 72.5 dB (IM3 -72.3 dBc) | | twotone | met at ss; tt and ff open (twotone-corners) |
+| a1 / a2 as the loop realises them (design 1 / 2, printed) | 1.019 / 2.006 | 1.038 / 1.942 | 1.032 / 2.040 | sndr | no row (loop-coefficients) |
+| load_reset: left on the next stage after its reset (<= 0.1 %) | 1.1e-6 % | 1.1e-6 % | 1.1e-6 % | sndr | met |
+| switch_gate_oxide: largest oxide voltage in the whole loop, power-up included (<= 1.65 V) | 1.535 V | 1.487 V | 1.589 V | sndr | met |
+| noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 94.9 uVrms | 102.6 uVrms | 88.3 uVrms | noise | met |
+| noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 46.0 / 65.5 / 20.2 | 46.2 / 72.1 / 25.4 | 44.3 / 60.2 / 15.6 | noise | output gate and Co-Cf open at ss |
+| pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted int1, int2 behind R2) | 71.1 deg | 69.2 deg | 68.4 deg | pm1 | met |
+| pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 74.0 deg | 80.3 deg | 71.0 deg | pm2 | met |
+| common-mode loop margin, int1 / int2 (printed) | 63.1 / 75.0 deg | 65.1 / 75.4 deg | 62.3 / 76.7 deg | pm1, pm2 | no row |
+| offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | -6.05 to +7.00 mV (all 30 ran) | | | offset | met |
+| offset_settled: drift of the held output over its averaging window (<= 0.5 mV) | at most 0.075 mV | | | offset | met |
+| d1_residue: worst single int1 dump, left on Co (<= 2 %, project's own) | 1.35 % | 2.16 % | 1.15 % | sndr | open at ss |
 | dump residue, int1 alone, held value small / large (within -2 to +2 %) | -0.19 / -0.25 % | -1.12 / -0.93 % | 0.15 / 0.07 % | dump | met |
-| Ds in the loop (8 to 12 ns), smallest non-overlap (>= 0.3 ns), d1 window (>= 7 ns) | 10.73 to 10.82 / 0.48 / 8.69 ns | 10.73 to 10.87 / 0.62 / 7.84 ns | 11.13 to 11.19 / 0.42 / 9.51 ns | sndr | met |
-| phasegen bench: Ds / non-overlap / d1 window / power with the logic | 10.73 / 0.40 / 8.66 ns / 139 uW | 10.77 / 0.49 / 7.81 ns / 109 uW | 11.14 / 0.34 / 9.49 ns / 177 uW | phasegen | met (400 uW at tt) |
-| switch time constants d1 / trk / d2 (<= 1.6 / 2.0 / 5.0 ns) | 0.53 / 0.62 / 1.51 ns | 0.75 / 0.91 / 4.42 ns | 0.39 / 0.51 / 0.95 ns | switches | met |
-| held-value error (<= 1 mV), largest gate-oxide voltage (<= 1.65 V) | 0.87 mV, 1.43 V | 0.76 mV, 1.34 V | 0.72 mV, 1.50 V | switches | met |
-| jitter_advantage (>= 12 dB), model_sndr_error (<= 2 dB) | not built | | | model | open |
-| logic rows (bench, reset, setup and hold slack, route) | not built | | | ctrl_bench, ctrl_flow | open |
+| Ds in the loop (8 to 12 ns), smallest non-overlap (>= 0.3 ns), d1 window (>= 7 ns) | 10.73 to 10.83 / 0.48 / 8.68 ns | 10.72 to 10.87 / 0.62 / 7.80 ns | 11.14 to 11.20 / 0.41 / 9.50 ns | sndr | met |
+| phasegen bench: Ds / non-overlap / d1 window / power with the logic | 10.76 / 0.40 / 8.66 ns / 144 uW | 10.81 / 0.49 / 7.82 ns / 113 uW | 11.15 / 0.34 / 9.49 ns / 184 uW | phasegen | met (400 uW at tt) |
+| switch time constants d1 / trk / d2 (<= 1.6 / 2.0 / 5.0 ns) | 0.55 / 0.62 / 1.51 ns | 0.80 / 0.94 / 4.42 ns | 0.40 / 0.51 / 0.95 ns | switches | met |
+| held_linearity: held-value error against a line in v2 (<= 1 mV), int2 driving v2 | 0.57 mV | 1.06 mV | 0.43 mV | switches | open at ss |
+| jitter_advantage: model, every edge jittered (>= 12 dB; stretch 14 dB) | 1.98 dB | 1.98 dB | 2.05 dB | model | open (three attempts, doc/attempts/jitter-1 to 3) |
+| the same with the sampling edges alone / against the plain sampler's full band (printed) | 6.69 / 8.90 dB | 5.70 / 8.90 dB | 7.89 / 8.97 dB | model | no row |
+| model_inband_sndr: the model's own in-band SNDR (>= 58 dB, ss and ff, project's own) | (242.7 dB) | 190.7 dB | 243.6 dB | model | met |
+| model two-tone SNDR (printed) against the transistors' | 98.3 dB | 70.2 dB (72.5 dB on transistors) | 96.7 dB | model | no row (model-twotone) |
+| model_sndr_error: model against a fresh transistor run (<= 2 dB at tt) | 150.9 dB (242.7 against 91.8 dB) | | | model | open |
+| logic_bench, logic_reset: failed checks, unknown outputs (0, 0) | 0, 0 | | | ctrl_bench | met |
+| logic_setup_slack, logic_hold_slack (>= 0 ns), logic_route (0 violations) | 3.956 ns, 0.092 ns, 0 | | | ctrl_flow | met |
+| planted faults: OTA2's Miller capacitor (pm_int2), C2 at half its length (model_inband_sndr), valid one period early (logic_bench), int1's dump gates uncrossed (LVS) | caught | | | | met |
 
 int1 alone (`signoff run signoff/int1.toml` in the same `.ci/run`): SIGNOFF PASS, DRC 0 errors with
-the kit's rules, LVS match, capacitance-only extraction signed off on the merged netlist, area
-114,510 um^2, OTA1's open-loop gain 62.6, 62.5 and 62.8 dB at tt, ss and ff (bench int1_gain). The layout is
-drawn by layout/int1.tcl (doc/int1-layout.md):
+the kit's KLayout deck (signoff runs neither its antenna nor its density rules on int1), LVS match,
+capacitance-only extraction signed off on the merged netlist, area 114,513 um^2, OTA1's open-loop
+gain 62.6, 62.5 and 62.8 dB at tt, ss and ff (bench int1_gain). The layout is drawn by
+layout/int1.tcl (doc/int1-layout.md):
 
 ![int1 layout](doc/int1-layout.png)
 
 How the figures came about, and what is not yet shown:
 
-- OTA1 was resized for the int1 dump's residue (a 70u/0.5u input pair, stage 2 at 692 uA a side;
-  design notes, "OTA1 and the int1 dump"); the residue at ss is still 2.09 % against 2 %, with
-  three attempts recorded in doc/attempts/. The Ds timer was rebuilt so that Ds and the d1 window
-  hold at the crossing corners too (doc/crossings.md).
-- The whole-loop decks cap the step at 0.2 ns and the bench fixture puts breakpoints through the
-  Ds trip window, because ngspice stopped when a Newton iteration diverged across a latch's whole
-  transition in one step and the device model returned NaN (design failures, "The Newton iterate
-  that stopped the loop diverged in switching latches"). All 30 offset samples and every sndr run
-  of this `.ci/run` ran to their ends.
-- The sndr figures move by several dB between circuits that differ little (79.2 dB at tt in the
-  previous clean-clone run, 75.7 dB with the drawn int1 alone, 93.7 dB here), close to what the
-  transient's tolerances resolve: the tighter-tolerance rerun (`make accuracy`) has not been run
-  on this circuit (sndr-accuracy). The two-tone row, whose in-band products are the circuit's own
-  distortion, is the steadier figure.
-- The crossing corners (`make crossings`, doc/crossings.md): every phase row holds at the four
-  crossings with the rebuilt timer; the held-value error at slow devices with fast passives
-  (1.19 mV, the switches of ac62eb4) and the whole loop at 0 dBFS are open (crossings).
-- Run times in that `.ci/run` (`run_seconds`, one thread a run): sndr 1467, 1412 and 1508 s at
-  tt, ss and ff (392 to 428 time points a clock period), the two-tone run 1083 s, an
-  offset sample 197 to 234 s; the whole `.ci/run` 2682 s of wall time and 225.2 CPU-minutes,
-  against the 20 minutes and about 160 CPU-minutes of its budget (ci-time, open).
+- The sndr figure is the simulator's floor: the same deck with every tolerance ten times tighter
+  read 130.9 dB at tt and 101.5 dB at ss against 93.7 and 80.5 dB (design notes, "Accuracy of the
+  sndr run", runs of 8d726bf), while power, timing, the d1 residue and the full-band THD moved by
+  under 1 % or 2 dB. The two-tone row, whose in-band products are the circuit's own distortion,
+  is the steadier figure, and the model's agreement row cannot be judged on the sndr figure
+  (model_sndr_error, open).
+- The model (model/emejit_model.sv, bench/model_bench.py) takes R, C, the OTAs' gains and dump
+  time constants, Ds and the windows, the hold pedestal and the int1 dump's residue from block
+  runs at each corner. With every edge jittered it gives about 2 dB at every corner, the bound
+  of design review J1 for this timing. Three attempts on the model reached 3.98, 4.81 and 3.39 dB
+  at ss (doc/attempts/jitter-1 to jitter-3). `make sjnr JITTER=100p` draws the plain sampler and
+  emejit against OSR (doc/sjnr-osr.png, doc/datasheet.md).
+- The sampler bench now runs among its real neighbours (design review G4). Its held-value error
+  at ss reads 1.06 mV against 1 mV, and a wider track gate that met it was not taken in this
+  step (held_linearity, open).
+- The crossing corners (`make crossings`, doc/crossings.md): OTA1's gain falls to 55.9 dB hot at
+  1.08 V, the noise row misses hot with worst-case passives (128.5 uVrms), and the whole loop at
+  0 dBFS keeps its in-band SNDR with a full-band THD of -45 dB (crossings, open).
+- Run times in that `.ci/run` (bench/runtimes.py, one thread a run): sndr 21 to 26 minutes a
+  corner, an offset sample about 3.6 minutes, the model bench 21 minutes at tt with its
+  whole-loop run and 9 to 10 minutes at ss and ff; RUNTIME (ci-time, open).
 
 ![held output spectrum at tt](doc/sndr-spectrum.png)
+![two-tone spectrum at ss](doc/twotone-spectrum.png)
 ![switch Ron against signal](doc/switch-ron.png)
+![in-band SJNR against OSR](doc/sjnr-osr.png)
 
-The plots are drawn by `make plots` (doc/plots.py) from the run folders of that `.ci/run` (clean
-clone of 8a238c3).
+The spectrum and Ron plots are drawn by `make plots` (doc/plots.py), the two-tone spectrum by
+`make datasheet`, from the run folders of that `.ci/run`; the SJNR plot by `make sjnr` on commit
+fd267c4 (2026-12-22), whose circuit and model are those of the run.
 
 ## Set-up
 

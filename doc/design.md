@@ -374,8 +374,8 @@ OTA. Every event is scheduled from the rising edge it derives from in the circui
 Ds, the Cf dump and the output window after it, and the int1 dump of that sample in the d1 window
 after the next rising edge. The int1 dump leaves r0 + r2 v^2 of its charge on Co, fitted through
 the dump bench's two held values, so the transfer is odd in the held voltage. The outputs clip at
-0.15 V from either rail a side. bench/model_bench.py runs, at every corner and through signoff's
-header and netlist:
+vdd - 0.3 V differential peak, so that a side swings at most 0.15 V less than half the supply.
+bench/model_bench.py runs, at every corner and through signoff's header and netlist:
 
 | parameter | block run |
 |---|---|
