@@ -1,15 +1,5 @@
-"""pm1 and pm2 post-processing: the figures that pick one of the two frozen phases.
-
-The decks (bench/pm1.sp, bench/pm2.sp) print each phase's figures with the suffix _track or _dump
-in run.log. This script prints:
-  pm_deg      the lower of the two phases' differential phase margins
-  ugf_mhz, dc_gain_db, vcmfb_v, ocm_v   those of the phase with the lower margin
-  cm_pm_deg   the lower of the two common-mode margins
-  op_dev_mv   the largest of the .op's deviations from the settled transient (each CMFB node and
-              output common mode, printed by the deck as dev_<node>_mv_<phase>) over both phases;
-              op_dev_mv_track and op_dev_mv_dump, each phase's own
-and the run's time.
-"""
+"""pm1 and pm2 post-processing: the lower margin of the two frozen phases, and the largest .op
+deviation."""
 import re
 import sys
 

@@ -1,20 +1,5 @@
-"""switches bench post-processing: every worst-case pick of the bench (bench/switches.sp).
-
-ron.txt       Ron against signal of each gate use (part 1's DC sweep, 0.3 to 0.9 V): the largest,
-              the smallest, the value at 0.6 V and their ratio; the time constants from them.
-switches.dat  part 2's transient: the held output read just before each rising edge, v2 and int2's
-              input v1 at each sampling instant, for 40 samples (two whole periods of the 1 MHz
-              sine). held_err_mv (row held_linearity) is the largest deviation of a held sample from
-              a straight line in v2 at its sampling instant: a least-squares fit in v2, in v1 (which
-              sets v2's slope there, and so the tracking lag) and a constant. v2 is int2's output
-              and not an exact sine, so the sine fit of the first bench would count int2's own
-              non-linearity as the sampler's: held_sine_err_mv (the largest deviation of the held
-              samples from a fitted sine of the tone's frequency) and v2_err_mv (the same for v2)
-              are printed beside it, and held_alt_mv, the bank-alternating part of the held
-              samples' deviation from the line (a Nyquist-rate error in int2's dump loop).
-boost.dat     the boosted gate lines: the largest voltage across any gate oxide of the boosted
-              switches and their gboost cells, after the supply's start-up.
-"""
+"""switches bench post-processing: Ron, the switches' time constants, the held-value error and the
+gate oxide, each a worst over its sweep."""
 import sys
 
 import numpy as np
@@ -78,6 +63,8 @@ def held_figures(t, vcm, voutp, voutn, v2p, v2n, v1p, v1n, first=FIRST_EDGE, n=N
     gain = amp / amp2
     # phase of the held samples behind v2's at the same instants: the tracking lag
     lag = np.angle(complex(a2, b2) / complex(a, b)) / (2 * np.pi * FSIG)
+    # held_err_mv: the largest deviation from a line in v2 and in int2's input v1 (which sets v2's
+    # slope, and so the tracking lag), since v2 from int2 is no exact sine
     line = line_fit(np.vstack([v2, v1]), y)
     return {
         "held_gain": gain,
