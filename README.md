@@ -33,7 +33,7 @@ its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
 ## Results
 
 Every figure below is printed by the `signoff run` of `.ci/run` on a clean clone of commit
-RUNCOMMIT (RUNWHEN, empty HOME; every bench at every corner its row names), unless the row says
+11ca0f1 (2026-12-22, 04:47 to 05:51, empty HOME; every bench at every corner its row names), unless the row says
 otherwise. That run ended SIGNOFF OPEN: every row that it missed is in `signoff/pending` with its
 reason. The first integrator is simulated from its extraction (its drawn layout, capacitance only,
 with Magic's fingers merged into multi-finger devices by `layout/pexmerge.py`) in every transistor
@@ -103,7 +103,8 @@ How the figures came about, and what is not yet shown:
   0 dBFS keeps its in-band SNDR with a full-band THD of -45 dB (crossings, open).
 - Run times in that `.ci/run` (bench/runtimes.py, one thread a run): sndr 21 to 26 minutes a
   corner, an offset sample about 3.6 minutes, the model bench 21 minutes at tt with its
-  whole-loop run and 9 to 10 minutes at ss and ff; RUNTIME (ci-time, open).
+  whole-loop run and 9 to 10 minutes at ss and ff; the whole `.ci/run` 3812 s of wall time and
+  300.1 CPU-minutes, against the 20 minutes and about 160 CPU-minutes of its budget (ci-time, open).
 
 ![held output spectrum at tt](doc/sndr-spectrum.png)
 ![two-tone spectrum at ss](doc/twotone-spectrum.png)
