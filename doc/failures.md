@@ -724,3 +724,12 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   its own runs, which the model bench did not.
 - Fix: the model bench renames a probe below an instance inside int1 the same way (tested in
   tests/test_model.py).
+
+## The logic in d_cosim cut a whole-loop run by a quarter, not a half
+- Seen: with the logic's gate netlist in Icarus through d_cosim (doc/attempts/ci-time-1.patch on
+  f29cbec), `signoff sim signoff/emejit.toml sndr --corner tt` took 1098 s at 137,185 time
+  points, against 21 to 26 minutes and about 66,000 points as built, while the logic as
+  transistors holds 398 of the loop's 890 devices and half of each run's device loads.
+- Cause: any XSPICE event-driven part in the deck (one adc and dac bridge pair was enough) raised
+  the time points by about 70 % in the loop's own event clusters, whatever the bridges' delays.
+- Fix: not taken (doc/attempts/ci-time-1); the CI time stays open (signoff/pending, ci-time).
