@@ -727,9 +727,10 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 
 ## The logic in d_cosim cut a whole-loop run by a quarter, not a half
 - Seen: with the logic's gate netlist in Icarus through d_cosim (doc/attempts/ci-time-1.patch on
-  f29cbec), `signoff sim signoff/emejit.toml sndr --corner tt` took 1098 s at 137,185 time
-  points, against 21 to 26 minutes and about 66,000 points as built, while the logic as
-  transistors holds 398 of the loop's 890 devices and half of each run's device loads.
+  f29cbec), `signoff sim signoff/emejit.toml sndr --corner tt` took 1098 s at 836 time points a
+  period, against 21 to 26 minutes at 396 to 429 points a period in 11ca0f1's CI, while the logic
+  as transistors holds 398 of the loop's 890 devices and half of each run's time (a 410 ns copy
+  with ideal sources in its place ran in 32.0 s against 67.6 s).
 - Cause: any XSPICE event-driven part in the deck (one adc and dac bridge pair was enough) raised
   the time points by about 70 % in the loop's own event clusters, whatever the bridges' delays.
 - Fix: not taken (doc/attempts/ci-time-1); the CI time stays open (signoff/pending, ci-time).
