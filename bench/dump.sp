@@ -34,8 +34,8 @@ Vpr pr 0 pulse(0 {vdd} 20n 100p 100p 25n {2*tper})
 Vprb prb 0 pulse({vdd} 0 20n 100p 100p 25n {2*tper})
 Vhp hp 0 pulse({vcm+vheld/2} {vcm-vheld/2} 50n 100p 100p {2*tper} {4*tper})
 Vhn hn 0 pulse({vcm-vheld/2} {vcm+vheld/2} 50n 100p 100p {2*tper} {4*tper})
-xpp hp coap pr prb vdd 0 tgate wn=16.5u wp=50u l=0.3u nf=5
-xpn hn coan pr prb vdd 0 tgate wn=16.5u wp=50u l=0.3u nf=5
+xpp hp coap pr prb vdd 0 tgate wn=20u wp=60u l=0.3u nf=6
+xpn hn coan pr prb vdd 0 tgate wn=20u wp=60u l=0.3u nf=6
 
 * Co of both banks, bottom plates at vss as in the sampler
 XCoap coap 0 cap_cmim w=51.58u l=51.58u

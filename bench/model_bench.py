@@ -1,6 +1,7 @@
 """The model bench: block runs at this corner give the real-number model (model/emejit_model.sv)
-its parameters, the model runs the sndr, two-tone and jitter conditions, and at tt a fresh
-whole-loop run gives the transistors' in-band SNDR to compare with."""
+its parameters, the model runs the sndr, two-tone and jitter conditions, and at tt two fresh
+whole-loop runs give the transistors' in-band SNDR under the sndr and the two-tone conditions to
+compare with."""
 import math
 import os
 import re
@@ -187,6 +188,7 @@ def parameters():
         "d2_start": d2_start,
         "pedestal_offset": need(sw, "held_offset_mv", "switches") * 1e-3,
         "pedestal_gain": need(sw, "held_gain_err_pct", "switches") * 1e-2 * par["co"] / (par["co"] + par["cl"]),
+        "pedestal_cubic": need(sw, "held_cubic", "switches"),
         "residue_small": need(dump, "residue_pct", "dump") * 1e-2,
         "residue_large": need(dump, "residue_large_pct", "dump") * 1e-2,
         "vmax": 2 * (vdd / 2 - HEADROOM),
@@ -220,10 +222,10 @@ def run_model(exe, par, name, **cond):
     return data[:, 1], data[:, 2]
 
 
-def transistor_sndr(folder, job):
-    """The in-band SNDR of the sndr bench's deck, run afresh here (bench/sndr_post.py)."""
+def transistor_figure(folder, job, script, name):
+    """A figure of a whole-loop bench's deck run afresh here, from that bench's post script."""
     figures(folder, job.wait())
-    return need(post(folder, "bench/sndr_post.py"), "sndr_db", "sndr_post")
+    return need(post(folder, script), name, script)
 
 
 def sweep(exe, par, sigma):
@@ -251,9 +253,12 @@ def main():
         sweep(exe, parameters(), float(sys.argv[2]))
         return
 
-    # at tt the whole loop runs on transistors beside the block runs (one thread each)
+    # at tt the whole loop runs on transistors beside the block runs (one thread each), under the
+    # sndr conditions and under the two-tone bench's, whose in-band products are the circuit's
+    # own distortion (design review P1)
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
     loop = start("loop", expand("bench/sndr.sp")) if typical else None
+    loop2 = start("twotone", expand("bench/twotone.sp")) if typical else None
     par = parameters()
     exe = compile_model()
 
@@ -278,8 +283,10 @@ def main():
     }
     fig.update({f"par_{k}": v for k, v in par.items() if k != "step"})
     if typical:
-        fig["transistor_sndr_db"] = transistor_sndr(*loop)
+        fig["transistor_sndr_db"] = transistor_figure(*loop, "bench/sndr_post.py", "sndr_db")
         fig["sndr_error_db"] = abs(fig["model_sndr_db"] - fig["transistor_sndr_db"])
+        fig["transistor_twotone_db"] = transistor_figure(*loop2, "bench/twotone_post.py", "sndr2_db")
+        fig["twotone_error_db"] = abs(fig["model_twotone_db"] - fig["transistor_twotone_db"])
     for name, value in fig.items():
         print(f"{name} = {value:.6g}")
 

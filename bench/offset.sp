@@ -1,12 +1,15 @@
 emejit offset bench: input-referred offset and gain, one mismatch sample a run
-* Fixture: bench/fixture.spice. Both inputs at vcm: 6 settling cycles after the integrators'
-* release at edge 4, then the mean held output over 4 periods (samples of edges 10..13); then a
-* 50 mV differential DC input from just before edge 14: 6 settling periods, then the mean over
-* 4 periods (samples of edges 20..23). bench/offset_post.py prints the offset, the gain and the
-* drift of the held output across each averaging window. The loop settles in about 4 periods
-* at zero input and leaves about 1 % of the step after 4, so 6 keep the drift row's margin.
+* Fixture: bench/fixture.spice. Both inputs at vcm: 4 settling cycles after the integrators'
+* release at edge 4, then the mean held output over 4 periods (samples of edges 8..11); then a
+* 50 mV differential DC input from just before edge 12: 5 settling periods, then the mean over
+* 4 periods (samples of edges 17..20). bench/offset_post.py prints the offset, the gain and the
+* drift of the held output across each averaging window. Mismatch sample 1 at tt (its own deck
+* run with ngspice to 1210 ns, 2026-12-22): at zero input the bank-pair means of the held output
+* settle to 0.02 mV from the fourth period after the release; after the step, a window
+* that starts four periods after it still moves by 0.39 mV input-referred, one that starts five
+* periods after by 0.1 mV, against the drift row's 0.5 mV.
 .include bench/fixture.spice
-.param tstep={tclk0+14*tper-5n}
+.param tstep={tclk0+12*tper-5n}
 Vinp vsp 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm+25m})
 Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 
@@ -17,7 +20,7 @@ Vinn vsn 0 pwl(0 {vcm} {tstep} {vcm} {tstep+100p} {vcm-25m})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 1210n 0 0.2n uic
+tran 1n 1060n 0 0.2n uic
 rusage time tranpoints traniter
 wrdata offset.dat v(voutp)-v(voutn)
 .endc

@@ -6,8 +6,8 @@ import numpy as np
 import samples
 
 VSTEP = 50e-3
-ZERO = (10, 4)    # first edge and count of the samples averaged at zero input
-STEP = (20, 4)    # and at the 50 mV step
+ZERO = (8, 4)    # first edge and count of the samples averaged at zero input
+STEP = (17, 4)    # and at the 50 mV step
 
 
 def drift(y):

@@ -51,12 +51,12 @@ xvalid validin valid vck vss sg13g2_buf_1
 xbank bankin held_bank vck vss sg13g2_buf_1
 
 * ---- loads: switch gates plus 50 fF of wire on each phase and complement
-* smp 2 x 60u, trk 4 x 16.5u / 4 x 50u, out 2 x 1.5u / 2 x 4.5u, d2 2 x 6.6u / 2 x 20u,
+* smp 2 x 60u, trk 4 x 20u / 4 x 60u (CB 12u), out 2 x 1.5u / 2 x 4.5u, d2 2 x 6.6u / 2 x 20u,
 * d1 2 x 25u / 2 x 50u, p1 and p2 8 x 1u / 8 x 2.5u, ri 4 x 1.5u / 4 x 4.5u
 cl1 smpa 0 0.23p
 cl2 smpab 0 0.23p
-cl3 trka 0 0.15p
-cl4 trkab 0 0.35p
+cl3 trka 0 0.18p
+cl4 trkab 0 0.42p
 cl5 outa 0 0.055p
 cl6 outab 0 0.065p
 cl7 d2a 0 0.07p
@@ -65,8 +65,8 @@ cl9 d1a 0 0.125p
 cl10 d1ab 0 0.2p
 cl11 smpb 0 0.23p
 cl12 smpbb 0 0.23p
-cl13 trkb 0 0.15p
-cl14 trkbb 0 0.35p
+cl13 trkb 0 0.18p
+cl14 trkbb 0 0.42p
 cl15 outb 0 0.055p
 cl16 outbb 0 0.065p
 cl17 d2b 0 0.07p

@@ -11,7 +11,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vcm vcm 0 {vcm}
 venk enk 0 {vdd}
 vend end 0 {vdd}
-xrtrk rs ntrk enk 0 vdd 0 tgate wn=16.5u wp=50u l=0.3u nf=5
+xrtrk rs ntrk enk 0 vdd 0 tgate wn=20u wp=60u l=0.3u nf=6
 xrsmp nsmp 0 vdd 0 nswitch wn=60u l=0.13u nf=6
 xrout rs nout vdd 0 vdd 0 tgate wn=1.5u wp=4.5u l=0.3u
 xrd1 rs nd1 end 0 vdd 0 tgate wn=25u wp=50u l=0.3u nf=5

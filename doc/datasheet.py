@@ -68,8 +68,10 @@ def figure_table(run, table):
         ("jitter advantage, sampling edges alone (dB)", "model", "jitter_advantage_sampling_db", "{:.2f}"),
         ("jitter advantage against the plain sampler's full band (dB)", "model", "jitter_advantage_fullband_db", "{:.2f}"),
         ("model in-band SNDR (dB)", "model", "model_sndr_db", "{:.1f}"),
+        ("model two-tone in-band SNDR (dB)", "model", "model_twotone_db", "{:.1f}"),
+        ("two-tone in-band SNDR, the model bench's own transistor run (dB)", "model", "transistor_twotone_db", "{:.1f}", "extracted int1"),
     ]
-    for label, bench, names, fmt in specs:
+    for label, bench, names, fmt, *netlist in specs:
         cells = []
         for corner in CORNERS:
             fig = printed(run, bench, corner)
@@ -78,7 +80,7 @@ def figure_table(run, table):
                 cells.append("" if None in got else " / ".join(fmt.format(g) for g in got))
             else:
                 cells.append(cell(fig.get(names), fmt))
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} | {NETLIST[bench]} |")
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} | {(netlist or [NETLIST[bench]])[0]} |")
     return "\n".join(lines)
 
 

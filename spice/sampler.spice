@@ -55,20 +55,24 @@ xsmpbn bbn vss smpb vss nswitch wn=60u l=0.13u nf=6
 
 * -------------------------------------------------------- top-plate track gates
 * trk: v2 = 0.6 +- 0.3 V onto 4 pF within ~38 ns. The NMOS gates are driven to about
-* 1.15 x vdd by gboost (CB 10u for the four gates of a bank), which brings the worst-case Ron
+* 1.15 x vdd by gboost (CB 12u for the four gates of a bank), which brings the worst-case Ron
 * near the common mode down and flattens it against signal; the PMOS gates stay on trkXb.
 * The boosted line floats, so it follows part of v2's swing through the gate capacitance;
 * CB keeps it below the 1.65 V oxide limit at ff with that swing (switches bench).
-xbta trka trkab trkah vdd vss gboost cb=10u
-xbtb trkb trkbb trkbh vdd vss gboost cb=10u
-xtcoap v2p coap trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfap v2p cfap trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcoan v2n coan trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfan v2n cfan trkah trkab vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcobp v2p cobp trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfbp v2p cfbp trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcobn v2n cobn trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
-xtcfbn v2n cfbn trkbh trkbb vdd vss tgate wn=16.5u wp=50u l=0.3u nf=5
+* 20u/60u in six fingers, CB 12u (the same ratio to the gates' load, so the same boosted level):
+* v2 ramps through the sampling instant, so the track lag (tau x slope) is part of the held value,
+* and Ron's rise at mid-range made a third harmonic; at 16.5u/50u the held-value error was 1.06 mV
+* at ss against the 1 mV row, 0.93 mV at this size (switches bench, 2026-12-22).
+xbta trka trkab trkah vdd vss gboost cb=12u
+xbtb trkb trkbb trkbh vdd vss gboost cb=12u
+xtcoap v2p coap trkah trkab vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcfap v2p cfap trkah trkab vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcoan v2n coan trkah trkab vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcfan v2n cfan trkah trkab vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcobp v2p cobp trkbh trkbb vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcfbp v2p cfbp trkbh trkbb vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcobn v2n cobn trkbh trkbb vdd vss tgate wn=20u wp=60u l=0.3u nf=6
+xtcfbn v2n cfbn trkbh trkbb vdd vss tgate wn=20u wp=60u l=0.3u nf=6
 
 * ----------------------------------------------------------------- output gates
 * out: Co onto the 0.5 pF next-stage load; the time constant is only

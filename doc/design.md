@@ -384,7 +384,36 @@ bench/model_bench.py runs, at every corner and through signoff's header and netl
 | dump time constants | pm1 and pm2, 1 / (2 pi ugf) of the dump phase's loop |
 | Ds, the d1 window and its start, the d2 start | phasegen with the bias cell |
 | int1 dump residue at 0.25 and 0.5 V held | dump, with this corner's d1 window |
-| hold pedestal (gain error and offset of the held value) | switches |
+| hold pedestal (gain error and offset of the held value, and its cubic term in v2) | switches |
+
+The held output is vout = Co y/(Co+CL) + offset + g y + k3 y^3 for a sample y of v2, and Co's
+charge after the output window, Co vout, is what the int1 dump carries. k3 is the switches bench's
+held_cubic: the cubic term of the held output in v2, fitted beside a line in v2 and in v1 (the
+track lag). It is Co's charge sharing with the load, whose gate junctions make CL depend on the
+held voltage, so it sits on the output and on the int1 feedback but not on Cf.
+
+### The model's two-tone figure
+
+Before k3, the model read 97.4 dB in band with two tones at tt against the transistors' 72.7 dB
+(`signoff sim signoff/emejit.toml twotone --corner tt` with the wider track gates, 2026-12-22),
+whose in-band error sits on the third-order products (bin 9 at -70.6 dBc, bin 3 at -77.9 dBc,
+every other in-band bin below -95 dBc), so it is the circuit's own distortion. What was checked
+(2026-12-22, on the waveforms of the sndr run at tt and on the int1_gain deck):
+
+- The int1 dump: Co's voltage when d1 opens is -0.006 times the input voltage, within 2.3 uV rms
+  over 124 dumps; its cubic part in the held value is below that.
+- The int2 dump: int2's summing node when d2 opens (what Cf keeps) is 0.059 times v1 plus 0.003
+  times the held value, within 3.4 uV rms.
+- OTA1's static gain falls by 3 % at 0.3 V of output (a DC sweep of the int1_gain deck with its
+  common-mode feedback held): -99 dB referred to the input.
+- The sampler's held output in the switches bench at tt: 0.8816 v2 + 0.0121 v2^3 (V), within
+  0.14 mV rms.
+
+With k3 from the model bench's own tt block runs (0.0121), the model reads 79.9 dB, with the
+products at -77.5 dBc in bin 9 and -86.1 dBc in bin 3: the same shape (bin 9 above bin 3 by
+8.6 dB, against 7.3 dB on the transistors), but 7 dB short of them. The same cubic put on the sample itself (Co and Cf) gave
+89.9 dB, so the output side is the right place for it. What makes up the other 7 dB was not
+found in this step (model_twotone_error, signoff/pending).
 
 The model testbench (bench/model_tb.sv) draws one Gaussian value for every rising and every
 falling edge from a fixed seed, in edge order, whatever the mode, so that the runs with and

@@ -734,3 +734,24 @@ Each design failure met while building emejit, with its cause and its fix. Newes
 - Cause: any XSPICE event-driven part in the deck (one adc and dac bridge pair was enough) raised
   the time points by about 70 % in the loop's own event clusters, whatever the bridges' delays.
 - Fix: not taken (doc/attempts/ci-time-1); the CI time stays open (signoff/pending, ci-time).
+
+## The model missed the circuit's two-tone distortion at tt by 25 dB
+- Seen: the model read 97.4 dB in band with two tones at tt (block runs of `signoff sim
+  signoff/emejit.toml model --corner tt`, 2026-12-22), the transistors 72.7 dB (`signoff sim
+  signoff/emejit.toml twotone --corner tt`), with their error on the third-order products (bin 9
+  at -70.6 dBc, bin 3 at -77.9 dBc).
+- Cause: the model's hold pedestal was a gain and an offset only. The switches bench's held output
+  carries a cubic term in v2 (0.0121 V/V^3 at tt), Co's charge sharing with a load whose junctions
+  depend on the voltage; the int1 and int2 dumps' residues and OTA1's static gain are linear to a
+  few uV in the loop (design notes, "The model's two-tone figure").
+- Fix: partial. The model takes the cubic term from the switches bench (pedestal_cubic) and reads
+  79.9 dB on the same block runs; 7 dB are still unexplained (signoff/pending,
+  emejit:spec:model_twotone_error).
+
+## A step cap of 0.5 ns stopped a mismatch sample in the clock buffer
+- Seen: offset mismatch sample 2's deck at tt, cut to 410 ns and run with `tran 1n 410n 0 0.5n
+  uic` (doc/attempts/ci-time-2): "Timestep too small" at 264.35 ns on ngspice's error output,
+  node xclk.net1, and the transient's data ended there.
+- Cause: the latch divergence of the note "The Newton iterate that stopped the loop diverged in
+  switching latches": a longer step that holds a whole transition.
+- Fix: the 0.2 ns cap stays; the study is not taken.

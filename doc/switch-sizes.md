@@ -169,7 +169,14 @@ the track gates' Ron ratio (1.8, 2.7, 1.3 and 2.9). A wider track gate (20u/60u 
 CB 12u for the same boosted level; commits 92d87cc and 3c798e2) gave held_err_mv 0.59, 0.89, 0.36
 and 0.76 mV at tt, ss, ff and slow_fastpass, with pm_int2 69.7 degrees at ff (71.2 here), but the
 noise bench's settling transient then stopped in its first picoseconds at ff (timestep too small),
-so the sampler stays as it was until that bench starts reliably.
+so the sampler stayed as it was then.
+
+The wider track gate is now in the sampler (2026-12-22). On today's benches the noise bench ran
+at ff and ss with it (the noise figures as before: 72.1 uVrms for the output gate at ss), and
+`signoff sim signoff/emejit.toml switches` gave held_err_mv 0.49, 0.93 and 0.48 mV at tt, ss and
+ff; the sndr bench at tt, ss and ff met every row it judges (gate oxide 1.551, 1.489 and 1.608 V,
+d1 residue 1.35, 2.17 and 1.15 %), pm2 gave 69.5 degrees at ff, and the phasegen bench, with the
+larger gate loads on trk and trkb, 0.30 ns of non-overlap at ff (0.41 ns in the running loop).
 The figure moves by 0.1 to 0.2 mV between runs whose circuits differ by nothing that should move
 it (0.64 and 0.44 mV at tt for two versions of the deck that set the same source amplitude in two
 ways), which is the transient's own accuracy at the project's tolerances.
