@@ -189,6 +189,7 @@ def parameters():
         "pedestal_offset": need(sw, "held_offset_mv", "switches") * 1e-3,
         "pedestal_gain": need(sw, "held_gain_err_pct", "switches") * 1e-2 * par["co"] / (par["co"] + par["cl"]),
         "pedestal_cubic": need(sw, "held_cubic", "switches"),
+        "pedestal_quintic": need(sw, "held_quintic", "switches"),
         "residue_small": need(dump, "residue_pct", "dump") * 1e-2,
         "residue_large": need(dump, "residue_large_pct", "dump") * 1e-2,
         "vmax": 2 * (vdd / 2 - HEADROOM),

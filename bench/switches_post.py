@@ -66,11 +66,13 @@ def held_figures(t, vcm, voutp, voutn, v2p, v2n, v1p, v1n, first=FIRST_EDGE, n=N
     # held_err_mv: the largest deviation from a line in v2 and in int2's input v1 (which sets v2's
     # slope, and so the tracking lag), since v2 from int2 is no exact sine
     line = line_fit(np.vstack([v2, v1]), y)
-    # held_cubic: the cubic term of the held output in v2 (V per V^3), fitted beside the line in v2
-    # and v1: the charge sharing of Co with the load, whose junctions make CL depend on the held
-    # voltage (the model's pedestal_cubic)
-    m = np.column_stack([v2, v1, v2 ** 3, np.ones_like(v2)])
-    cubic = np.linalg.lstsq(m, y, rcond=None)[0][2]
+    # held_cubic and held_quintic: the odd terms of the held output in v2 (V per V^3 and V^5),
+    # fitted beside the line in v2 and v1: the charge sharing of Co with the load, whose junctions
+    # make CL depend on the held voltage (the model's pedestal_cubic and pedestal_quintic). A
+    # junction's capacitance is no polynomial, so one cubic over this bench's 0.5 V peak would
+    # miss its curvature at the loop's smaller swing.
+    m = np.column_stack([v2, v1, v2 ** 3, v2 ** 5, np.ones_like(v2)])
+    cubic, quintic = np.linalg.lstsq(m, y, rcond=None)[0][2:4]
     return {
         "held_gain": gain,
         "held_gain_err_pct": (gain / (CO / (CO + CL)) - 1) * 100,
@@ -79,6 +81,7 @@ def held_figures(t, vcm, voutp, voutn, v2p, v2n, v1p, v1n, first=FIRST_EDGE, n=N
         "held_cm_mv": np.mean((yp + yn) / 2 - np.interp(tr, t, vcm)) * 1e3,
         "held_err_mv": largest(line) * 1e3,
         "held_cubic": cubic,
+        "held_quintic": quintic,
         "held_sine_err_mv": largest(res) * 1e3,
         "held_alt_mv": np.mean(line * (-1.0) ** edges) * 1e3,
         "held_amp_v": amp,

@@ -24,7 +24,7 @@ module emejit_model (
     real tau1, tau2;                   // closed-loop time constants of the int1 and int2 dumps
     real ds, d1_start, d1_width, d2_start;
     real pedestal_offset, pedestal_gain;
-    real pedestal_cubic;               // held output's cubic term in v2 (V/V^3), switches bench
+    real pedestal_cubic, pedestal_quintic; // held output's odd terms in v2 (V/V^3, V/V^5), switches bench
     real residue_small, residue_large; // fraction left on Co after d1, held 0.25 V and 0.5 V
     real vmax;                         // OTA output range, differential peak
     real h;                            // longest integration step
@@ -50,7 +50,7 @@ module emejit_model (
         need("ds", ds); need("d1_start", d1_start); need("d1_width", d1_width);
         need("d2_start", d2_start);
         need("pedestal_offset", pedestal_offset); need("pedestal_gain", pedestal_gain);
-        need("pedestal_cubic", pedestal_cubic);
+        need("pedestal_cubic", pedestal_cubic); need("pedestal_quintic", pedestal_quintic);
         need("residue_small", residue_small); need("residue_large", residue_large);
         need("vmax", vmax);
         need("step", h);
@@ -148,7 +148,8 @@ module emejit_model (
         y = v2;
         #((d2_start - ds) * 1e9);
         advance();
-        vout = co * y / (co + cl) + pedestal_offset + pedestal_gain * y + pedestal_cubic * y * y * y;
+        vout = co * y / (co + cl) + pedestal_offset + pedestal_gain * y
+               + pedestal_cubic * y * y * y + pedestal_quintic * y * y * y * y * y;
         q1_next = co * vout;
         q2_held = cf * y;
         t2_open = $realtime * 1e-9;

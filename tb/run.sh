@@ -14,8 +14,8 @@ python3 rtl/spice2verilog.py "$netlist" emejit_ctrl "$kit/sg13g2_stdcell.v" "$ou
 # corner's: the bench checks when the held output is valid, not how accurate it is.
 model_args="+r1=14.06e3 +c1=8.91e-12 +r2=10e3 +c2=2.05e-12 +co=4e-12 +cf=4e-12 +cl=0.5e-12
   +gain1=1000 +gain2=1000 +tau1=1.2e-9 +tau2=3e-9 +ds=10.7e-9 +d1_start=1.5e-9 +d1_width=8.7e-9
-  +d2_start=11.5e-9 +pedestal_offset=0 +pedestal_gain=0 +pedestal_cubic=0 +residue_small=0
-  +residue_large=0 +vmax=0.9 +step=0.25e-9"
+  +d2_start=11.5e-9 +pedestal_offset=0 +pedestal_gain=0 +pedestal_cubic=0 +pedestal_quintic=0
+  +residue_small=0 +residue_large=0 +vmax=0.9 +step=0.25e-9"
 
 failures=0
 unknown_outputs=0

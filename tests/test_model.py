@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 NOMINAL = {"r1": 14.06e3, "c1": 8.91e-12, "r2": 10e3, "c2": 2.05e-12, "co": 4e-12, "cf": 4e-12,
            "cl": 0.5e-12, "gain1": 1000, "gain2": 1000, "tau1": 1.2e-9, "tau2": 3e-9,
            "ds": 10.7e-9, "d1_start": 1.5e-9, "d1_width": 8.7e-9, "d2_start": 11.5e-9,
-           "pedestal_offset": 0, "pedestal_gain": 0, "pedestal_cubic": 0, "residue_small": 0.01,
-           "residue_large": 0.01, "vmax": 0.9, "step": 0.25e-9}
+           "pedestal_offset": 0, "pedestal_gain": 0, "pedestal_cubic": 0, "pedestal_quintic": 0,
+           "residue_small": 0.01, "residue_large": 0.01, "vmax": 0.9, "step": 0.25e-9}
 
 
 def test_geometry_reads_the_instance_line(tmp_path, monkeypatch):

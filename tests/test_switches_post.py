@@ -81,17 +81,19 @@ def test_held_line_follows_v2_where_the_sine_fit_does_not():
     assert fig["held_sine_err_mv"] > 0.8
 
 
-def test_held_cubic_known_answer():
-    # held output 0.88 x v2 + 0.012 x v2^3 plus 0.2 ns of lag on v2's slope (v1 here): the cubic
-    # term comes back whatever the lag, and is zero for a straight line
+def test_held_odd_terms_known_answer():
+    # held output 0.88 x v2 + k3 x v2^3 + k5 x v2^5 plus 0.2 ns of lag on v2's slope (v1 here):
+    # both terms come back whatever the lag, and are zero for a straight line
     ts, v2 = sine(amp=0.5, phase=0.4)
     slope = np.gradient(v2, ts)
     edges = np.arange(2, 42)
-    for k3 in (0.012, 0.0):
-        tr = transient(0.88 * (v2 - 0.2e-9 * slope) + k3 * v2 ** 3, v2)
+    for k3, k5 in ((0.027, -0.045), (0.012, 0.0), (0.0, 0.0)):
+        tr = transient(0.88 * (v2 - 0.2e-9 * slope) + k3 * v2 ** 3 + k5 * v2 ** 5, v2)
         v1 = np.interp(tr["t"], edges * T + sp.T_SAMPLE, slope * 1e-8)
         tr["v1p"], tr["v1n"] = 0.6 + v1 / 2, 0.6 - v1 / 2
-        assert sp.held_figures(first=2, n=40, **tr)["held_cubic"] == pytest.approx(k3, abs=1e-6)
+        fig = sp.held_figures(first=2, n=40, **tr)
+        assert fig["held_cubic"] == pytest.approx(k3, abs=1e-6)
+        assert fig["held_quintic"] == pytest.approx(k5, abs=1e-5)
 
 
 def test_held_transient_that_stops_early_fails():

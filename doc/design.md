@@ -386,11 +386,12 @@ bench/model_bench.py runs, at every corner and through signoff's header and netl
 | int1 dump residue at 0.25 and 0.5 V held | dump, with this corner's d1 window |
 | hold pedestal (gain error and offset of the held value, and its cubic term in v2) | switches |
 
-The held output is vout = Co y/(Co+CL) + offset + g y + k3 y^3 for a sample y of v2, and Co's
-charge after the output window, Co vout, is what the int1 dump carries. k3 is the switches bench's
-held_cubic: the cubic term of the held output in v2, fitted beside a line in v2 and in v1 (the
-track lag). It is Co's charge sharing with the load, whose gate junctions make CL depend on the
-held voltage, so it sits on the output and on the int1 feedback but not on Cf.
+The held output is vout = Co y/(Co+CL) + offset + g y + k3 y^3 + k5 y^5 for a sample y of v2,
+and Co's charge after the output window, Co vout, is what the int1 dump carries. k3 and k5 are the
+switches bench's held_cubic and held_quintic: the odd terms of the held output in v2, fitted
+beside a line in v2 and in v1 (the track lag). They are Co's charge sharing with the load, whose
+gate junctions make CL depend on the held voltage, so they sit on the output and on the int1
+feedback but not on Cf.
 
 ### The model's two-tone figure
 
@@ -409,11 +410,17 @@ every other in-band bin below -95 dBc), so it is the circuit's own distortion. W
 - The sampler's held output in the switches bench at tt: 0.8816 v2 + 0.0121 v2^3 (V), within
   0.14 mV rms.
 
-With k3 from the model bench's own tt block runs (0.0121), the model reads 79.9 dB, with the
-products at -77.5 dBc in bin 9 and -86.1 dBc in bin 3: the same shape (bin 9 above bin 3 by
-8.6 dB, against 7.3 dB on the transistors), but 7 dB short of them. The same cubic put on the sample itself (Co and Cf) gave
-89.9 dB, so the output side is the right place for it. What makes up the other 7 dB was not
-found in this step (model_twotone_error, signoff/pending).
+With a cubic alone from the model bench's own tt block runs (0.0121), the model read 79.9 dB,
+with the products at -77.5 dBc in bin 9 and -86.1 dBc in bin 3: the same shape (bin 9 above bin 3
+by 8.6 dB, against 7.3 dB on the transistors), but 7 dB short of them. The same cubic put on the
+sample itself (Co and Cf) gave 89.9 dB, so the output side is the right place for it. A
+junction's capacitance is no polynomial, and one cubic over the switches bench's 0.5 V peak
+misses its curvature at the loop's 0.23 V: fitted with a fifth-order term as well, the bench gives
+k3 = 0.0266 and k5 = -0.0448 (its residual falls from 0.143 to 0.127 mV rms), twice the
+third-order error at 0.23 V, and the model reads 74.3 dB (bins 9 and 3 at -71.9 and -80.6 dBc,
+full-band THD -64.3 dB against the transistors' -62.6 dB), 1.5 dB from the transistors.
+These are development runs of the model on the block runs of the model bench at tt on commit
+629edb8's circuit; the row's figure is the `.ci/run`'s (README).
 
 The model testbench (bench/model_tb.sv) draws one Gaussian value for every rising and every
 falling edge from a fixed seed, in edge order, whatever the mode, so that the runs with and

@@ -744,9 +744,10 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   carries a cubic term in v2 (0.0121 V/V^3 at tt), Co's charge sharing with a load whose junctions
   depend on the voltage; the int1 and int2 dumps' residues and OTA1's static gain are linear to a
   few uV in the loop (design notes, "The model's two-tone figure").
-- Fix: partial. The model takes the cubic term from the switches bench (pedestal_cubic) and reads
-  79.9 dB on the same block runs; 7 dB are still unexplained (signoff/pending,
-  emejit:spec:model_twotone_error).
+- Fix: the model takes the held output's odd terms from the switches bench (pedestal_cubic and
+  pedestal_quintic). With the cubic alone it read 79.9 dB on the same block runs; with the fifth
+  order too, which the junctions' curvature at the loop's smaller swing needs, 74.3 dB, 1.5 dB
+  from the transistors (row model_twotone_error, at most 2 dB).
 
 ## A step cap of 0.5 ns stopped a mismatch sample in the clock buffer
 - Seen: offset mismatch sample 2's deck at tt, cut to 410 ns and run with `tran 1n 410n 0 0.5n
