@@ -1,4 +1,4 @@
-# CI time, study 1: the logic in Icarus through d_cosim in the whole-loop runs
+# CI time, attempt 1 (a study, not taken): the logic in Icarus through d_cosim in the whole-loop runs
 
 ## What was changed
 

@@ -1,4 +1,4 @@
-# CI time, study 2: the step cap and the transient's tolerances
+# CI time, attempt 2 (a study, not taken): the step cap and the transient's tolerances
 
 ## What was changed
 
@@ -15,7 +15,7 @@ time:
 
 ## Why it was tried
 
-Study 1 showed that the device loads take about nine tenths of a whole-loop run, so its time
+Attempt 1 showed that the device loads take about nine tenths of a whole-loop run, so its time
 follows the Newton iterations. The 0.2 ns cap forces 250 time points a period by itself, against
 the 396 to 429 that a run takes, and looser tolerances could cut the iterations a point.
 

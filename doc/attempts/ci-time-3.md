@@ -33,5 +33,5 @@ long):
 
 It saves an eighth of the offset bench, about 12 CPU-minutes of the CI run's 300. The drift row
 keeps half its margin, so the windows cannot start much earlier. The CI budget asks for about
-half of the whole run; study 1 (the logic in Icarus) and study 2 (the step cap and the
+half of the whole run; attempt 1 (the logic in Icarus) and attempt 2 (the step cap and the
 tolerances) found no setting that cuts a whole-loop period's 1400 Newton iterations by that much.
