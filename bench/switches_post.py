@@ -67,10 +67,10 @@ def held_figures(t, vcm, voutp, voutn, v2p, v2n, v1p, v1n, first=FIRST_EDGE, n=N
     # slope, and so the tracking lag), since v2 from int2 is no exact sine
     line = line_fit(np.vstack([v2, v1]), y)
     # held_cubic and held_quintic: the odd terms of the held output in v2 (V per V^3 and V^5),
-    # fitted beside the line in v2 and v1: the charge sharing of Co with the load, whose junctions
-    # make CL depend on the held voltage (the model's pedestal_cubic and pedestal_quintic). A
-    # junction's capacitance is no polynomial, so one cubic over this bench's 0.5 V peak would
-    # miss its curvature at the loop's smaller swing.
+    # fitted beside the line in v2 and v1 (the model's pedestal_cubic and pedestal_quintic, which it
+    # puts on the output alone, as Co's charge sharing with the load's voltage-dependent junctions
+    # would). A junction's capacitance is no polynomial, so one cubic over this bench's 0.5 V peak
+    # would miss its curvature at the loop's smaller swing.
     m = np.column_stack([v2, v1, v2 ** 3, v2 ** 5, np.ones_like(v2)])
     cubic, quintic = np.linalg.lstsq(m, y, rcond=None)[0][2:4]
     return {

@@ -90,7 +90,7 @@ How the figures came about, and what is not yet shown:
   (model_sndr_error, open).
 - The model (model/emejit_model.sv, bench/model_bench.py) takes R, C, the OTAs' gains and dump
   time constants, Ds and the windows, the hold pedestal with its third- and fifth-order terms
-  (Co's charge sharing with the load's junctions) and the int1 dump's residue from block runs at
+  (placed as Co's charge sharing with the load would place them) and the int1 dump's residue from block runs at
   each corner. At tt the model bench also runs the whole loop on transistors twice, under the
   sndr and the two-tone conditions: the model's two-tone figure is compared with the
   transistors' (model_twotone_error, design notes, "The model's two-tone figure"), while the

@@ -389,9 +389,10 @@ bench/model_bench.py runs, at every corner and through signoff's header and netl
 The held output is vout = Co y/(Co+CL) + offset + g y + k3 y^3 + k5 y^5 for a sample y of v2,
 and Co's charge after the output window, Co vout, is what the int1 dump carries. k3 and k5 are the
 switches bench's held_cubic and held_quintic: the odd terms of the held output in v2, fitted
-beside a line in v2 and in v1 (the track lag). They are Co's charge sharing with the load, whose
-gate junctions make CL depend on the held voltage, so they sit on the output and on the int1
-feedback but not on Cf.
+beside a line in v2 and in v1 (the track lag). The model puts them where Co's charge sharing with
+the load would put them, on the output and on the int1 feedback but not on Cf, taking them for the
+load's gate junctions, whose capacitance depends on the held voltage; no run has yet separated
+that share from the track gates' (wider gates lowered the held-value error at every corner).
 
 ### The model's two-tone figure
 

@@ -741,8 +741,8 @@ Each design failure met while building emejit, with its cause and its fix. Newes
   signoff/emejit.toml twotone --corner tt`), with their error on the third-order products (bin 9
   at -70.6 dBc, bin 3 at -77.9 dBc).
 - Cause: the model's hold pedestal was a gain and an offset only. The switches bench's held output
-  carries a cubic term in v2 (0.0121 V/V^3 at tt), Co's charge sharing with a load whose junctions
-  depend on the voltage; the int1 and int2 dumps' residues and OTA1's static gain are linear to a
+  carries a cubic term in v2 (0.0121 V/V^3 at tt), taken to be Co's charge sharing with a load whose
+  junctions depend on the voltage (not separated by a run from the track gates' share); the int1 and int2 dumps' residues and OTA1's static gain are linear to a
   few uV in the loop (design notes, "The model's two-tone figure").
 - Fix: the model takes the held output's odd terms from the switches bench (pedestal_cubic and
   pedestal_quintic). With the cubic alone it read 79.9 dB on the same block runs; with the fifth
