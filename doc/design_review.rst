@@ -191,8 +191,9 @@ them; where none is named, the README's results table gives it.
      - The model's agreement row would measure the simulator's own error
      - high
      - Converge the sndr bench's tolerances or record why not; a two-tone agreement row
-     - ``make accuracy`` (design notes, "Accuracy of the sndr run"); open:
-       ``emejit:spec:model_sndr_error``, ``model-twotone``
+     - ``make accuracy`` (design notes, "Accuracy of the sndr run"); row model_twotone_error in the
+       model bench at tt (met, 1.53 dB in ed85d7c's ``.ci/run``); open:
+       ``emejit:spec:model_sndr_error`` (three attempts, doc/attempts/model-sndr-error-1 to 3)
    * - P2
      - A fault on the model could not be caught (the jitter row fails by design)
      - medium
@@ -204,7 +205,8 @@ them; where none is named, the README's results table gives it.
      - medium
      - Whole-loop runs of at most 8 minutes on one thread, CI at most 20 minutes after this step,
        one two-tone bench, no extra single-tone bench. Not met: a whole-loop run takes 13 to 25
-       minutes on one thread
+       minutes on one thread, and the model bench at tt also runs the two-tone deck for P1's row
+       (a second two-tone run beside the twotone bench at ss)
      - ``.ci/run`` time and its table of each bench's ngspice minutes; open: ``ci-time``
    * - P4
      - The logic flow's rows would judge what signoff checks
