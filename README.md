@@ -55,6 +55,7 @@ corner that a row does not judge are in parentheses.
 | noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 46.0 / 65.5 / 20.2 | 46.2 / 72.1 / 25.4 | 44.3 / 60.2 / 15.6 | noise | output gate and Co-Cf open at ss |
 | pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted int1, int2 behind R2) | 71.1 deg | 69.2 deg | 68.3 deg | pm1 | met |
 | pm_int2: OTA2 phase margin in its loop (>= 60 deg) | 72.1 deg | 77.4 deg | 69.5 deg | pm2 | met |
+| common-mode loop margin, int1 / int2 (printed) | 63.1 / 75.0 deg | 65.1 / 75.3 deg | 62.3 / 76.8 deg | pm1, pm2 | no row |
 | offset: mean -+ 3 sigma of 30 mismatch samples (within -15 to +15 mV, tt) | -5.88 to +6.83 mV (all 30 ran) | | | offset | met |
 | offset_settled: drift of the held output over its averaging window (<= 0.5 mV) | at most 0.245 mV | | | offset | met |
 | d1_residue: worst single int1 dump, left on Co (<= 2 %, project's own) | 1.35 % | 2.17 % | 1.15 % | sndr | open at ss (two attempts) |
