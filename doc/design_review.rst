@@ -6,7 +6,7 @@ Every review of emejit's plan and of its landed circuit, one row a finding: the 
 severity, the fix or the reason for none, and the test, bench figure or run that covers it. The
 reviews are the plan's design review (R1 to R12), its second review (cases 1 to 4), the review of
 the landed first cut (F1 to F9, J1), the review of the plan for the last two steps (P1 to P5) and
-the review of the drawn int1 and the closed corners (G1 to G11).
+the review of the drawn int1 and the closed corners (G1 to G12).
 Severity: high breaks a binding row or hides a failure, medium costs margin or time, low is record
 keeping. A row marked open has its item in ``signoff/pending``. Figures name the run that printed
 them; where none is named, the README's results table gives it.
@@ -292,3 +292,9 @@ them; where none is named, the README's results table gives it.
      - low
      - The bottom-plate-switch item left signoff/pending; the offset bench keeps its drift row
      - signoff/pending; row offset_settled
+   * - G12
+     - Boosted lines exceed 1.65 V after a fast power-up, slow devices, 1.32 V, -20 C; documents
+       claimed the whole range
+     - high
+     - Documents claim tt, ss and ff only
+     - open: ``crossings``

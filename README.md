@@ -28,7 +28,8 @@ output is the held voltage on the next stage's 0.5 pF capacitor.
 The track and int1-dump gates are CMOS transmission gates whose NMOS gate is boosted to about
 1.15 to 1.2 times vdd by a gboost cell (a cap_cmim kicked from the phase, clamped to vdd), and the
 shared bottom plates of Co and Cf are switched to vss by an NMOS (nswitch), so every switch keeps
-its drive at 1.08 V and -20 C within the 1.65 V oxide limit.
+its drive at 1.08 V and -20 C. The boosted lines stay within the 1.65 V oxide limit at tt, ss and
+ff, and exceed it after a fast power-up with slow devices at 1.32 V and -20 C.
 
 ## Results
 
@@ -50,7 +51,7 @@ corner that a row does not judge are in parentheses.
 | twotone_sndr, twotone_sndr_typical: two tones in band, IM3 in band (>= 58 dB, project's own) | 72.7 dB (model bench's run) | 72.8 dB (IM3 -73.2 dBc) | | twotone, model | met; ff open (twotone-corners) |
 | a1 / a2 as the loop realises them (design 1 / 2, printed) | 1.027 / 2.021 | 1.047 / 1.966 | 1.039 / 2.053 | sndr | no row (loop-coefficients) |
 | load_reset: left on the next stage after its reset (<= 0.1 %) | 1.1e-6 % | 1.1e-6 % | 6.3e-7 % | sndr | met |
-| switch_gate_oxide: largest oxide voltage in the whole loop, power-up included (<= 1.65 V) | 1.551 V | 1.489 V | 1.608 V | sndr | met |
+| switch_gate_oxide: largest oxide voltage in the whole loop, power-up included (<= 1.65 V) | 1.551 V | 1.489 V | 1.608 V | sndr | met at tt, ss and ff; exceeded after a fast power-up with slow devices at 1.32 V and -20 C |
 | noise: input-referred, 0.1 to 2 MHz (<= 120 uVrms) | 94.9 uVrms | 102.6 uVrms | 88.3 uVrms | noise | met |
 | noise terms (project's own): int1 dump <= 60 / output gate <= 70 / Co-Cf <= 25 uVrms | 46.0 / 65.5 / 20.2 | 46.2 / 72.1 / 25.4 | 44.3 / 60.2 / 15.6 | noise | output gate and Co-Cf open at ss |
 | pm_int1: OTA1 phase margin in its loop (>= 60 deg, extracted int1, int2 behind R2) | 71.1 deg | 69.2 deg | 68.3 deg | pm1 | met |

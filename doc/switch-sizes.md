@@ -36,7 +36,8 @@ On the rising edge of its phase, gboost first precharges its output h to vdd thr
 about 0.3 ns, then a kick edge lifts h through a cap_cmim CB by vdd·CB/(CB + load). The level
 therefore tracks vdd, and CB is chosen per load so that h stays below the kit's 1.65 V limit for
 every terminal pair of an sg13_lv device (SG13G2 Process Specification, sections 2.1 and 2.2) at
-ff, 1.32 V. While h is above vdd, the gate of the precharge PMOS is tied to h, so that device
+ff, 1.32 V. With slow devices at 1.32 V and -20 C the first boosts after a fast supply ramp exceed
+it. While h is above vdd, the gate of the precharge PMOS is tied to h, so that device
 stays off. On the falling edge an NMOS driven by the phase complement pulls h to 0. The gate
 reaches its full level about 1.5 ns after the phase rises at ss; until then it sits at vdd,
 which the d1 window (about 6 ns) absorbs.
