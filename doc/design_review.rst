@@ -297,4 +297,4 @@ them; where none is named, the README's results table gives it.
        claimed the whole range
      - high
      - Documents claim tt, ss and ff only
-     - open: ``crossings``
+     - No bench runs the case; open: ``crossings``
